@@ -17,6 +17,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
 # -----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -58,12 +59,11 @@ SPACING_RULES = [
     ("TopMetal2", 5.0,   5.0,  50.0),
 ]
 
-# The distance search stops once its bracket is this narrow.
-DISTANCE_RESOLUTION_UM = 0.005
-
-# Taps are grown by an inscribed 64-gon, so the distance found is at most
-# 0.12% above the Euclidean one and never below it.
-CIRCLE_POINTS = 64
+# N+ areas are sampled on this grid over the box of each of their trapezoids.
+# Every point of an area lies within half a grid diagonal of a sample, so that
+# much is added to the largest sampled distance and the figure is never below
+# the true one.
+SAMPLE_STEP_UM = 0.02
 
 
 class RuleError(Exception):
@@ -157,35 +157,61 @@ def substrate_ties(layout, top, net_name="vss"):
 # LU.b
 # -----------------------------------------------------------------------------
 
-def _disc(radius):
-    step = 2 * math.pi / CIRCLE_POINTS
-    return db.Polygon([db.Point(round(radius * math.cos(k * step)), round(radius * math.sin(k * step)))
-                       for k in range(CIRCLE_POINTS)])
+def _edge_arrays(region):
+    edges = [(edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y) for edge in region.edges().each()]
+    return np.array(edges, dtype=float).reshape(-1, 4)
+
+
+def _distances(points, edges):
+    """Distance from each point to the nearest of the edges."""
+    start, end = edges[:, :2], edges[:, 2:]
+    along = end - start
+    length = np.maximum((along ** 2).sum(axis=1), 1e-12)
+    nearest = np.full(len(points), np.inf)
+    for first in range(0, len(points), 4096):
+        chunk = points[first:first + 4096, None, :]
+        share = np.clip(((chunk - start) * along).sum(axis=2) / length, 0, 1)
+        foot = start + share[..., None] * along
+        nearest[first:first + 4096] = np.sqrt(((chunk - foot) ** 2).sum(axis=2)).min(axis=1)
+    return nearest
+
+
+def _samples(polygon, step):
+    """Grid points over each trapezoid of the polygon (boxes, for Manhattan shapes)."""
+    pieces = db.Region(polygon).decompose_trapezoids_to_region()
+    grids = []
+    for piece in pieces.each():
+        box = piece.bbox()
+        xs = np.linspace(box.left, box.right, int(math.ceil(box.width() / step)) + 1)
+        ys = np.linspace(box.bottom, box.top, int(math.ceil(box.height() / step)) + 1)
+        grids.append(np.stack(np.meshgrid(xs, ys), axis=-1).reshape(-1, 2))
+    return np.concatenate(grids)
 
 
 def largest_tie_distance(n_plus, ties, dbu):
-    """Largest distance in um from a point of n_plus to the nearest tie; inf with no tie."""
+    """Largest distance in um from a point of n_plus to the nearest tie; inf with no tie.
+
+    N+ never overlaps a p+ tap, so the distance to a tie is the distance to
+    its nearest edge.
+    """
     if n_plus.is_empty():
         return 0.0
     if ties.is_empty():
         return math.inf
-
-    def covered(radius):
-        if radius <= 0:
-            return (n_plus - ties).is_empty()
-        return (n_plus - ties.minkowski_sum(_disc(radius))).is_empty()
-
-    low, high = 0, 1
-    while not covered(high):
-        low, high = high, high * 2
-    resolution = max(1, round(DISTANCE_RESOLUTION_UM / dbu))
-    while high - low > resolution:
-        middle = (low + high) // 2
-        if covered(middle):
-            high = middle
-        else:
-            low = middle
-    return high * dbu
+    step = SAMPLE_STEP_UM / dbu
+    worst = 0.0
+    for polygon in n_plus.each():
+        box = polygon.bbox()
+        reach = max(box.width(), box.height(), 1)
+        while ties.interacting(db.Region(box.enlarged(reach, reach))).is_empty():
+            reach *= 2
+        corner = np.array([[box.left, box.bottom]], dtype=float)
+        found = _distances(corner, _edge_arrays(ties.interacting(db.Region(box.enlarged(reach, reach)))))[0]
+        # no point of the area lies farther than this from a tie
+        bound = int(found + math.hypot(box.width(), box.height())) + 1
+        nearby = _edge_arrays(ties.interacting(db.Region(box.enlarged(bound, bound))))
+        worst = max(worst, _distances(_samples(polygon, step), nearby).max())
+    return (worst + step / math.sqrt(2)) * dbu
 
 
 # -----------------------------------------------------------------------------

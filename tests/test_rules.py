@@ -94,6 +94,14 @@ def test_passing_layout_has_no_violation(tmp_path):
     assert sum(len(found) for *_, found in result["spacing"]) == 0
 
 
+def test_l_shaped_area_reaches_its_far_arm(tmp_path):
+    drawing = Drawing()
+    points = [(0, 0), (4, 0), (4, 1), (1, 1), (1, 4), (0, 4)]
+    drawing.top.shapes(drawing.layout.layer(*ACTIV)).insert(db.DPolygon([db.DPoint(*p) for p in points]))
+    drawing.tap(10, 0, 11, 1)
+    assert distance(drawing, tmp_path) == pytest.approx(math.hypot(10, 3), abs=0.03)
+
+
 def test_tie_just_beyond_the_limit(tmp_path):
     drawing = Drawing()
     drawing.n_plus(0, 0, 2, 2)
