@@ -21,9 +21,9 @@ Q2_UNITS = 192
 UNIT_RESISTOR = "w=1u l=19.4u"     # about 5.08 kohm of rppd at typical sheet resistance
 
 STRINGS = {
-    "core_r1": 48,                  # R1a and R1b, CTAT current Vbe/R1
-    "core_r2": 3,                   # R2, PTAT current of Q2
-    "core_r3": 55,                  # R3, output leg, R3/R1 = 55/48
+    "core_r1": 53,                  # R1a and R1b, CTAT current Vbe/R1
+    "core_r2": 5,                   # R2, PTAT current of Q2, tap near alpha = 0.85
+    "core_r3": 61,                  # R3, output leg, R3/R1 = 61/53 puts the zero-TC point at 1.200 V
 }
 
 

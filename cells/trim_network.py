@@ -27,7 +27,7 @@ VT = 1.380649e-23 * 300.15 / 1.602176634e-19
 N_FACTOR = 1.018
 VBE_REF, I_REF = 0.59957, 83.33e-9      # unit npn13G2 at 27 C
 Q1_UNITS = 24
-R1_UNITS, R2_UNITS, R3_UNITS = 48, 3, 55
+R1_UNITS, R2_UNITS, R3_UNITS = 53, 5, 61
 
 # -----------------------------------------------------------------------------
 # Design values
@@ -39,9 +39,10 @@ STEP = 0.1965e-2           # Vref step as a share of Vref(MID_CODE)
 # The whole reference steps 0.28% more than these equations predict (trimcode
 # bench, typical, 27 C, this network), so the equations aim that much lower.
 SIMULATED_STEP_RATIO = 1.0028
-# Box optimum of the core with this divider at typical, -40 to 125 C, ideal
-# amplifier. It sits at code 15.5, so codes 15 and 16 straddle it.
-ZERO_TC_ALPHA = 0.5816
+# Zero temperature slope of the whole reference at typical, -40 to 125 C, read
+# from the trim bench's sweeps at codes 12 to 22 (schematic). It sits at code
+# 15.5, so codes 15 and 16 straddle it.
+ZERO_TC_ALPHA = 0.8523
 
 SEGMENT_WIDTH = 4e-6
 END_WIDTH, END_LENGTH = 1e-6, 19.4e-6
@@ -78,7 +79,7 @@ def vref(alpha):
     return R3 / R1 * (vx + dv * (alpha * R1 / R2 - (1 - alpha)))
 
 
-def alpha_for(target, low=0.3, high=0.9):
+def alpha_for(target, low=0.3, high=0.99):
     for _ in range(60):
         middle = (low + high) / 2
         low, high = (middle, high) if vref(middle) < target else (low, middle)
