@@ -9,17 +9,21 @@
 * -----------------------------------------------------------------------------
 * The pair sits in its own n-well tied to the tail node, so its VSG carries no
 * body effect and the tail keeps about 1.2 V of VSD at 2.7 V and -40 C.
-XMP1  fold1  inp    tail   tail  sg13_hv_pmos w=400u l=3.5u ng=10  $ 1400 um2 for 0.17 mV pair offset and low 1/f, gm/Id near 20
-XMP2  fold2  inn    tail   tail  sg13_hv_pmos w=400u l=3.5u ng=10  $ matched to XMP1
-XMT   tail   vbp    vdd    vdd   sg13_hv_pmos w=72u  l=4u   ng=18  $ 18 bias units give 7.3 uA, W/L 18 keeps VSD,sat near 0.16 V
+* The pair's offset reaches vbg with a gain near 14 and leads the errors of
+* the amplifier, so the pair is long as well as wide.
+XMP1  fold1  inp    tail   tail  sg13_hv_pmos w=400u l=7u   ng=10  $ 2800 um2 for 0.12 mV pair offset and low 1/f, gm/Id near 18
+XMP2  fold2  inn    tail   tail  sg13_hv_pmos w=400u l=7u   ng=10  $ matched to XMP1
+XMT   tail   vbp    vdd    vdd   sg13_hv_pmos w=72u  l=4u   ng=18  $ 18 bias units give 6.6 uA, W/L 18 keeps VSD,sat near 0.16 V
 
 * -----------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * -----------------------------------------------------------------------------
-* Each sink carries half the tail plus 0.65 uA for its cascode branch.
-XMN1  fold1  ibias  vss    vss   sg13_hv_nmos w=20u  l=32u  ng=4   $ 1:1 copy of XMN0, 640 um2 and VDS,sat 0.32 V keep gm, noise and offset low
-XMN2  fold2  ibias  vss    vss   sg13_hv_nmos w=20u  l=32u  ng=4   $ matched to XMN1
-XMN3  mirror vcn    fold1  vss   sg13_hv_nmos w=10u  l=5u          $ W/L 2 at 0.65 uA, VDS,sat 0.13 V, long enough for gm*ro near 100
+* Each sink carries half the tail plus 0.59 uA for its cascode branch. The
+* fold level leaves the sinks 0.18 V of VDS margin at fast_hot, so their
+* overdrive cannot rise; their offset is cut by area alone.
+XMN1  fold1  ibias  vss    vss   sg13_hv_nmos w=40u  l=64u  ng=8   $ 1:1 copy of XMN0, 2560 um2 for 0.14 mV, VDS,sat 0.31 V
+XMN2  fold2  ibias  vss    vss   sg13_hv_nmos w=40u  l=64u  ng=8   $ matched to XMN1
+XMN3  mirror vcn    fold1  vss   sg13_hv_nmos w=10u  l=5u          $ W/L 2 at 0.59 uA, VDS,sat 0.13 V, long enough for gm*ro near 100
 XMN4  out    vcn    fold2  vss   sg13_hv_nmos w=10u  l=5u          $ matched to XMN3
 
 * -----------------------------------------------------------------------------
@@ -35,14 +39,14 @@ XMP6  out    vcp    load2  vdd   sg13_hv_pmos w=10u  l=5u          $ matched to 
 * -----------------------------------------------------------------------------
 * Bias from ibias
 * -----------------------------------------------------------------------------
-XMN0  ibias  ibias  vss    vss   sg13_hv_nmos w=20u  l=32u  ng=4   $ sinks the 4.3 uA from the core at VGS near 0.97 V
-XMN5  vcp    ibias  vss    vss   sg13_hv_nmos w=2u   l=32u         $ a tenth of XMN0, 0.43 uA for vbp and vcp
+XMN0  ibias  ibias  vss    vss   sg13_hv_nmos w=40u  l=64u  ng=8   $ sinks the 3.9 uA from the core at VGS near 0.95 V
+XMN5  vcp    ibias  vss    vss   sg13_hv_nmos w=4u   l=64u         $ a tenth of XMN0, 0.37 uA for vbp and vcp
 XMP7  vbp    vbp    vdd    vdd   sg13_hv_pmos w=4u   l=4u          $ bias unit of the tail
 * XMP8 stacks under the tail diode, so vcp follows vdd. Its bulk stays at vdd
 * on purpose, because the body effect is what places vcp 1.6 to 2.2 V below
 * vdd.
 XMP8  vcp    vcp    vbp    vdd   sg13_hv_pmos w=6u   l=4u          $ sized with body effect for 0.35 to 0.67 V of VSD margin on XMP4
-XMP9  vcn    vbp    vdd    vdd   sg13_hv_pmos w=4u   l=4u          $ one tail unit, 0.43 uA into the vcn stack
+XMP9  vcn    vbp    vdd    vdd   sg13_hv_pmos w=4u   l=4u          $ one tail unit, 0.37 uA into the vcn stack
 * Two diodes in series put the folding nodes at 0.76 V cold and 0.56 V hot.
 * The level falls with temperature, as the headroom under the pair does.
 XMN6  vcn    vcn    stack  vss   sg13_hv_nmos w=4u   l=4u          $ top diode, near the density of XMN3
@@ -54,7 +58,7 @@ XMN7  stack  stack  vss    vss   sg13_hv_nmos w=3u   l=4u          $ bottom diod
 * Cc goes to vdd, so the gate line follows the supply above the loop
 * bandwidth. Each MIM has its top plate (PLUS) on the signal node and its
 * bottom plate, with the substrate capacitance, on vdd.
-XCC   out    vdd    cap_cmim w=150u l=150u                         $ 33.8 pF, loop near 0.07 MHz with 75 deg of margin and -35 dB supply rejection to 10 MHz
+XCC   out    vdd    cap_cmim w=150u l=150u                         $ 33.8 pF, loop near 0.07 MHz with 69 deg of margin or more and -35 dB supply rejection to 10 MHz
 * The tail and cascode gates are held to vdd as well. Without XCB1 and XCB2
 * the tail VSG moves with the supply above 0.3 MHz and the reference loses
 * 13 to 16 dB of supply rejection near 0.7 MHz.
