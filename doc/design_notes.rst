@@ -34,23 +34,27 @@ current alpha*dVbe/R2 must stand in the ratio 0.600 to 0.467 V.
 2. Core sizing
 ==============
 
-The resistors are strings of one rppd unit (w = 1 um, l = 19.4 um, 5.08 kohm at
+The resistors are strings of one rppd unit (w = 1 um, l = 19.4 um, 5.05 kohm at
 typical sheet resistance), so their ratios hold over the resistor corners. The
 following table lists the result.
 
 ==========  =====  =========  ==============================================
 Resistor    Units  kohm       Set by
 ==========  =====  =========  ==============================================
-R1a, R1b    48     244        CTAT current 2.4 uA at 0.60 V
-R2          3      15.2       PTAT current near 2 uA at alpha = 0.585
-R3          55     279        1.2 V from 4.3 uA, R3/R1 = 55/48
+R1a, R1b    53     268        CTAT current 2.2 uA at 0.59 V
+R2          5      25.3       PTAT current near 1.7 uA at alpha = 0.852
+R3          61     310        1.2 V from 3.9 uA, R3/R1 = 61/53
 ==========  =====  =========  ==============================================
 
-With an ideal amplifier and a 400 kohm tap divider in place of the trim network
-(development runs at tt, outside the project), alpha = 0.585 gave a box
-variation of 1.8 mV from -40 to 125 C (9 ppm/C) at 1.181 V with R3 of 54 units,
-so R3 was raised to 55 units (1.203 V). The same runs gave 13.1 uA for the three
-legs, a mirror VSD of 0.45 V and a gate line at vdd - 1.15 V.
+R2 sets where the tap sits. An offset between the amplifier inputs adds to the
+PTAT voltage across R2, so it reaches vbg with a gain near R3/R2. The first
+cut had R1, R2 and R3 of 48, 3 and 55 units, a tap at alpha = 0.58 and a gain
+of 20.6 in simulation. With 5 units the tap moves to alpha = 0.85 and the gain
+falls to 13.9, which also lowers the divider's source resistance at the
+amplifier input from 97 to 51 kohm. R3/R1 then places the zero temperature
+slope. With 61/53 the untrimmed part at tt has its zero slope at code 15.50
+and 1.2002 V (section 5.2). At tt the legs carry 3.9 uA each, the mirror
+devices sit at a VSD of 0.57 V and the gate line at vdd - 1.12 V.
 
 3. Design failures
 ==================
