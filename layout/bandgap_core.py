@@ -1,0 +1,622 @@
+#!/usr/bin/env python3
+# =============================================================================
+# bandgap_core.py   draws the layout of bandgap_core
+# =============================================================================
+
+import math
+import os
+import pathlib
+import sys
+
+import klayout.db as db
+
+# -----------------------------------------------------------------------------
+# Device sizes and unit counts (um)
+# -----------------------------------------------------------------------------
+
+Q1_UNITS        = 24
+Q2_UNITS        = 192
+ARRAY_COLUMNS   = 12
+ARRAY_ROWS      = 18
+
+MIRROR_W        = 14.0
+MIRROR_L        = 10.0
+MIRROR_FINGERS  = 4
+COPY_W          = 3.5              # M5, the cascode-bias copy
+COPY_FINGERS    = 1
+CASCODE_W       = 14.0
+CASCODE_L       = 2.0
+CASCODE_FINGERS = 4
+
+BIAS_NMOS_W     = 2.0              # XMN5, XMN6
+BIAS_NMOS_L     = 8.0
+BIAS_PMOS_W     = 1.0              # XMB
+BIAS_PMOS_L     = 9.0
+BIAS_CAP_W      = 20.0             # XCB
+BIAS_CAP_L      = 20.0
+
+UNIT_R_W        = 1.0
+UNIT_R_L        = 19.4
+R1A_UNITS       = 48
+R1B_UNITS       = 48
+R2_UNITS        = 3
+R3_UNITS        = 55
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "gds" / "bandgap_core.gds"
+KIT    = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+# -----------------------------------------------------------------------------
+# Kit layers and libraries
+# -----------------------------------------------------------------------------
+
+sys.path.append(str(KIT / "libs.tech/klayout/python"))
+sys.path.append(str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "pSD": (14, 0), "NWell": (31, 0), "Metal2": (10, 0), "Via1": (19, 0),
+    "Metal3": (30, 0), "Via2": (29, 0), "Metal4": (50, 0), "Via3": (49, 0),
+    "Metal5": (67, 0), "Via4": (66, 0), "TopMetal1": (126, 0), "TopVia1": (125, 0), "ThickGateOx": (44, 0),
+}
+PINS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS   = ["Via1", "Via2", "Via3", "Via4"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("bandgap_core")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pin_layer = {name: layout.layer(*number) for name, number in PINS.items()}
+
+library = layout.read(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+npn = layout.cell("npn13G2")
+for cell in list(layout.top_cells()):
+    if cell.cell_index() not in (top.cell_index(), npn.cell_index()):
+        layout.prune_cell(cell.cell_index(), -1)
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+pcells = {}
+
+
+def device(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", parameters)
+    return pcells[key]
+
+
+def shapes_of(cell, name):
+    return db.Region(cell.begin_shapes_rec(layer[name])).merged()
+
+
+def dbox(region):
+    return region.bbox().to_dtype(layout.dbu)
+
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hline(name, x1, x2, y, width):
+    box(name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(name, x, y1, y2, width):
+    box(name, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(x, y, lower, upper, pad=0.4):
+    """Stacked vias from metal `lower` to `upper` (1 to 5) with square pads."""
+    for level in range(lower, upper + 1):
+        box(METALS[level - 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    for level in range(lower, upper):
+        box(VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def contacts(x1, y1, x2, y2):
+    """Fills a rectangle with 0.16 um contacts at 0.36 um pitch, centred."""
+    columns = max(1, int((x2 - x1 - 0.16) / 0.36 + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - 0.16) / 0.36 + 1e-6) + 1)
+    x0 = (x1 + x2) / 2 - (columns - 1) * 0.18
+    y0 = (y1 + y2) / 2 - (rows - 1) * 0.18
+    for i in range(columns):
+        for j in range(rows):
+            cx, cy = x0 + i * 0.36, y0 + j * 0.36
+            box("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+
+def ptap(x1, y1, x2, y2):
+    """Contacted p+ substrate tie with its Metal1."""
+    box("Activ", x1, y1, x2, y2)
+    box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    box("Metal1", x1, y1, x2, y2)
+    contacts(x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+
+
+def ntap(x1, y1, x2, y2):
+    """Contacted n+ well tie with its Metal1; the caller draws the NWell."""
+    box("Activ", x1, y1, x2, y2)
+    box("Metal1", x1, y1, x2, y2)
+    contacts(x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+
+
+def label(name, metal, x, y, size=0.4):
+    top.shapes(pin_layer[metal]).insert(db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    top.shapes(pin_layer[metal]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+def place(cell, x, y, rotation=0):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+
+
+# -----------------------------------------------------------------------------
+# Arrangements
+# -----------------------------------------------------------------------------
+
+def q1_sites():
+    """Q1 at the centre of every 3 x 3 block, so its centroid is the array's."""
+    sites = {(column, row) for column in range(1, ARRAY_COLUMNS, 3) for row in range(1, ARRAY_ROWS, 3)}
+    assert len(sites) == Q1_UNITS
+    assert sum(c for c, _ in sites) * 2 == (ARRAY_COLUMNS - 1) * Q1_UNITS
+    assert sum(r for _, r in sites) * 2 == (ARRAY_ROWS - 1) * Q1_UNITS
+    return sites
+
+
+def mirror_pattern():
+    """Legs A to D (M1 to M4) as ABCD DCBA groups with the copy E at the centre."""
+    groups = [("A", "B", "C", "D") if index % 2 == 0 else ("D", "C", "B", "A") for index in range(MIRROR_FINGERS)]
+    left = [leg for group in groups[: MIRROR_FINGERS // 2] for leg in group]
+    right = [leg for group in groups[MIRROR_FINGERS // 2:] for leg in group]
+    return ["dummy"] + left + ["E"] * COPY_FINGERS + right + ["dummy"]
+
+
+def resistor_pattern():
+    """One row of unit strips: R1a, R1b and R3 interleaved and mirrored about R2."""
+    counts = {"R1a": R1A_UNITS, "R1b": R1B_UNITS, "R3": R3_UNITS}
+    halves = {name: count // 2 for name, count in counts.items()}
+    left, placed = [], {name: 0 for name in counts}
+    total = sum(halves.values())
+    for index in range(total):
+        # pick the resistor furthest behind its even share of the half row
+        name = min(halves, key=lambda n: (placed[n] + 1) / halves[n] if halves[n] else 9e9)
+        placed[name] += 1
+        left.append(name)
+    centre = ["R2"] * R2_UNITS
+    for name, count in counts.items():
+        if count % 2:
+            centre.append(name)
+    centre = sorted(centre, key=lambda n: n != "R2")
+    middle = centre[len(centre) // 2:][::-1] + centre[: len(centre) // 2] if len(centre) > R2_UNITS else centre
+    return ["dummy"] + left + middle + left[::-1] + ["dummy"]
+
+
+# =============================================================================
+# Resistor row geometry, shared by the drops that must miss its risers
+# =============================================================================
+
+R_PITCH = 1.3
+TRACK = 0.9                                 # pitch of the Metal2 routing lines
+R_X, R_Y = 2.0, 6.1
+TRACKS = {"R1a": 0, "R1b": 1, "R2": 2, "R3": 3}
+TERMINALS = {"R1a": ("vss", "x"), "R1b": ("vss", "y"), "R2": ("y", "z"), "R3": ("vss", "vbg")}
+HEAD = {"bottom": R_Y - 0.28, "top": R_Y + UNIT_R_L + 0.28}
+
+
+def track_y(side, index):
+    if side == "bottom":
+        return R_Y - 1.3 - index * TRACK
+    return R_Y + UNIT_R_L + 1.3 + index * TRACK
+
+
+VSS_TRACK = track_y("bottom", len(TRACKS)) - 0.2
+
+
+def strip_x(index):
+    return R_X + 1.0 + index * R_PITCH + UNIT_R_W / 2
+
+
+def between(x):
+    """Nearest x halfway between two resistor strips, for drops that must miss the risers."""
+    return strip_x(math.floor((x - strip_x(0)) / R_PITCH)) + R_PITCH / 2
+
+
+# =============================================================================
+# Bipolar array
+# =============================================================================
+
+CELL_W, CELL_H = 6.7, 7.11
+CELL_X0, CELL_Y0 = 3.35, 3.33              # origin of npn13G2 inside its cell box
+COLUMNS, ROWS = ARRAY_COLUMNS + 2, ARRAY_ROWS + 2
+
+ARRAY_X, ARRAY_Y = 6.0, 40.5                # lower left corner of the dummy ring
+ARRAY_RIGHT = ARRAY_X + COLUMNS * CELL_W
+ARRAY_TOP = ARRAY_Y + ROWS * CELL_H
+TIE_GAP, TIE_W = 0.7, 1.2                  # substrate ring around the array
+RING_IN = (ARRAY_X - TIE_GAP, ARRAY_Y - TIE_GAP, ARRAY_RIGHT + TIE_GAP, ARRAY_TOP + TIE_GAP)
+RING_OUT = (RING_IN[0] - TIE_W, RING_IN[1] - TIE_W, RING_IN[2] + TIE_W, RING_IN[3] + TIE_W)
+X_BUS = between(RING_OUT[2] + 2.0)
+Z_BUS = X_BUS + 2 * R_PITCH
+ROW_X_OFFSET, ROW_Z_OFFSET = -0.6, 0.6     # x and z Metal3 rows about the emitter
+
+
+def cell_origin(column, row):
+    return ARRAY_X + CELL_X0 + column * CELL_W, ARRAY_Y + CELL_Y0 + row * CELL_H
+
+
+def draw_array():
+    sites = q1_sites()
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            x, y = cell_origin(column, row)
+            place(npn, x, y)
+            dummy = column in (0, COLUMNS - 1) or row in (0, ROWS - 1)
+
+            # base and collector joined beside the emitter
+            box("Metal1", x - 0.975, y - 1.26, x + 1.9, y - 1.02)
+            box("Metal1", x - 0.925, y + 1.01, x + 1.9, y + 1.25)
+            box("Metal1", x + 1.4, y - 1.26, x + 1.9, y + 1.25)
+            if dummy:
+                box("Metal1", x - 0.975, y - 1.26, x + 0.975, y + 1.25)
+            elif (column - 1, row - 1) in sites:
+                via(x + 1.65, y + ROW_X_OFFSET, 1, 3)
+            else:
+                via(x + 1.65, y + ROW_Z_OFFSET, 1, 3)
+
+            # contacts on the cell's own p+ ring, so the ring is a real tie
+            for side in (-2.9, 2.9):
+                for index in range(18):
+                    cy = y - 2.95 + index * 0.36
+                    box("Cont", x + side - 0.08, cy - 0.08, x + side + 0.08, cy + 0.08)
+
+    # ring straps on Metal1 along every column boundary
+    for column in range(COLUMNS + 1):
+        left = ARRAY_X + column * CELL_W - (0.55 if column else 0.0) - 0.2
+        right = ARRAY_X + column * CELL_W + (0.55 if column < COLUMNS else 0.0) + 0.2
+        box("Metal1", max(left, ARRAY_X + 0.2) if column == 0 else left, RING_OUT[1],
+            min(right, ARRAY_RIGHT - 0.2) if column == COLUMNS else right, RING_OUT[3])
+
+    # emitters on Metal2 columns, joined by vss bars over the ring
+    for column in range(COLUMNS):
+        x, _ = cell_origin(column, 0)
+        box("Metal2", x - 0.925, RING_OUT[1], x + 0.925, RING_OUT[3])
+
+    # substrate ring
+    ptap(RING_OUT[0], RING_OUT[1], RING_OUT[2], RING_IN[1])
+    ptap(RING_OUT[0], RING_IN[3], RING_OUT[2], RING_OUT[3])
+    ptap(RING_OUT[0], RING_IN[1], RING_IN[0], RING_IN[3])
+    ptap(RING_IN[2], RING_IN[1], RING_OUT[2], RING_IN[3])
+    for y1, y2 in ((RING_OUT[1], RING_IN[1]), (RING_IN[3], RING_OUT[3])):
+        box("Metal2", RING_OUT[0], y1, RING_OUT[2], y2)
+        for index in range(int((RING_OUT[2] - RING_OUT[0] - 1.0) / 1.0)):
+            cx = RING_OUT[0] + 1.0 + index * 1.0
+            box("Via1", cx - 0.095, (y1 + y2) / 2 - 0.095, cx + 0.095, (y1 + y2) / 2 + 0.095)
+
+    # x and z rows on Metal3, to their Metal4 buses at the right
+    first, _ = cell_origin(1, 0)
+    for row in range(1, ROWS - 1):
+        _, y = cell_origin(0, row)
+        hline("Metal3", first + 1.3, X_BUS + 0.3, y + ROW_X_OFFSET, 0.5)
+        hline("Metal3", first + 1.3, Z_BUS + 0.3, y + ROW_Z_OFFSET, 0.5)
+        via(X_BUS, y + ROW_X_OFFSET, 3, 4)
+        via(Z_BUS, y + ROW_Z_OFFSET, 3, 4)
+    _, bottom = cell_origin(0, 1)
+    _, upper = cell_origin(0, ROWS - 2)
+    return bottom, upper
+
+
+
+
+# =============================================================================
+# Mirror and cascode rows
+# =============================================================================
+
+LEGS = {"A": 0, "B": 1, "C": 2, "D": 3}
+MIRROR_FINGER_W = MIRROR_W / MIRROR_FINGERS
+CASCODE_FINGER_W = CASCODE_W / CASCODE_FINGERS
+assert abs(COPY_W / COPY_FINGERS - MIRROR_FINGER_W) < 1e-9, "mirror and copy fingers must be equal"
+FINGER_GAP = 0.6
+PITCH = max(MIRROR_FINGER_W, CASCODE_FINGER_W) + FINGER_GAP
+
+BLOCK_X = Z_BUS + 8.0                       # left edge of the n-well
+BLOCK_Y = ARRAY_Y - 1.9
+
+
+def finger(kind, width, length, x_centre, y_bottom):
+    """One PCell finger turned so that source is at the bottom and drain at the top."""
+    cell = device(kind, w=um(width), l=um(length), ng="1")
+    place(cell, x_centre + width / 2, y_bottom, 90)
+    return y_bottom + length + 0.68
+
+
+def gate_band(x1, x2, y_bottom, length, taps, line=None):
+    """Poly band over the fingers' gates, contacted at the x positions in taps.
+
+    Each tap is a contact column with a Metal1 strip and a via onto the Metal2
+    line drawn over the band from line[0] to line[1] with width line[2].
+    """
+    band_low, band_high = y_bottom + 0.34, y_bottom + length + 0.34
+    middle = (band_low + band_high) / 2
+    box("GatPoly", x1, band_low, x2, band_high)
+    for x in taps:
+        contacts(x - 0.08, band_low + 0.35, x + 0.08, band_high - 0.35)
+        box("Metal1", x - 0.105, band_low + 0.3, x + 0.105, band_high - 0.3)
+        if line:
+            box("Via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+    if line:
+        hline("Metal2", line[0], line[1], middle, line[2])
+    return middle
+
+
+def tie_dummy(centre, y_bottom, length, outward):
+    """Dummy finger with gate, source and drain on the bottom vdd bus."""
+    edge = centre + outward * MIRROR_FINGER_W / 2
+    band_low, band_high = y_bottom + 0.34, y_bottom + length + 0.34
+    box("GatPoly", edge, band_low, edge + outward * 0.8, band_high)
+    tap = edge + outward * 0.48
+    contacts(tap - 0.08, band_low + 0.35, tap + 0.08, band_high - 0.35)
+    box("Metal1", tap + outward * 0.2, band_low + 0.3, centre, band_high - 0.3)
+    box("Metal1", centre - 0.5, y_bottom + 0.07, centre + 0.5, y_bottom + length + 0.61)
+
+
+def draw_mirrors():
+    pattern = mirror_pattern()
+    count = len(pattern)
+    centres = [BLOCK_X + 3.0 + PITCH / 2 + index * PITCH for index in range(count)]
+    left_edge = centres[0] - MIRROR_FINGER_W / 2
+    right_edge = centres[-1] + MIRROR_FINGER_W / 2
+    inner = (centres[1] - MIRROR_FINGER_W / 2 - 0.18, centres[-2] + MIRROR_FINGER_W / 2 + 0.18)
+    gaps = [(centres[index] + centres[index + 1]) / 2 for index in range(1, count - 2)]
+
+    # bottom well tie and vdd bus
+    tie_low = BLOCK_Y + 1.0
+    mirror_y = tie_low + 2.2
+    ntap(left_edge - 2.0, tie_low, right_edge + 6.0, tie_low + 1.0)
+    box("Metal1", left_edge - 2.0, tie_low, right_edge + 0.5, mirror_y + 0.23)
+
+    # mirror row
+    for centre in centres:
+        finger("pmosHV", MIRROR_FINGER_W, MIRROR_L, centre, mirror_y)
+    mirror_top = mirror_y + MIRROR_L + 0.68
+    gate_y = gate_band(*inner, mirror_y, MIRROR_L, gaps, (left_edge - 1.0, inner[1], 1.0))
+
+    # drain lines d1 to d4 and d5 between the rows
+    channel = [mirror_top + 1.0 + index * TRACK for index in range(5)]
+    cascode_y = channel[-1] + 1.2
+
+    # cascode row, with a gap above the copy
+    for centre, leg in zip(centres, pattern):
+        if leg != "E":
+            finger("pmosHV", CASCODE_FINGER_W, CASCODE_L, centre, cascode_y)
+    cascode_top = cascode_y + CASCODE_L + 0.68
+    vcas_y = gate_band(*inner, cascode_y, CASCODE_L, gaps, (inner[0], right_edge + 6.5, 0.6))
+
+    outputs = [cascode_top + 1.0 + index * TRACK for index in range(4)]
+    tie_high = outputs[-1] + 1.0
+    ntap(left_edge - 2.0, tie_high, right_edge + 2.0, tie_high + 1.0)
+
+    # vdd straps at both ends join the two well ties
+    for x in (left_edge - 1.7, right_edge + 1.7):
+        vline("Metal1", x, tie_low, tie_high + 1.0, 0.6)
+
+    # drains, cascode sources and dummies
+    reach = {leg: [] for leg in "ABCDE"}
+    for index, (centre, leg) in enumerate(zip(centres, pattern)):
+        if leg == "dummy":
+            outward = -1 if index == 0 else 1
+            tie_dummy(centre, mirror_y, MIRROR_L, outward)
+            tie_dummy(centre, cascode_y, CASCODE_L, outward)
+            vline("Metal1", centre, mirror_top - 0.2, cascode_y + 0.23, 0.6)
+            continue
+        reach[leg].append(centre)
+        if leg == "E":
+            vline("Metal1", centre, mirror_top - 0.2, channel[4] + 0.2, 0.6)
+            via(centre, channel[4], 1, 2)
+            continue
+        vline("Metal1", centre, mirror_top - 0.2, cascode_y + 0.23, 0.6)
+        via(centre, channel[LEGS[leg]], 1, 2)
+        vline("Metal1", centre, cascode_top - 0.2, outputs[LEGS[leg]] + 0.2, 0.6)
+        via(centre, outputs[LEGS[leg]], 1, 2)
+    for leg, index in LEGS.items():
+        hline("Metal2", min(reach[leg]) - 0.2, max(reach[leg]) + 0.2, channel[index], 0.4)
+        hline("Metal2", left_edge - 0.5, max(reach[leg]) + 0.2, outputs[index], 0.4)
+    return {
+        "left": left_edge, "right": right_edge, "copy": reach["E"][0],
+        "gate": gate_y, "vcas": vcas_y, "d5": channel[4], "outputs": outputs,
+        "mirror_y": mirror_y, "cascode_y": cascode_y, "tie_low": tie_low, "tie_high": tie_high,
+    }
+
+
+# =============================================================================
+# Cascode bias: XMB in the mirror well, XMN5 and XMN6, and the MIM XCB
+# =============================================================================
+
+def draw_bias(mirrors):
+    mirror_y, right = mirrors["mirror_y"], mirrors["right"]
+    vcas_y, d5_y = mirrors["vcas"], mirrors["d5"]
+
+    # XMB, diode from vdd, in the mirror well
+    xmb = right + 4.3
+    finger("pmosHV", BIAS_PMOS_W, BIAS_PMOS_L, xmb, mirror_y)
+    gate_pad = xmb + BIAS_PMOS_W / 2 + 0.48
+    gate_band(xmb - BIAS_PMOS_W / 2 - 0.18, gate_pad + 0.32, mirror_y, BIAS_PMOS_L, [gate_pad])
+    vline("Metal1", gate_pad, mirror_y + BIAS_PMOS_L - 0.5, vcas_y + 0.2, 0.4)
+    via(gate_pad, vcas_y, 1, 2)
+    vline("Metal1", xmb, mirror_y + BIAS_PMOS_L + 0.45, vcas_y + 0.2, 0.4)
+    via(xmb, vcas_y, 1, 2)
+    box("Metal1", xmb - BIAS_PMOS_W / 2 - 0.3, mirrors["tie_low"], xmb + BIAS_PMOS_W / 2, mirror_y + 0.23)
+    well_right = gate_pad + 2.5
+    box("NWell", mirrors["left"] - 3.0, BLOCK_Y, well_right, mirrors["tie_high"] + 2.0)
+    box("ThickGateOx", mirrors["left"] - 3.0, BLOCK_Y, well_right, mirrors["tie_high"] + 2.0)
+
+    # XMN5 and XMN6 on one gate band (d5), sources on a tied vss bus
+    first = well_right + 3.5
+    nmos = [first, first + BIAS_NMOS_W + FINGER_GAP]
+    for x in nmos:
+        finger("nmosHV", BIAS_NMOS_W, BIAS_NMOS_L, x, mirror_y)
+    low, high = nmos[0] - BIAS_NMOS_W / 2, nmos[1] + BIAS_NMOS_W / 2
+    pads = [high + 0.48]
+    gate_band(low - 0.18, high + 0.8, mirror_y, BIAS_NMOS_L, pads)
+    tie_low = mirrors["tie_low"]
+    ptap(low - 1.5, tie_low, high + 1.5, tie_low + 1.0)
+    box("Metal1", low - 1.5, tie_low, high, mirror_y + 0.23)
+    box("ThickGateOx", well_right - 0.5, BLOCK_Y, high + 2.5, mirror_y + BIAS_NMOS_L + 1.5)
+    drain_top = mirror_y + BIAS_NMOS_L + 0.45
+    vline("Metal1", nmos[0], drain_top, d5_y + 0.2, 0.4)
+    via(nmos[0], d5_y, 1, 2)
+    vline("Metal1", nmos[1], drain_top, vcas_y + 0.2, 0.4)
+    via(nmos[1], vcas_y, 1, 2)
+    vline("Metal1", pads[0], mirror_y + BIAS_NMOS_L - 0.5, d5_y + 0.2, 0.4)
+    via(pads[0], d5_y, 1, 2)
+    hline("Metal2", mirrors["copy"] - 0.2, pads[0] + 0.2, d5_y, 0.4)
+
+    # XCB from vcas (Metal5 plate) to vdd (TopMetal1 plate)
+    cap = device("cmim", w=um(BIAS_CAP_W), l=um(BIAS_CAP_L))
+    cap_x, cap_y = right - BIAS_CAP_W + 4.0, mirrors["tie_high"] + 6.0
+    place(cap, cap_x, cap_y)
+    tab = cap_x + BIAS_CAP_W + 2.0
+    box("Metal5", cap_x + BIAS_CAP_W, cap_y, tab + 0.4, cap_y + 1.0)
+    via(tab, cap_y + 0.5, 2, 5)
+    vline("Metal2", tab, vcas_y - 0.3, cap_y + 0.7, 0.6)
+    hline("Metal2", mirrors["right"], max(tab, nmos[1]) + 0.3, vcas_y, 0.6)
+    drop = cap_x - 3.0
+    box("TopMetal1", drop - 1.0, cap_y + 2.0, cap_x + 2.0, cap_y + 4.0)
+    box("TopMetal1", drop - 1.0, mirrors["tie_high"] - 0.5, drop + 1.0, cap_y + 4.0)
+    box("TopVia1", drop - 0.21, mirrors["tie_high"] + 0.29, drop + 0.21, mirrors["tie_high"] + 0.71)
+    box("Metal5", drop - 0.4, mirrors["tie_high"] + 0.1, drop + 0.4, mirrors["tie_high"] + 0.9)
+    via(drop, mirrors["tie_high"] + 0.5, 1, 5)
+    return {"vss": ((low + high) / 2, tie_low + 0.5), "right": pads[0] + 3.0}
+
+
+# =============================================================================
+# Resistor row
+# =============================================================================
+
+def draw_resistors():
+    pattern = resistor_pattern()
+    unit = device("rppd", w=um(UNIT_R_W), l=um(UNIT_R_L), b="0")
+    for index in range(len(pattern)):
+        place(unit, strip_x(index) - UNIT_R_W / 2, R_Y)
+    hline("Metal2", strip_x(0) - 2.5, strip_x(len(pattern) - 1) + 2.5, VSS_TRACK, 0.8)
+
+    def stub(x, side, y):
+        vline("Metal1", x, min(y, HEAD[side]), max(y, HEAD[side]), 0.3)
+        via(x, y, 1, 2)
+
+    # dummies: both heads on vss
+    for index, sign in ((0, -1), (len(pattern) - 1, 1)):
+        x = strip_x(index)
+        stub(x, "bottom", VSS_TRACK)
+        outer = x + sign * 1.2
+        box("Metal1", x, HEAD["top"] - 0.15, outer, HEAD["top"] + 0.15)
+        vline("Metal1", outer, VSS_TRACK, HEAD["top"] + 0.15, 0.3)
+        via(outer, VSS_TRACK, 1, 2)
+
+    # series chains, alternating top and bottom links
+    risers = []
+    for name, track in TRACKS.items():
+        units = [strip_x(index) for index, kind in enumerate(pattern) if kind == name]
+        for step in range(len(units) - 1):
+            side = "top" if step % 2 == 0 else "bottom"
+            y = track_y(side, track)
+            stub(units[step], side, y)
+            stub(units[step + 1], side, y)
+            hline("Metal2", units[step], units[step + 1], y, 0.4)
+        start, end = TERMINALS[name]
+        end_side = "top" if len(units) % 2 else "bottom"
+        for net, x, side in ((start, units[0], "bottom"), (end, units[-1], end_side)):
+            if net == "vss":
+                assert side == "bottom"
+                stub(x, side, VSS_TRACK)
+            else:
+                via(x, HEAD[side], 1, 3)
+                risers.append((net, x, HEAD[side]))
+    return risers
+
+
+# =============================================================================
+# Channel between the resistor row and the blocks above
+# =============================================================================
+
+CHANNEL = {name: 31.5 + index * 1.4 for index, name in enumerate(["vss", "x", "y", "z", "vbg"])}
+
+
+def draw_channel(risers, drops):
+    """Risers and drops run on Metal3, the channel lines on Metal4."""
+    reach = {name: [] for name in CHANNEL}
+    for net, x, y in risers:
+        vline("Metal3", x, y, CHANNEL[net] + 0.2, 0.4)
+        via(x, CHANNEL[net], 3, 4)
+        reach[net].append(x)
+    for net, x, y in drops:
+        vline("Metal3", x, CHANNEL[net] - 0.2, y, 0.4)
+        via(x, CHANNEL[net], 3, 4)
+        reach[net].append(x)
+    for net, xs in reach.items():
+        hline("Metal4", min(xs) - 0.3, max(xs) + 0.3, CHANNEL[net], 0.6)
+    return reach
+
+
+# =============================================================================
+# Top level
+# =============================================================================
+
+def main():
+    array_bottom, array_top = draw_array()
+    mirrors = draw_mirrors()
+    bias = draw_bias(mirrors)
+    risers = draw_resistors()
+
+    drops = []
+
+    # array buses
+    for net, x in (("x", X_BUS), ("z", Z_BUS)):
+        vline("Metal4", x, RING_OUT[1] + 0.5, array_top + 0.5, 0.6)
+        via(x, RING_OUT[1] + 0.5, 3, 4)
+        drops.append((net, x, RING_OUT[1] + 0.5))
+
+    # vss: array ring, resistor track and the bias NMOS ties
+    x = between(ARRAY_X + 20.0)
+    via(x, (RING_OUT[1] + RING_IN[1]) / 2, 2, 3)
+    drops.append(("vss", x, (RING_OUT[1] + RING_IN[1]) / 2))
+    x = strip_x(0) - 2.0
+    via(x, VSS_TRACK, 2, 3)
+    risers.append(("vss", x, VSS_TRACK))
+    x, y = bias["vss"]
+    via(x, y, 1, 3)
+    drops.append(("vss", x, y))
+
+    # cascode outputs to the channel
+    for index, net in enumerate(["x", "y", "vbg"]):
+        x = between(BLOCK_X - 1.0 - index * R_PITCH)
+        y = mirrors["outputs"][index]
+        hline("Metal2", x - 0.2, mirrors["left"], y, 0.4)
+        via(x, y, 2, 3)
+        drops.append((net, x, y))
+    hline("Metal2", BLOCK_X - 0.5, mirrors["left"], mirrors["outputs"][3], 0.4)
+
+    reach = draw_channel(risers, drops)
+
+    # ports
+    for net in CHANNEL:
+        label(net, "Metal4", min(reach[net]), CHANNEL[net])
+    label("gate", "Metal2", mirrors["left"] - 0.5, mirrors["gate"])
+    label("ibias", "Metal2", BLOCK_X, mirrors["outputs"][3])
+    label("vdd", "Metal1", mirrors["left"], mirrors["tie_low"] + 0.5)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+
+
+if __name__ == "__main__":
+    main()
