@@ -52,22 +52,4 @@ XMN6  vcas d5   vss  vss  sg13_hv_nmos w=2u   l=8u
 XMB   vcas vcas vdd  vdd  sg13_hv_pmos w=1u   l=9u
 XCB   vdd  vcas      cap_cmim w=20u l=20u
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-* The z and x nets span the 216-unit array and the gate line runs past every
-* mirror device, so they carry the largest estimates.
-XCW1  x     vss cparasitic c=60f
-XCW2  y     vss cparasitic c=20f
-XCW3  z     vss cparasitic c=120f
-XCW4  gate  vss cparasitic c=40f
-XCW5  vbg   vss cparasitic c=30f
-XCW6  ibias vss cparasitic c=20f
-XCW7  vcas  vss cparasitic c=30f
-XCW8  d1    vss cparasitic c=5f
-XCW9  d2    vss cparasitic c=5f
-XCW10 d3    vss cparasitic c=5f
-XCW11 d4    vss cparasitic c=5f
-XCW12 d5    vss cparasitic c=5f
-
 .ends bandgap_core
