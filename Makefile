@@ -2,24 +2,41 @@
 # Makefile   build, main simulation and tests of pentatrim
 # =============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON        ?= python3
+SIGNOFF       ?= signoff
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KLAYOUT       ?= klayout
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GENERATED := cells/bandgap_core_units.spice cells/trim_network.spice
 
-.PHONY: all netlists check-netlists sim test pytest signoff clean
+.PHONY: all netlists check-netlists layout picture sim test pytest signoff clean
 
 # -----------------------------------------------------------------------------
 # Build
 # -----------------------------------------------------------------------------
 
-all: netlists
+all: netlists layout
 
 netlists: $(GENERATED)
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
+
+# -----------------------------------------------------------------------------
+# Layout of the core
+# -----------------------------------------------------------------------------
+
+layout: build/gds/bandgap_core.gds
+
+build/gds/bandgap_core.gds: layout/bandgap_core.py
+	$(LAYOUT_PYTHON) layout/bandgap_core.py
+
+picture: doc/bandgap_core.png
+
+doc/bandgap_core.png: build/gds/bandgap_core.gds layout/plot_layout.py
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 check-netlists:
 	$(PYTHON) cells/bandgap_core_units.py --check
@@ -42,7 +59,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \

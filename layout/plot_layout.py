@@ -1,0 +1,34 @@
+# =============================================================================
+# plot_layout.py   renders the drawn core to a small PNG
+# =============================================================================
+# Run as: klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd png=PNG
+
+import os
+
+import pya
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+WIDTH = 900
+
+gds = globals().get("gds", "build/gds/bandgap_core.gds")
+png = globals().get("png", "doc/bandgap_core.png")
+if not os.path.exists(gds):
+    raise SystemExit(f"plot_layout: no layout at {gds}")
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+
+# labels and device texts clutter a picture this small
+for layer in view.each_layer():
+    if layer.source_datatype in (2, 25) or layer.source_layer == 63:
+        layer.visible = False
+view.set_config("text-visible", "false")
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+
+view.zoom_fit()
+box = view.box()
+height = int(WIDTH * box.height() / box.width())
+view.save_image(png, WIDTH, height)
