@@ -188,3 +188,145 @@ switches of the tree, together near 58%; the amplifier's input pair 17% and
 folding sinks 5%; the mirror legs about 10%; and R2 about 5%. A lower divider
 resistance costs supply current and a wider switch only part of it, so the
 row stays open.
+
+5. Layout of the core
+=====================
+
+The core is drawn by layout/bandgap_core.py, a klayout.db script that writes
+build/gds/bandgap_core.gds (``make layout``). The bipolars are the kit's fixed
+npn13G2 cell, abutted at its 6.7 um by 7.11 um pitch. The MOS devices, the
+rppd units and the MIM are the kit's PCells, one finger or unit an instance.
+The picture below is made by ``make picture``.
+
+.. image:: bandgap_core.png
+   :width: 100%
+
+5.1 Floorplan
+-------------
+
+The block measures 211.8 um by 184.1 um (38,998 um2, the area figure of
+``signoff run signoff/core.toml``). The following table lists its parts.
+
+==================  ===================================  =====================================================
+Part                Place                                Arrangement
+==================  ===================================  =====================================================
+Q1, Q2              left, 93.8 x 142.2 um                14 x 20 cells: 12 x 18 active sites and a ring of
+                                                         dummies with emitter, base and collector on vss
+M1 to M5            right, lower row                     19 fingers of 3.5u/10u: dummy, ABCD DCBA, M5,
+                                                         ABCD DCBA, dummy, one gate band, one n-well on vdd
+MC1 to MC4          right, upper row                     3.5u/2u fingers above their mirror fingers, the
+                                                         place above M5 left empty, dummies at the ends
+XMB                 right end of the n-well              1u/9u diode from vdd
+XMN5, XMN6          right of the n-well                  2u/8u on one gate band, ptap beside them
+XCB                 above the rows                       20 x 20 um MIM, Metal5 plate on vcas
+R1a, R1b, R2, R3    bottom, one row of 156 strips        1u x 19.4u rppd at 1.3 um pitch, a dummy at each end
+==================  ===================================  =====================================================
+
+Q1 takes the centre site of every 3 x 3 block of the active sites (columns 1,
+4, 7, 10 and rows 1, 4, ... 16), so its 24 units are spread evenly and their
+centroid is the centre of the array in both axes. The resistor row holds R1a,
+R1b and R3 interleaved in the ratio of their counts on the left half and
+mirrored on the right, with R2 in the middle. R3's odd count leaves one unit
+beside R2, which moves its centroid by 0.02 strip pitches.
+
+The emitters run on Metal2 columns to vss bars over the substrate ring. Each
+unit joins base and collector on Metal1 and lands on an x or a z row on
+Metal3, and the rows end on Metal4 buses at the right of the array. A channel
+of Metal4 lines (vss, x, y, z, vbg) runs between the resistor row and the
+blocks above. Every vertical connection into it is Metal3.
+
+5.2 Substrate ties and rails
+----------------------------
+
+The fixed npn13G2 cell carries a p+ ring with no contact. The script puts a
+column of contacts on both sides of every cell's ring and straps the abutted
+rings on Metal1 along each column boundary, so every unit sits inside
+contacted vss ties. A contacted ptap ring 1.2 um wide surrounds the array, and
+the bias NMOS have a ptap bus beside them. Every N+ area outside the n-well
+is meant to lie within 20 um of a contacted p+ tap on vss (LU.b).
+
+No rail is wider than 10 um, so the 0.6 um spacing of wide lines does not
+arise, and TopMetal2 is not used. A KLayout space check of the GDS (run once
+by hand, not part of the project) found no Metal1 space under 0.22 um and no
+Metal2 to Metal5 space under 0.24 um anywhere in the block, and no N+ area
+outside the n-well farther than 20 um from a contacted p+ tap.
+
+5.3 DRC and LVS failures
+------------------------
+
+These failures were met while the layout was drawn, in ``signoff extract
+signoff/core.toml bandgap_core`` and the kit's KLayout deck.
+
+* x, y and vbg were shorted. The drops from the cascode outputs snapped to the
+  half pitch of the resistor strips with Python's round, which rounds halves
+  to even, so two drops fell on one x. The x bus of the array also sat on the
+  riser of an R2 strip. The snap now floors, and both array buses snap to the
+  half pitch.
+* LVS counted 12 PMOS against 10. The dummy fingers shared the gate band, so
+  with the gate on another net than their source and drain they were kept as
+  devices. Each dummy now has its own poly tied with source and drain to the
+  vdd bus, and the band of the real fingers is contacted in every gap between
+  them (0.6 um, 0.22 um from contact to Activ).
+* The source of XMB and the drain of XMN6 were open, because the well-tie bus
+  and the vcas line ended short of them. Both were extended.
+* M1.b: the band contact pads came 0.16 um from the vdd bus. The pads are now
+  inset 0.3 um from the band edge.
+* Pin.f: the gate label's pin box stood 0.02 um past the end of its Metal2
+  line. Labels are placed inside their lines.
+* TGO.e: the ThickGateOx of the bias NMOS came 0.5 um from that of the n-well.
+  One ThickGateOx area now covers both.
+* M2.c1: the band taps of XMB and the NMOS carried a Via1 with no Metal2 above
+  it. Taps without a Metal2 line have no via.
+
+5.4 Extraction
+--------------
+
+The extraction adds 1,435 fF of wiring capacitance in all (``signoff run
+signoff/core.toml``, extracted layout, capacitance only). The following table
+gives the nets with the largest totals, each summed over its couplings from
+build/extracted/bandgap_core.spice.
+
+=======  ===========  =================================================
+Net      Wiring, fF   Main part
+=======  ===========  =================================================
+z        422          Metal3 rows over the array, 111 fF of it to x
+x        263          Metal3 rows over the array
+gate     73           Metal2 line over the mirror band
+vcas     39           Metal2 line over the cascode band, MIM tab
+y        36           channel line and R1b, R2 risers
+vbg      27           channel line and R3 riser
+ibias    13           Metal2 output line
+=======  ===========  =================================================
+
+This is far below the 4 pF that the input pair and Cc place on y and the
+gate line, so the loop and start-up figures hardly move.
+
+5.5 Extracted core in the reference
+-----------------------------------
+
+signoff rebuilds each extracted npn13G2 with nx alone, so the kit's default
+self-heating (selft=1) returns on every unit and dummy. The benches most
+likely to stall on it were run on the core as signoff builds it, with
+``signoff sim signoff/pentatrim.toml BENCH --corner CORNER`` (extracted core,
+the other blocks schematic). None stalled, so the project signs off on
+signoff's own netlist. The following table compares them with the schematic.
+
+=========================  ==========  ===================  ===================
+Bench, corner              Figure      Extracted core       Schematic
+=========================  ==========  ===================  ===================
+vref, tt                   Vref        1.1954 V (0.380%)    1.1955 V (0.379%)
+vref, tt                   supply      29.14 uA             29.2 uA
+vref, slow_cold            error       0.096%
+vref, fast_hot             error       0.835%               0.834%
+startup, slow_cold         settling    43.0 us              42.8 us
+startup_off, slow_cold     settling    38.5 us
+psr, tt                    DC          -99.9 dB             -100.6 dB
+psr, tt                    band        -46.6 dB             -46.8 dB
+loop, tt                   margin      76.2 deg             76.3 deg
+=========================  ==========  ===================  ===================
+
+The schematic figures at tt for psr and loop are from the same command with
+``--schematic``, the others from the CI run in the README. The startup figure
+is the 10 us ramp. The locked row
+core_vref of signoff/core.toml gives 0.835% at worst (fast_hot) with the
+extracted core.
