@@ -71,7 +71,7 @@ top = layout.create_cell("bandgap_core")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 pin_layer = {name: layout.layer(*number) for name, number in PINS.items()}
 
-library = layout.read(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+layout.read(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
 npn = layout.cell("npn13G2")
 for cell in list(layout.top_cells()):
     if cell.cell_index() not in (top.cell_index(), npn.cell_index()):
@@ -90,14 +90,6 @@ def device(name, **parameters):
     if key not in pcells:
         pcells[key] = layout.create_cell(name, "SG13_dev", parameters)
     return pcells[key]
-
-
-def shapes_of(cell, name):
-    return db.Region(cell.begin_shapes_rec(layer[name])).merged()
-
-
-def dbox(region):
-    return region.bbox().to_dtype(layout.dbu)
 
 
 # -----------------------------------------------------------------------------
@@ -186,18 +178,16 @@ def resistor_pattern():
     counts = {"R1a": R1A_UNITS, "R1b": R1B_UNITS, "R3": R3_UNITS}
     halves = {name: count // 2 for name, count in counts.items()}
     left, placed = [], {name: 0 for name in counts}
-    total = sum(halves.values())
-    for index in range(total):
+    for _ in range(sum(halves.values())):
         # pick the resistor furthest behind its even share of the half row
         name = min(halves, key=lambda n: (placed[n] + 1) / halves[n] if halves[n] else 9e9)
         placed[name] += 1
         left.append(name)
-    centre = ["R2"] * R2_UNITS
+    # odd units left over go beside R2, alternately right and left
+    middle = ["R2"] * R2_UNITS
     for name, count in counts.items():
         if count % 2:
-            centre.append(name)
-    centre = sorted(centre, key=lambda n: n != "R2")
-    middle = centre[len(centre) // 2:][::-1] + centre[: len(centre) // 2] if len(centre) > R2_UNITS else centre
+            middle = middle + [name] if len(middle) % 2 else [name] + middle
     return ["dummy"] + left + middle + left[::-1] + ["dummy"]
 
 
