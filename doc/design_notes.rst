@@ -330,3 +330,23 @@ The schematic figures at tt for psr and loop are from the same command with
 is the 10 us ramp. The locked row
 core_vref of signoff/core.toml gives 0.835% at worst (fast_hot) with the
 extracted core.
+
+The extracted core is slower to simulate, because of its 1,400 coupling
+capacitors, the 64 dummy bipolars and the self-heating nodes. The following
+table gives the wall time of single runs on one core.
+
+=========================  ==============  ==============  =====================
+Bench, corner              Extracted core  Schematic       Extracted, selft=0
+=========================  ==============  ==============  =====================
+loop, tt                   124 s           16 s            71 s
+psr, tt                    71 s            15 s
+startup, slow_cold         113 s
+trim, slow_cold, one part  97 s            about 40 s      70 s
+=========================  ==============  ==============  =====================
+
+The last column comes from a copy of the project outside the repository, with
+selft=0 added by hand to every npn13G2 line of the extracted netlist and set
+as its extracted key. Its figures equal those of the default netlist (trimmed
+error 0.055% against 0.056%, 18.6 ppm/C in both). At 97 s a part, the trim
+bench over its 90 parts needs about 145 CPU minutes on the extracted core,
+against 60 on the schematic.
