@@ -150,6 +150,9 @@ kept as a row of signoff/pentatrim.toml or listed in signoff/pending.
        models, which judges the schematic, and no configuration checks DRC or
        LVS of bandgap_core.
      - high
-     - Not built yet: the drawn core, its configuration of kind analog and
-       its CPU budget are listed in signoff/pending.
-     - signoff/pending (core_layout, core_configuration)
+     - The core is drawn (layout/bandgap_core.py). signoff/core.toml, of kind
+       analog, checks its DRC, LVS and extraction and runs core_vref on it,
+       and signoff/pentatrim.toml simulates the extracted core in every row.
+       The extracted core slows the benches (design notes, section 5.5).
+     - signoff run signoff/core.toml, and every row of
+       signoff/pentatrim.toml

@@ -102,6 +102,11 @@ and the phase margin. `make test` is the test command: it checks the generated n
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs what it uses
 and calls `make test`.
 
+`make layout` draws the core into `build/gds/bandgap_core.gds` with the KLayout Python module of the machine
+(`$PYTHON_EXE`), and `make picture` renders `doc/bandgap_core.png` from it. `signoff run signoff/core.toml` checks
+the drawn core (DRC, LVS, extraction) and runs its row with the extracted core, and `signoff extract
+signoff/core.toml bandgap_core` runs the LVS match alone in seconds.
+
 Design benches that no row uses (the unit device, the amplifier and trim network alone, the loop error map) run
 one at a time, for example `signoff sim signoff/pentatrim.toml device_vbe --corner tt`.
 
