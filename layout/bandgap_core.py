@@ -108,10 +108,10 @@ def vline(name, x, y1, y2, width):
     box(name, x - width / 2, y1, x + width / 2, y2)
 
 
-def via(x, y, lower, upper, pad=0.4):
-    """Stacked vias from metal `lower` to `upper` (1 to 5) with square pads."""
+def via(x, y, lower, upper, pad=(0.4, 0.4)):
+    """Stacked vias from metal `lower` to `upper` (1 to 5) with pads of pad (x, y)."""
     for level in range(lower, upper + 1):
-        box(METALS[level - 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        box(METALS[level - 1], x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
     for level in range(lower, upper):
         box(VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
@@ -173,52 +173,37 @@ def mirror_pattern():
     return ["dummy"] + left + ["E"] * COPY_FINGERS + right + ["dummy"]
 
 
-def resistor_pattern():
-    """One row of unit strips: R1a, R1b and R3 interleaved and mirrored about R2."""
-    counts = {"R1a": R1A_UNITS, "R1b": R1B_UNITS, "R3": R3_UNITS}
-    halves = {name: count // 2 for name, count in counts.items()}
-    left, placed = [], {name: 0 for name in counts}
-    for _ in range(sum(halves.values())):
-        # pick the resistor furthest behind its even share of the half row
-        name = min(halves, key=lambda n: (placed[n] + 1) / halves[n] if halves[n] else 9e9)
+def resistor_rows():
+    """Two rows of unit strips, each resistor point-symmetric about the block centre.
+
+    A strip in row 0, column i pairs with row 1, column N-1-i. Odd units left
+    over take the pairs next to the centre, R2 the pairs nearest it, and the
+    other resistors share the remaining columns of row 0 in proportion.
+    """
+    counts = {"R1a": R1A_UNITS, "R1b": R1B_UNITS, "R2": R2_UNITS, "R3": R3_UNITS}
+    columns = (sum(counts.values()) + 1) // 2
+    order = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
+    rows = [[None] * columns, [None] * columns]
+
+    leftovers = [name for name, count in counts.items() if count % 2]
+    if len(leftovers) % 2:
+        leftovers.append("dummy")
+    for index in range(0, len(leftovers), 2):
+        column = order.pop(0)
+        rows[0][column], rows[1][columns - 1 - column] = leftovers[index], leftovers[index + 1]
+    for _ in range(counts["R2"] // 2):
+        column = order.pop(0)
+        rows[0][column] = rows[1][columns - 1 - column] = "R2"
+
+    pairs = {name: counts[name] // 2 for name in ("R1a", "R1b", "R3")}
+    placed = {name: 0 for name in pairs}
+    for column in sorted(order):
+        # the resistor furthest behind its share of the row
+        name = min(pairs, key=lambda n: (placed[n] + 1) / pairs[n] if pairs[n] else 9e9)
         placed[name] += 1
-        left.append(name)
-    # odd units left over go beside R2, alternately right and left
-    middle = ["R2"] * R2_UNITS
-    for name, count in counts.items():
-        if count % 2:
-            middle = middle + [name] if len(middle) % 2 else [name] + middle
-    return ["dummy"] + left + middle + left[::-1] + ["dummy"]
-
-
-# =============================================================================
-# Resistor row geometry, shared by the drops that must miss its risers
-# =============================================================================
-
-R_PITCH = 1.3
-TRACK = 0.9                                 # pitch of the Metal2 routing lines
-R_X, R_Y = 2.0, 6.1
-TRACKS = {"R1a": 0, "R1b": 1, "R2": 2, "R3": 3}
-TERMINALS = {"R1a": ("vss", "x"), "R1b": ("vss", "y"), "R2": ("y", "z"), "R3": ("vss", "vbg")}
-HEAD = {"bottom": R_Y - 0.28, "top": R_Y + UNIT_R_L + 0.28}
-
-
-def track_y(side, index):
-    if side == "bottom":
-        return R_Y - 1.3 - index * TRACK
-    return R_Y + UNIT_R_L + 1.3 + index * TRACK
-
-
-VSS_TRACK = track_y("bottom", len(TRACKS)) - 0.2
-
-
-def strip_x(index):
-    return R_X + 1.0 + index * R_PITCH + UNIT_R_W / 2
-
-
-def between(x):
-    """Nearest x halfway between two resistor strips, for drops that must miss the risers."""
-    return strip_x(math.floor((x - strip_x(0)) / R_PITCH)) + R_PITCH / 2
+        rows[0][column] = rows[1][columns - 1 - column] = name
+    assert placed == pairs
+    return [["dummy"] + row + ["dummy"] for row in rows]
 
 
 # =============================================================================
@@ -229,14 +214,14 @@ CELL_W, CELL_H = 6.7, 7.11
 CELL_X0, CELL_Y0 = 3.35, 3.33              # origin of npn13G2 inside its cell box
 COLUMNS, ROWS = ARRAY_COLUMNS + 2, ARRAY_ROWS + 2
 
-ARRAY_X, ARRAY_Y = 6.0, 40.5                # lower left corner of the dummy ring
+ARRAY_X, ARRAY_Y = 2.5, 2.5                 # lower left corner of the dummy ring
 ARRAY_RIGHT = ARRAY_X + COLUMNS * CELL_W
 ARRAY_TOP = ARRAY_Y + ROWS * CELL_H
 TIE_GAP, TIE_W = 0.7, 1.2                  # substrate ring around the array
 RING_IN = (ARRAY_X - TIE_GAP, ARRAY_Y - TIE_GAP, ARRAY_RIGHT + TIE_GAP, ARRAY_TOP + TIE_GAP)
 RING_OUT = (RING_IN[0] - TIE_W, RING_IN[1] - TIE_W, RING_IN[2] + TIE_W, RING_IN[3] + TIE_W)
-X_BUS = between(RING_OUT[2] + 2.0)
-Z_BUS = X_BUS + 2 * R_PITCH
+X_BUS = RING_OUT[2] + 2.0                  # Metal5 buses of x and z
+Z_BUS = X_BUS + 2.0
 ROW_X_OFFSET, ROW_Z_OFFSET = -0.6, 0.6     # x and z Metal3 rows about the emitter
 
 
@@ -298,8 +283,8 @@ def draw_array():
         _, y = cell_origin(0, row)
         hline("Metal3", first + 1.3, X_BUS + 0.3, y + ROW_X_OFFSET, 0.5)
         hline("Metal3", first + 1.3, Z_BUS + 0.3, y + ROW_Z_OFFSET, 0.5)
-        via(X_BUS, y + ROW_X_OFFSET, 3, 4)
-        via(Z_BUS, y + ROW_Z_OFFSET, 3, 4)
+        via(X_BUS, y + ROW_X_OFFSET, 3, 5)
+        via(Z_BUS, y + ROW_Z_OFFSET, 3, 5)
     _, bottom = cell_origin(0, 1)
     _, upper = cell_origin(0, ROWS - 2)
     return bottom, upper
@@ -318,8 +303,9 @@ assert abs(COPY_W / COPY_FINGERS - MIRROR_FINGER_W) < 1e-9, "mirror and copy fin
 FINGER_GAP = 0.6
 PITCH = max(MIRROR_FINGER_W, CASCODE_FINGER_W) + FINGER_GAP
 
+TRACK = 0.9                                 # pitch of the Metal2 routing lines
 BLOCK_X = Z_BUS + 8.0                       # left edge of the n-well
-BLOCK_Y = ARRAY_Y - 1.9
+BLOCK_Y = RING_OUT[1]
 
 
 def finger(kind, width, length, x_centre, y_bottom):
@@ -424,11 +410,12 @@ def draw_mirrors():
         "left": left_edge, "right": right_edge, "copy": reach["E"][0],
         "gate": gate_y, "vcas": vcas_y, "d5": channel[4], "outputs": outputs,
         "mirror_y": mirror_y, "cascode_y": cascode_y, "tie_low": tie_low, "tie_high": tie_high,
+        "well_top": tie_high + 2.0,
     }
 
 
 # =============================================================================
-# Cascode bias: XMB in the mirror well, XMN5 and XMN6, and the MIM XCB
+# Cascode bias: XMB in the mirror well, XMN5 and XMN6
 # =============================================================================
 
 def draw_bias(mirrors):
@@ -470,91 +457,146 @@ def draw_bias(mirrors):
     via(pads[0], d5_y, 1, 2)
     hline("Metal2", mirrors["copy"] - 0.2, pads[0] + 0.2, d5_y, 0.4)
 
-    # XCB from vcas (Metal5 plate) to vdd (TopMetal1 plate)
-    cap = device("cmim", w=um(BIAS_CAP_W), l=um(BIAS_CAP_L))
-    cap_x, cap_y = right - BIAS_CAP_W + 4.0, mirrors["tie_high"] + 6.0
-    place(cap, cap_x, cap_y)
-    tab = cap_x + BIAS_CAP_W + 2.0
-    box("Metal5", cap_x + BIAS_CAP_W, cap_y, tab + 0.4, cap_y + 1.0)
-    via(tab, cap_y + 0.5, 2, 5)
-    vline("Metal2", tab, vcas_y - 0.3, cap_y + 0.7, 0.6)
-    hline("Metal2", mirrors["right"], max(tab, nmos[1]) + 0.3, vcas_y, 0.6)
-    drop = cap_x - 3.0
-    box("TopMetal1", drop - 1.0, cap_y + 2.0, cap_x + 2.0, cap_y + 4.0)
-    box("TopMetal1", drop - 1.0, mirrors["tie_high"] - 0.5, drop + 1.0, cap_y + 4.0)
-    box("TopVia1", drop - 0.21, mirrors["tie_high"] + 0.29, drop + 0.21, mirrors["tie_high"] + 0.71)
-    box("Metal5", drop - 0.4, mirrors["tie_high"] + 0.1, drop + 0.4, mirrors["tie_high"] + 0.9)
-    via(drop, mirrors["tie_high"] + 0.5, 1, 5)
-    return {"vss": ((low + high) / 2, tie_low + 0.5), "right": pads[0] + 3.0}
+    hline("Metal2", mirrors["right"], nmos[1] + 0.3, vcas_y, 0.6)
+    return {"vss": ((low + high) / 2, tie_low + 0.5), "right": pads[0] + 3.0, "vcas_end": nmos[1]}
 
 
 # =============================================================================
-# Resistor row
+# Resistor block
 # =============================================================================
 
-def draw_resistors():
-    pattern = resistor_pattern()
+R_PITCH   = 1.3
+TRACKS    = {"R1a": 0, "R1b": 1, "R2": 2, "R3": 3}
+TERMINALS = {"R1a": ("vss", "x"), "R1b": ("vss", "y"), "R2": ("y", "z"), "R3": ("vss", "vbg")}
+OFFSET    = (-0.3, 0.3)                     # stubs and risers of row 0 and row 1 beside the strip centre
+SLOT      = (0.3, 0.5)                      # via pads on the stubs and risers
+
+
+def draw_resistors(x0, y0):
+    """Draws the block from its lower left corner and returns its risers and top."""
+    rows = resistor_rows()
     unit = device("rppd", w=um(UNIT_R_W), l=um(UNIT_R_L), b="0")
-    for index in range(len(pattern)):
-        place(unit, strip_x(index) - UNIT_R_W / 2, R_Y)
-    hline("Metal2", strip_x(0) - 2.5, strip_x(len(pattern) - 1) + 2.5, VSS_TRACK, 0.8)
+    count = len(rows[0])
 
-    def stub(x, side, y):
-        vline("Metal1", x, min(y, HEAD[side]), max(y, HEAD[side]), 0.3)
-        via(x, y, 1, 2)
+    # routing heights: below row 0, between the rows, above row 1
+    bottom_vss = y0 + 0.5
+    bottom = [y0 + 1.5 + index * TRACK for index in range(4)]
+    strip_y = [bottom[-1] + 1.2]
+    middle = [strip_y[0] + UNIT_R_L + 1.5 + index * TRACK for index in range(13)]
+    strip_y.append(middle[-1] + 1.2)
+    top = [strip_y[1] + UNIT_R_L + 1.5 + index * TRACK for index in range(4)]
+    top_vss = top[-1] + TRACK + 0.1
 
-    # dummies: both heads on vss
-    for index, sign in ((0, -1), (len(pattern) - 1, 1)):
-        x = strip_x(index)
-        stub(x, "bottom", VSS_TRACK)
-        outer = x + sign * 1.2
-        box("Metal1", x, HEAD["top"] - 0.15, outer, HEAD["top"] + 0.15)
-        vline("Metal1", outer, VSS_TRACK, HEAD["top"] + 0.15, 0.3)
-        via(outer, VSS_TRACK, 1, 2)
+    def strip_x(column):
+        return x0 + 2.0 + column * R_PITCH + UNIT_R_W / 2
 
-    # series chains, alternating top and bottom links
-    risers = []
-    for name, track in TRACKS.items():
-        units = [strip_x(index) for index, kind in enumerate(pattern) if kind == name]
-        for step in range(len(units) - 1):
-            side = "top" if step % 2 == 0 else "bottom"
-            y = track_y(side, track)
-            stub(units[step], side, y)
-            stub(units[step + 1], side, y)
-            hline("Metal2", units[step], units[step + 1], y, 0.4)
-        start, end = TERMINALS[name]
-        end_side = "top" if len(units) % 2 else "bottom"
-        for net, x, side in ((start, units[0], "bottom"), (end, units[-1], end_side)):
+    def head(row, side):
+        return strip_y[row] - 0.28 if side == "bottom" else strip_y[row] + UNIT_R_L + 0.28
+
+    def track(row, side, kind, name=None):
+        if kind == "vss":
+            return {(0, "bottom"): bottom_vss, (1, "top"): top_vss}.get((row, side), middle[8])
+        if kind == "cross":
+            return middle[4 + TRACKS[name]]
+        if row == 0:
+            return bottom[TRACKS[name]] if side == "bottom" else middle[TRACKS[name]]
+        return middle[9 + TRACKS[name]] if side == "bottom" else top[TRACKS[name]]
+
+    def stub(row, column, side, y):
+        x = strip_x(column) + OFFSET[row]
+        vline("Metal1", x, min(y, head(row, side)), max(y, head(row, side)), 0.3)
+        via(x, y, 1, 2, SLOT)
+        return x
+
+    for row in (0, 1):
+        for column in range(count):
+            place(unit, strip_x(column) - UNIT_R_W / 2, strip_y[row])
+        for column in (0, count - 1):
+            for side in ("bottom", "top"):
+                stub(row, column, side, track(row, side, "vss"))
+
+    # vss tracks, joined at the left end
+    left = x0 + 0.6
+    for y in (bottom_vss, middle[8], top_vss):
+        hline("Metal2", left - 0.3, strip_x(count - 1) + 0.6, y, 0.6)
+        via(left, y, 2, 3)
+    vline("Metal3", left, bottom_vss, top_vss, 0.4)
+    risers = [("vss", left, bottom_vss)]
+
+    # series chains: row 0 left to right, then row 1 right to left
+    for name in TRACKS:
+        chain = [(0, column) for column in range(count) if rows[0][column] == name]
+        first_row = len(chain)
+        chain += [(1, column) for column in reversed(range(count)) if rows[1][column] == name]
+        side = "bottom" if first_row % 2 else "top"
+        entry = side
+        for index, (row, column) in enumerate(chain):
+            exit_side = "top" if side == "bottom" else "bottom"
+            if index + 1 < len(chain):
+                next_row, next_column = chain[index + 1]
+                if next_row == row:
+                    y = track(row, exit_side, "link", name)
+                    next_side = exit_side
+                else:
+                    assert exit_side == "top"
+                    y = track(row, exit_side, "cross", name)
+                    next_side = "bottom"
+                x1 = stub(row, column, exit_side, y)
+                x2 = stub(next_row, next_column, next_side, y)
+                hline("Metal2", min(x1, x2) - 0.15, max(x1, x2) + 0.15, y, 0.4)
+                side = next_side
+        ends = ((chain[0], entry, TERMINALS[name][0]), (chain[-1], exit_side, TERMINALS[name][1]))
+        for (row, column), end_side, net in ends:
             if net == "vss":
-                assert side == "bottom"
-                stub(x, side, VSS_TRACK)
+                stub(row, column, end_side, track(row, end_side, "vss"))
             else:
-                via(x, HEAD[side], 1, 3)
-                risers.append((net, x, HEAD[side]))
-    return risers
+                x, y = strip_x(column) + OFFSET[row], head(row, end_side)
+                via(x, y, 1, 3, SLOT)
+                risers.append((net, x, y))
+    return risers, top_vss + 0.5, strip_x(count - 1) + 1.0
 
 
 # =============================================================================
-# Channel between the resistor row and the blocks above
+# Channel between the mirror block and the resistor block
 # =============================================================================
 
-CHANNEL = {name: 31.5 + index * 1.4 for index, name in enumerate(["vss", "x", "y", "z", "vbg"])}
-
-
-def draw_channel(risers, drops):
-    """Risers and drops run on Metal3, the channel lines on Metal4."""
-    reach = {name: [] for name in CHANNEL}
-    for net, x, y in risers:
-        vline("Metal3", x, y, CHANNEL[net] + 0.2, 0.4)
-        via(x, CHANNEL[net], 3, 4)
-        reach[net].append(x)
-    for net, x, y in drops:
-        vline("Metal3", x, CHANNEL[net] - 0.2, y, 0.4)
-        via(x, CHANNEL[net], 3, 4)
+def draw_channel(channel, connections):
+    """Vertical connections run on Metal3 and the channel lines on Metal4."""
+    reach = {name: [] for name in channel}
+    for net, x, y in connections:
+        vline("Metal3", x, min(y, channel[net]) - 0.2, max(y, channel[net]) + 0.2, 0.4)
+        via(x, channel[net], 3, 4)
         reach[net].append(x)
     for net, xs in reach.items():
-        hline("Metal4", min(xs) - 0.3, max(xs) + 0.3, CHANNEL[net], 0.6)
+        hline("Metal4", min(xs) - 0.3, max(xs) + 0.3, channel[net], 0.6)
     return reach
+
+
+def channel_lines(bottom):
+    """Lines from vss to vbg, moved up until the x line clears the pads of the z bus."""
+    z_pads = [cell_origin(0, row)[1] + ROW_Z_OFFSET for row in range(1, ROWS - 1)]
+    while min(abs(bottom + 1.4 - y) for y in z_pads) < 0.8:
+        bottom += 0.1
+    return {name: bottom + index * 1.4 for index, name in enumerate(["vss", "x", "y", "z", "vbg"])}
+
+
+# =============================================================================
+# MIM of the cascode bias
+# =============================================================================
+
+def draw_cap(x, y, vcas_x, vcas_y, vdd_x, vdd_y):
+    """XCB with its Metal5 plate on vcas and its TopMetal1 plate on vdd."""
+    cap = device("cmim", w=um(BIAS_CAP_W), l=um(BIAS_CAP_L))
+    place(cap, x, y)
+    box("Metal5", x + BIAS_CAP_W, y, vcas_x + 0.4, y + 1.0)
+    via(vcas_x, y + 0.5, 2, 5)
+    vline("Metal2", vcas_x, vcas_y - 0.3, y + 0.7, 0.6)
+
+    box("TopMetal1", vdd_x - 1.0, y + 2.0, x + 2.0, y + 4.0)
+    box("TopMetal1", vdd_x - 1.0, vdd_y - 1.0, vdd_x + 1.0, y + 4.0)
+    box("TopVia1", vdd_x - 0.21, vdd_y - 0.21, vdd_x + 0.21, vdd_y + 0.21)
+    box("Metal5", vdd_x - 0.4, vdd_y - 0.4, vdd_x + 0.4, vdd_y + 0.4)
+    via(vdd_x, vdd_y, 1, 5)
 
 
 # =============================================================================
@@ -565,41 +607,46 @@ def main():
     array_bottom, array_top = draw_array()
     mirrors = draw_mirrors()
     bias = draw_bias(mirrors)
-    risers = draw_resistors()
 
-    drops = []
+    channel = channel_lines(mirrors["well_top"] + 1.5)
+    risers, block_top, block_right = draw_resistors(BLOCK_X, channel["vbg"] + 1.5)
+    connections = list(risers)
 
-    # array buses
+    # array buses on Metal5, over the channel lines
     for net, x in (("x", X_BUS), ("z", Z_BUS)):
-        vline("Metal4", x, RING_OUT[1] + 0.5, array_top + 0.5, 0.6)
-        via(x, RING_OUT[1] + 0.5, 3, 4)
-        drops.append((net, x, RING_OUT[1] + 0.5))
+        vline("Metal5", x, min(array_bottom, channel[net]) - 0.5, array_top + 0.5, 0.6)
+        via(x, channel[net], 4, 5)
+    reach_left = {"x": X_BUS, "z": Z_BUS}
 
-    # vss: array ring, resistor track and the bias NMOS ties
-    x = between(ARRAY_X + 20.0)
-    via(x, (RING_OUT[1] + RING_IN[1]) / 2, 2, 3)
-    drops.append(("vss", x, (RING_OUT[1] + RING_IN[1]) / 2))
-    x = strip_x(0) - 2.0
-    via(x, VSS_TRACK, 2, 3)
-    risers.append(("vss", x, VSS_TRACK))
+    # vss: array ring along the bottom to the bias NMOS tie, which rises to the channel
     x, y = bias["vss"]
+    box("Metal2", RING_OUT[0], RING_OUT[1], x + 0.3, y + 0.2)
     via(x, y, 1, 3)
-    drops.append(("vss", x, y))
+    connections.append(("vss", x, y))
 
-    # cascode outputs to the channel
+    # cascode outputs rise to the channel at the left of the well
     for index, net in enumerate(["x", "y", "vbg"]):
-        x = between(BLOCK_X - 1.0 - index * R_PITCH)
+        x = BLOCK_X - 1.0 - index * 1.2
         y = mirrors["outputs"][index]
         hline("Metal2", x - 0.2, mirrors["left"], y, 0.4)
         via(x, y, 2, 3)
-        drops.append((net, x, y))
+        connections.append((net, x, y))
     hline("Metal2", BLOCK_X - 0.5, mirrors["left"], mirrors["outputs"][3], 0.4)
 
-    reach = draw_channel(risers, drops)
+    reach = draw_channel(channel, connections)
+    for net, x in reach_left.items():
+        hline("Metal4", x - 0.3, min(reach[net]), channel[net], 0.6)
+
+    # bias capacitor above the resistor block
+    vcas_x = max(block_right, bias["right"]) + 1.5
+    draw_cap(vcas_x - BIAS_CAP_W - 3.0, block_top + 1.5, vcas_x, mirrors["vcas"],
+             mirrors["right"] - 4.0, mirrors["tie_high"] + 0.5)
+    hline("Metal2", bias["vcas_end"], vcas_x + 0.3, mirrors["vcas"], 0.6)
 
     # ports
-    for net in CHANNEL:
-        label(net, "Metal4", min(reach[net]), CHANNEL[net])
+    for net in ("x", "y", "z", "vbg"):
+        label(net, "Metal4", reach_left.get(net, min(reach[net])), channel[net])
+    label("vss", "Metal2", RING_OUT[2] + 1.0, RING_OUT[1] + 0.6)
     label("gate", "Metal2", mirrors["left"] - 0.5, mirrors["gate"])
     label("ibias", "Metal2", BLOCK_X, mirrors["outputs"][3])
     label("vdd", "Metal1", mirrors["left"], mirrors["tie_low"] + 0.5)
