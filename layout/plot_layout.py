@@ -4,6 +4,7 @@
 # Run as: klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd png=PNG
 
 import os
+import sys
 
 import pya
 
@@ -13,7 +14,8 @@ WIDTH = 900
 gds = globals().get("gds", "build/gds/bandgap_core.gds")
 png = globals().get("png", "doc/bandgap_core.png")
 if not os.path.exists(gds):
-    raise SystemExit(f"plot_layout: no layout at {gds}")
+    print(f"plot_layout: no layout at {gds}", file=sys.stderr)
+    sys.exit(1)
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

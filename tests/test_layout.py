@@ -1,0 +1,116 @@
+# =============================================================================
+# test_layout.py   arrangements and output of the core layout script
+# =============================================================================
+
+import importlib.util
+import shutil
+import subprocess
+
+import klayout.db as klayout_db
+import pytest
+
+from conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def core():
+    spec = importlib.util.spec_from_file_location("bandgap_core_layout", ROOT / "layout" / "bandgap_core.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# -----------------------------------------------------------------------------
+# Arrangements
+# -----------------------------------------------------------------------------
+
+def test_q1_spread_one_a_block(core):
+    sites = core.q1_sites()
+    assert len(sites) == 24
+    blocks = {(column // 3, row // 3) for column, row in sites}
+    assert len(blocks) == 24
+    assert sum(column for column, _ in sites) / 24 == pytest.approx(5.5)
+    assert sum(row for _, row in sites) / 24 == pytest.approx(8.5)
+
+
+def test_q1_count_that_cannot_be_centred_fails(core, monkeypatch):
+    monkeypatch.setattr(core, "Q1_UNITS", 25)
+    with pytest.raises(AssertionError):
+        core.q1_sites()
+
+
+def test_mirror_pattern_is_symmetric_with_end_dummies(core):
+    pattern = core.mirror_pattern()
+    assert pattern[0] == pattern[-1] == "dummy"
+    assert pattern == pattern[::-1]
+    assert pattern[len(pattern) // 2] == "E"
+    assert [pattern.count(leg) for leg in "ABCD"] == [4, 4, 4, 4]
+    assert pattern[1:5] == ["A", "B", "C", "D"]
+
+
+def test_resistor_rows_hold_every_unit_in_common_centroid(core):
+    rows = core.resistor_rows()
+    assert all(row[0] == row[-1] == "dummy" for row in rows)
+    columns = len(rows[0]) - 2
+    counts = {"R1a": 48, "R1b": 48, "R2": 3, "R3": 55}
+    for name, count in counts.items():
+        places = [(column, row) for row in (0, 1) for column in range(columns) if rows[row][column + 1] == name]
+        assert len(places) == count
+        centre = sum(column for column, _ in places) / count
+        assert centre == pytest.approx((columns - 1) / 2, abs=0.5 / count + 1e-9)
+    middle = (columns - 1) // 2
+    assert rows[0][middle + 1] == "R2"
+    unpaired = [column for column in range(columns) if rows[0][column + 1] != rows[1][columns - column]]
+    assert unpaired == [middle]
+
+
+def test_resistor_rows_take_four_odd_counts_and_refuse_a_negative_one(core, monkeypatch):
+    monkeypatch.setattr(core, "R1A_UNITS", 47)
+    monkeypatch.setattr(core, "R1B_UNITS", 49)
+    rows = core.resistor_rows()
+    assert sum(row.count("R1a") for row in rows) == 47
+    monkeypatch.setattr(core, "R2_UNITS", -1)
+    with pytest.raises(Exception):
+        core.resistor_rows()
+
+
+# -----------------------------------------------------------------------------
+# Drawn layout
+# -----------------------------------------------------------------------------
+
+def test_layout_places_every_device(core, tmp_path, monkeypatch):
+    target = tmp_path / "bandgap_core.gds"
+    monkeypatch.setattr(core, "OUTPUT", target)
+    core.main()
+    layout = klayout_db.Layout()
+    layout.read(str(target))
+    top = layout.top_cell()
+    assert top.name == "bandgap_core"
+    instances = {}
+    for instance in top.each_inst():
+        name = instance.cell.name.split("$")[0]
+        instances[name] = instances.get(name, 0) + 1
+    assert instances["npn13G2"] == 14 * 20
+    assert instances["rppd"] == 2 * (77 + 2)
+    assert instances["pmosHV"] == 19 + 18 + 1
+    assert instances["nmosHV"] == 2
+    assert instances["cmim"] == 1
+    labels = set()
+    for number in (8, 10, 30, 50):
+        iterator = top.begin_shapes_rec(layout.layer(number, 2))
+        while not iterator.at_end():
+            if iterator.shape().is_text():
+                labels.add(iterator.shape().text_string)
+            iterator.next()
+    assert labels == {"vdd", "vss", "gate", "x", "y", "z", "vbg", "ibias"}
+
+
+def test_picture_of_a_missing_layout_fails(tmp_path):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", str(ROOT / "layout" / "plot_layout.py"),
+         "-rd", f"gds={tmp_path / 'none.gds'}", "-rd", f"png={tmp_path / 'none.png'}"],
+        capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert not (tmp_path / "none.png").exists()
