@@ -204,36 +204,47 @@ The picture below is made by ``make picture``.
 5.1 Floorplan
 -------------
 
-The block measures 211.8 um by 184.1 um (38,998 um2, the area figure of
-``signoff run signoff/core.toml``). The following table lists its parts.
+The block measures 216.5 um by 146.2 um (31,652 um2, the area figure of
+``signoff run signoff/core.toml``). The bipolar array fills the left side and
+sets the height. The mirror rows sit at the bottom right, with the resistor
+block above them and the MIM above the resistors. The following table lists
+the parts.
 
 ==================  ===================================  =====================================================
 Part                Place                                Arrangement
 ==================  ===================================  =====================================================
 Q1, Q2              left, 93.8 x 142.2 um                14 x 20 cells: 12 x 18 active sites and a ring of
                                                          dummies with emitter, base and collector on vss
-M1 to M5            right, lower row                     19 fingers of 3.5u/10u: dummy, ABCD DCBA, M5,
+M1 to M5            bottom right, lower row              19 fingers of 3.5u/10u: dummy, ABCD DCBA, M5,
                                                          ABCD DCBA, dummy, one gate band, one n-well on vdd
-MC1 to MC4          right, upper row                     3.5u/2u fingers above their mirror fingers, the
+MC1 to MC4          bottom right, upper row              3.5u/2u fingers above their mirror fingers, the
                                                          place above M5 left empty, dummies at the ends
 XMB                 right end of the n-well              1u/9u diode from vdd
 XMN5, XMN6          right of the n-well                  2u/8u on one gate band, ptap beside them
-XCB                 above the rows                       20 x 20 um MIM, Metal5 plate on vcas
-R1a, R1b, R2, R3    bottom, one row of 156 strips        1u x 19.4u rppd at 1.3 um pitch, a dummy at each end
+R1a, R1b, R2, R3    above the mirrors, 104 x 64 um       two rows of 79 rppd strips (1u x 19.4u) at 1.3 um
+                                                         pitch, a dummy at each end of each row
+XCB                 top right                            20 x 20 um MIM, Metal5 plate on vcas
 ==================  ===================================  =====================================================
 
 Q1 takes the centre site of every 3 x 3 block of the active sites (columns 1,
 4, 7, 10 and rows 1, 4, ... 16), so its 24 units are spread evenly and their
-centroid is the centre of the array in both axes. The resistor row holds R1a,
-R1b and R3 interleaved in the ratio of their counts on the left half and
-mirrored on the right, with R2 in the middle. R3's odd count leaves one unit
-beside R2, which moves its centroid by 0.02 strip pitches.
+centroid is the centre of the array in both axes.
+
+Each resistor is point-symmetric about the centre of the resistor block: the
+strip in row 0, column i has its partner in row 1, column 76 - i. R1a, R1b and
+R3 share the columns of row 0 in the ratio of their counts. R2 takes the
+columns next to the centre, and the odd units of R2 and R3 share the centre
+column, so the centroids of R1a, R1b and R3 lie at the centre (R3 within 0.3
+um) and that of R2 within 5.4 um of it. Each string runs along row 0 and back
+along row 1, its links alternating between the heads on Metal2 tracks of its
+own, and it crosses between the rows on a track of the middle channel.
 
 The emitters run on Metal2 columns to vss bars over the substrate ring. Each
 unit joins base and collector on Metal1 and lands on an x or a z row on
-Metal3, and the rows end on Metal4 buses at the right of the array. A channel
-of Metal4 lines (vss, x, y, z, vbg) runs between the resistor row and the
-blocks above. Every vertical connection into it is Metal3.
+Metal3, and the rows end on Metal5 buses at the right of the array. A channel
+of Metal4 lines (vss, x, y, z, vbg) runs between the mirror rows and the
+resistor block. Every vertical connection into it is Metal3, except the two
+Metal5 buses, which pass over it.
 
 5.2 Substrate ties and rails
 ----------------------------
@@ -242,14 +253,15 @@ The fixed npn13G2 cell carries a p+ ring with no contact. The script puts a
 column of contacts on both sides of every cell's ring and straps the abutted
 rings on Metal1 along each column boundary, so every unit sits inside
 contacted vss ties. A contacted ptap ring 1.2 um wide surrounds the array, and
-the bias NMOS have a ptap bus beside them. Every N+ area outside the n-well
-is meant to lie within 20 um of a contacted p+ tap on vss (LU.b).
+the bias NMOS have a ptap bus beside them, joined to the ring by a Metal2 strip
+along the bottom edge. Every N+ area outside the n-well is meant to lie within
+20 um of a contacted p+ tap on vss (LU.b).
 
-No rail is wider than 10 um, so the 0.6 um spacing of wide lines does not
-arise, and TopMetal2 is not used. A KLayout space check of the GDS (run once
-by hand, not part of the project) found no Metal1 space under 0.22 um and no
-Metal2 to Metal5 space under 0.24 um anywhere in the block, and no N+ area
-outside the n-well farther than 20 um from a contacted p+ tap.
+No rail is wider than 10 um except the MIM plates, so the 0.6 um spacing of
+wide lines does not arise, and TopMetal2 is not used. A KLayout space check of
+the GDS (run once by hand, not part of the project) found no Metal1 space under
+0.22 um and no Metal2 to Metal5 space under 0.24 um anywhere in the block, and
+no N+ area outside the n-well farther than 20 um from a contacted p+ tap.
 
 5.3 DRC and LVS failures
 ------------------------
@@ -277,11 +289,19 @@ signoff/core.toml bandgap_core`` and the kit's KLayout deck.
   One ThickGateOx area now covers both.
 * M2.c1: the band taps of XMB and the NMOS carried a Via1 with no Metal2 above
   it. Taps without a Metal2 line have no via.
+* The first floorplan put the resistors in one row of 156 strips, 203 um long,
+  below the whole block (38,998 um2). The two-row block above the mirrors,
+  104 um wide, takes 19% less area in all and shortens the span over which
+  the resistor ratios must hold.
+* M2.b: the vss strip along the bottom edge passed 0.1 um from the via stack
+  of the NMOS tie. The strip now covers the stack. Note that LVS cannot see a
+  break in this vss path, because the substrate joins every tie, so the metal
+  connection of the ties was traced separately in KLayout.
 
 5.4 Extraction
 --------------
 
-The extraction adds 1,435 fF of wiring capacitance in all (``signoff run
+The extraction adds 1,467 fF of wiring capacitance in all (``signoff run
 signoff/core.toml``, extracted layout, capacitance only). The following table
 gives the nets with the largest totals, each summed over its couplings from
 build/extracted/bandgap_core.spice.
@@ -289,12 +309,12 @@ build/extracted/bandgap_core.spice.
 =======  ===========  =================================================
 Net      Wiring, fF   Main part
 =======  ===========  =================================================
-z        422          Metal3 rows over the array, 111 fF of it to x
-x        263          Metal3 rows over the array
+z        430          Metal3 rows over the array, 111 fF of it to x
+x        250          Metal3 rows over the array
 gate     73           Metal2 line over the mirror band
-vcas     39           Metal2 line over the cascode band, MIM tab
-y        36           channel line and R1b, R2 risers
-vbg      27           channel line and R3 riser
+vcas     46           Metal2 lines over the cascode band and to the MIM
+y        32           channel line and R1b, R2 risers
+vbg      23           channel line and R3 riser
 ibias    13           Metal2 output line
 =======  ===========  =================================================
 
@@ -321,32 +341,33 @@ vref, fast_hot             error       0.835%               0.834%
 startup, slow_cold         settling    43.0 us              42.8 us
 startup_off, slow_cold     settling    38.5 us
 psr, tt                    DC          -99.9 dB             -100.6 dB
-psr, tt                    band        -46.6 dB             -46.8 dB
+psr, tt                    band        -46.7 dB             -46.8 dB
 loop, tt                   margin      76.2 deg             76.3 deg
+trim, slow_cold, nominal   error       0.056%, 18.6 ppm/C
 =========================  ==========  ===================  ===================
 
 The schematic figures at tt for psr and loop are from the same command with
 ``--schematic``, the others from the CI run in the README. The startup figure
-is the 10 us ramp. The locked row
-core_vref of signoff/core.toml gives 0.835% at worst (fast_hot) with the
-extracted core.
+is the 10 us ramp, and the trim figure is one part without mismatch
+(``--samples 0``). The locked row core_vref of signoff/core.toml gives 0.835%
+at worst (fast_hot) with the extracted core.
 
-The extracted core is slower to simulate, because of its 1,400 coupling
+The extracted core is slower to simulate, because of its 1,500 coupling
 capacitors, the 64 dummy bipolars and the self-heating nodes. The following
 table gives the wall time of single runs on one core.
 
 =========================  ==============  ==============  =====================
 Bench, corner              Extracted core  Schematic       Extracted, selft=0
 =========================  ==============  ==============  =====================
-loop, tt                   124 s           16 s            71 s
-psr, tt                    71 s            15 s
-startup, slow_cold         113 s
-trim, slow_cold, one part  97 s            about 40 s      70 s
+loop, tt                   118 s           16 s            71 s
+psr, tt                    67 s            15 s
+startup, slow_cold         121 s
+trim, slow_cold, one part  92 s            about 40 s      70 s
 =========================  ==============  ==============  =====================
 
-The last column comes from a copy of the project outside the repository, with
-selft=0 added by hand to every npn13G2 line of the extracted netlist and set
-as its extracted key. Its figures equal those of the default netlist (trimmed
-error 0.055% against 0.056%, 18.6 ppm/C in both). At 97 s a part, the trim
-bench over its 90 parts needs about 145 CPU minutes on the extracted core,
-against 60 on the schematic.
+The last column was run on the first floorplan (section 5.3), in a copy of the
+project outside the repository, with selft=0 added by hand to every npn13G2
+line of the extracted netlist and set as its extracted key. Its figures equal
+those of the default netlist (trimmed error 0.055% against 0.056%, 18.6 ppm/C
+in both). At 92 s a part, the trim bench over its 90 parts needs about 140 CPU
+minutes on the extracted core, against 60 on the schematic.
