@@ -221,7 +221,7 @@ MC1 to MC4          bottom right, upper row              3.5u/2u fingers above t
                                                          place above M5 left empty, dummies at the ends
 XMB                 right end of the n-well              1u/9u diode from vdd
 XMN5, XMN6          right of the n-well                  2u/8u on one gate band, ptap beside them
-R1a, R1b, R2, R3    above the mirrors, 104 x 64 um       two rows of 79 rppd strips (1u x 19.4u) at 1.3 um
+R1a, R1b, R2, R3    above the mirrors, 105 x 63 um       two rows of 79 rppd strips (1u x 19.4u) at 1.3 um
                                                          pitch, a dummy at each end of each row
 XCB                 top right                            20 x 20 um MIM, Metal5 plate on vcas
 ==================  ===================================  =====================================================
@@ -352,7 +352,7 @@ is the 10 us ramp, and the trim figure is one part without mismatch
 (``--samples 0``). The locked row core_vref of signoff/core.toml gives 0.835%
 at worst (fast_hot) with the extracted core.
 
-The extracted core is slower to simulate, because of its 1,500 coupling
+The extracted core is slower to simulate, because of its 1,583 coupling
 capacitors, the 64 dummy bipolars and the self-heating nodes. The following
 table gives the wall time of single runs on one core.
 
