@@ -334,12 +334,12 @@ def gate_band(x1, x2, y_bottom, length, taps, line=None):
     return middle
 
 
-def tie_dummy(centre, y_bottom, length, outward):
+def tie_dummy(centre, y_bottom, width, length, outward):
     """Dummy finger with gate, source and drain on the bottom vdd bus."""
-    edge = centre + outward * MIRROR_FINGER_W / 2
+    edge = centre + outward * (width / 2 + 0.18)
     band_low, band_high = y_bottom + 0.34, y_bottom + length + 0.34
-    box("GatPoly", edge, band_low, edge + outward * 0.8, band_high)
-    tap = edge + outward * 0.48
+    box("GatPoly", edge - outward * 0.18, band_low, edge + outward * 0.62, band_high)
+    tap = edge + outward * 0.3
     contacts(tap - 0.08, band_low + 0.35, tap + 0.08, band_high - 0.35)
     box("Metal1", tap + outward * 0.2, band_low + 0.3, centre, band_high - 0.3)
     box("Metal1", centre - 0.5, y_bottom + 0.07, centre + 0.5, y_bottom + length + 0.61)
@@ -385,13 +385,17 @@ def draw_mirrors():
     for x in (left_edge - 1.7, right_edge + 1.7):
         vline("Metal1", x, tie_low, tie_high + 1.0, 0.6)
 
+    # one pSD area over each row, whatever the finger widths
+    for bottom, width, length in ((mirror_y, MIRROR_FINGER_W, MIRROR_L), (cascode_y, CASCODE_FINGER_W, CASCODE_L)):
+        box("pSD", centres[0] - width / 2 - 0.4, bottom - 0.18, centres[-1] + width / 2 + 0.4, bottom + length + 0.86)
+
     # drains, cascode sources and dummies
     reach = {leg: [] for leg in "ABCDE"}
     for index, (centre, leg) in enumerate(zip(centres, pattern)):
         if leg == "dummy":
             outward = -1 if index == 0 else 1
-            tie_dummy(centre, mirror_y, MIRROR_L, outward)
-            tie_dummy(centre, cascode_y, CASCODE_L, outward)
+            tie_dummy(centre, mirror_y, MIRROR_FINGER_W, MIRROR_L, outward)
+            tie_dummy(centre, cascode_y, CASCODE_FINGER_W, CASCODE_L, outward)
             vline("Metal1", centre, mirror_top - 0.2, cascode_y + 0.23, 0.6)
             continue
         reach[leg].append(centre)
@@ -639,8 +643,9 @@ def main():
 
     # bias capacitor above the resistor block
     vcas_x = max(block_right, bias["right"]) + 1.5
-    draw_cap(vcas_x - BIAS_CAP_W - 3.0, block_top + 1.5, vcas_x, mirrors["vcas"],
-             mirrors["right"] - 4.0, mirrors["tie_high"] + 0.5)
+    cap_x = vcas_x - BIAS_CAP_W - 3.0
+    vdd_x = min(mirrors["right"] - 4.0, cap_x - 3.0)
+    draw_cap(cap_x, block_top + 1.5, vcas_x, mirrors["vcas"], vdd_x, mirrors["tie_high"] + 0.5)
     hline("Metal2", bias["vcas_end"], vcas_x + 0.3, mirrors["vcas"], 0.6)
 
     # ports
