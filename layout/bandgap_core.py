@@ -277,7 +277,7 @@ def draw_array():
             cx = RING_OUT[0] + 1.0 + index * 1.0
             box("Via1", cx - 0.095, (y1 + y2) / 2 - 0.095, cx + 0.095, (y1 + y2) / 2 + 0.095)
 
-    # x and z rows on Metal3, to their Metal4 buses at the right
+    # x and z rows on Metal3, to their Metal5 buses at the right
     first, _ = cell_origin(1, 0)
     for row in range(1, ROWS - 1):
         _, y = cell_origin(0, row)
@@ -288,8 +288,6 @@ def draw_array():
     _, bottom = cell_origin(0, 1)
     _, upper = cell_origin(0, ROWS - 2)
     return bottom, upper
-
-
 
 
 # =============================================================================
