@@ -554,7 +554,7 @@ def draw_resistors(x0, y0):
             else:
                 x, y = strip_x(column) + OFFSET[row], head(row, end_side)
                 via(x, y, 1, 3, SLOT)
-                risers.append((net, x, y))
+                risers.append((net, x, y, SLOT[0]))
     return risers, top_vss + 0.5, strip_x(count - 1) + 1.0
 
 
@@ -565,8 +565,8 @@ def draw_resistors(x0, y0):
 def draw_channel(channel, connections):
     """Vertical connections run on Metal3 and the channel lines on Metal4."""
     reach = {name: [] for name in channel}
-    for net, x, y in connections:
-        vline("Metal3", x, min(y, channel[net]) - 0.2, max(y, channel[net]) + 0.2, 0.4)
+    for net, x, y, *width in connections:
+        vline("Metal3", x, min(y, channel[net]) - 0.2, max(y, channel[net]) + 0.2, width[0] if width else 0.4)
         via(x, channel[net], 3, 4)
         reach[net].append(x)
     for net, xs in reach.items():
