@@ -19,10 +19,10 @@ Q2_UNITS        = 192
 ARRAY_COLUMNS   = 12
 ARRAY_ROWS      = 18
 
-MIRROR_W        = 14.0
-MIRROR_L        = 10.0
+MIRROR_W        = 28.0
+MIRROR_L        = 20.0
 MIRROR_FINGERS  = 4
-COPY_W          = 3.5              # M5, the cascode-bias copy
+COPY_W          = 7.0              # M5, the cascode-bias copy
 COPY_FINGERS    = 1
 CASCODE_W       = 14.0
 CASCODE_L       = 2.0
@@ -31,16 +31,16 @@ CASCODE_FINGERS = 4
 BIAS_NMOS_W     = 2.0              # XMN5, XMN6
 BIAS_NMOS_L     = 8.0
 BIAS_PMOS_W     = 1.0              # XMB
-BIAS_PMOS_L     = 9.0
+BIAS_PMOS_L     = 14.0
 BIAS_CAP_W      = 20.0             # XCB
 BIAS_CAP_L      = 20.0
 
 UNIT_R_W        = 1.0
 UNIT_R_L        = 19.4
-R1A_UNITS       = 48
-R1B_UNITS       = 48
-R2_UNITS        = 3
-R3_UNITS        = 55
+R1A_UNITS       = 53
+R1B_UNITS       = 53
+R2_UNITS        = 5
+R3_UNITS        = 61
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "bandgap_core.gds"

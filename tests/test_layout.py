@@ -44,24 +44,28 @@ def test_mirror_pattern_is_symmetric_with_end_dummies(core):
     assert pattern[0] == pattern[-1] == "dummy"
     assert pattern == pattern[::-1]
     assert pattern[len(pattern) // 2] == "E"
-    assert [pattern.count(leg) for leg in "ABCD"] == [4, 4, 4, 4]
-    assert pattern[1:5] == ["A", "B", "C", "D"]
+    assert [pattern.count(leg) for leg in "ABCD"] == [core.MIRROR_FINGERS] * 4
+    assert pattern[1:9] == ["A", "B", "C", "D", "D", "C", "B", "A"]
 
 
 def test_resistor_rows_hold_every_unit_in_common_centroid(core):
     rows = core.resistor_rows()
     assert all(row[0] == row[-1] == "dummy" for row in rows)
     columns = len(rows[0]) - 2
-    counts = {"R1a": 48, "R1b": 48, "R2": 3, "R3": 55}
+    counts = {"R1a": core.R1A_UNITS, "R1b": core.R1B_UNITS, "R2": core.R2_UNITS, "R3": core.R3_UNITS}
+    assert columns == (sum(counts.values()) + 1) // 2
+    middle = (columns - 1) / 2
     for name, count in counts.items():
         places = [(column, row) for row in (0, 1) for column in range(columns) if rows[row][column + 1] == name]
         assert len(places) == count
-        centre = sum(column for column, _ in places) / count
-        assert centre == pytest.approx((columns - 1) / 2, abs=0.5 / count + 1e-9)
-    middle = (columns - 1) // 2
-    assert rows[0][middle + 1] == "R2"
+        assert sum(column for column, _ in places) / count == pytest.approx(middle, abs=1.0 / count)
+        assert sum(row for _, row in places) / count == pytest.approx(0.5, abs=1.0 / count)
+    r2 = [column for row in (0, 1) for column in range(columns) if rows[row][column + 1] == "R2"]
+    assert max(abs(column - middle) for column in r2) <= counts["R2"] / 2 + 1
+    odd = sum(count % 2 for count in counts.values())
     unpaired = [column for column in range(columns) if rows[0][column + 1] != rows[1][columns - column]]
-    assert unpaired == [middle]
+    assert len(unpaired) <= (odd + 1) // 2
+    assert all(abs(column - middle) <= (odd + 1) // 2 for column in unpaired)
 
 
 def test_resistor_rows_take_four_odd_counts_and_refuse_a_negative_one(core, monkeypatch):
@@ -90,9 +94,11 @@ def test_layout_places_every_device(core, tmp_path, monkeypatch):
     for instance in top.each_inst():
         name = instance.cell.name.split("$")[0]
         instances[name] = instances.get(name, 0) + 1
+    units = core.R1A_UNITS + core.R1B_UNITS + core.R2_UNITS + core.R3_UNITS
+    fingers = 4 * core.MIRROR_FINGERS
     assert instances["npn13G2"] == 14 * 20
-    assert instances["rppd"] == 2 * (77 + 2)
-    assert instances["pmosHV"] == 19 + 18 + 1
+    assert instances["rppd"] == 2 * ((units + 1) // 2 + 2)
+    assert instances["pmosHV"] == (fingers + core.COPY_FINGERS + 2) + (fingers + 2) + 1
     assert instances["nmosHV"] == 2
     assert instances["cmim"] == 1
     labels = set()
