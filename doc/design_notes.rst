@@ -204,40 +204,45 @@ The picture below is made by ``make picture``.
 5.1 Floorplan
 -------------
 
-The block measures 216.5 um by 146.2 um (31,652 um2, the area figure of
+The block measures 277.1 um by 146.2 um (40,506 um2, the area figure of
 ``signoff run signoff/core.toml``). The bipolar array fills the left side and
 sets the height. The mirror rows sit at the bottom right, with the resistor
-block above them and the MIM above the resistors. The following table lists
-the parts.
+block above them and the MIM at the top right. The following table lists the
+parts.
 
 ==================  ===================================  =====================================================
 Part                Place                                Arrangement
 ==================  ===================================  =====================================================
 Q1, Q2              left, 93.8 x 142.2 um                14 x 20 cells: 12 x 18 active sites and a ring of
                                                          dummies with emitter, base and collector on vss
-M1 to M5            bottom right, lower row              19 fingers of 3.5u/10u: dummy, ABCD DCBA, M5,
+M1 to M5            bottom right, lower row, 144 um      19 fingers of 7u/20u: dummy, ABCD DCBA, M5,
                                                          ABCD DCBA, dummy, one gate band, one n-well on vdd
 MC1 to MC4          bottom right, upper row              3.5u/2u fingers above their mirror fingers, the
                                                          place above M5 left empty, dummies at the ends
-XMB                 right end of the n-well              1u/9u diode from vdd
+XMB                 right end of the n-well              1u/14u diode from vdd
 XMN5, XMN6          right of the n-well                  2u/8u on one gate band, ptap beside them
-R1a, R1b, R2, R3    above the mirrors, 105 x 63 um       two rows of 79 rppd strips (1u x 19.4u) at 1.3 um
+R1a, R1b, R2, R3    above the mirrors, 117 x 63 um       two rows of 88 rppd strips (1u x 19.4u) at 1.3 um
                                                          pitch, a dummy at each end of each row
 XCB                 top right                            20 x 20 um MIM, Metal5 plate on vcas
 ==================  ===================================  =====================================================
+
+Each mirror leg (28u/20u) is four fingers of 7u, as wide as M5, so that every
+finger of the row is alike. The schematic's two fingers of 14u a leg match the
+four drawn fingers in LVS, which merges parallel devices.
 
 Q1 takes the centre site of every 3 x 3 block of the active sites (columns 1,
 4, 7, 10 and rows 1, 4, ... 16), so its 24 units are spread evenly and their
 centroid is the centre of the array in both axes.
 
 Each resistor is point-symmetric about the centre of the resistor block: the
-strip in row 0, column i has its partner in row 1, column 76 - i. R1a, R1b and
-R3 share the columns of row 0 in the ratio of their counts. R2 takes the
-columns next to the centre, and the odd units of R2 and R3 share the centre
-column, so the centroids of R1a, R1b and R3 lie at the centre (R3 within 0.3
-um) and that of R2 within 5.4 um of it. Each string runs along row 0 and back
-along row 1, its links alternating between the heads on Metal2 tracks of its
-own, and it crosses between the rows on a track of the middle channel.
+strip in row 0, column i has its partner in row 1, column 85 - i. R1a, R1b and
+R3 share the columns of row 0 in the ratio of their counts, and R2 takes the
+columns next to the centre. All four counts are odd, so one unit of each is
+left without a partner. These four fill the two centre columns. The centroids
+of R1a, R1b and R3 lie within 0.01 column and 0.01 row of the block centre,
+that of R2 within 0.1 column and 0.1 row. Each string runs along row 0 and
+back along row 1, its links alternating between the heads on Metal2 tracks of
+its own, and it crosses between the rows on a track of the middle channel.
 
 The emitters run on Metal2 columns to vss bars over the substrate ring. Each
 unit joins base and collector on Metal1 and lands on an x or a z row on
@@ -269,11 +274,12 @@ no N+ area outside the n-well farther than 20 um from a contacted p+ tap.
 These failures were met while the layout was drawn, in ``signoff extract
 signoff/core.toml bandgap_core`` and the kit's KLayout deck.
 
-* x, y and vbg were shorted. The drops from the cascode outputs snapped to the
-  half pitch of the resistor strips with Python's round, which rounds halves
-  to even, so two drops fell on one x. The x bus of the array also sat on the
-  riser of an R2 strip. The snap now floors, and both array buses snap to the
-  half pitch.
+* x, y and vbg were shorted in the first floorplan (below). The drops from
+  the cascode outputs snapped to the half pitch of the resistor strips with
+  Python's round, which rounds halves to even, so two drops fell on one x,
+  and the x bus of the array sat on the riser of an R2 strip. The snap was
+  made to floor and the buses to snap as well. The present floorplan keeps
+  the drops and buses away from the resistor risers.
 * LVS counted 12 PMOS against 10. The dummy fingers shared the gate band, so
   with the gate on another net than their source and drain they were kept as
   devices. Each dummy now has its own poly tied with source and drain to the
@@ -290,9 +296,18 @@ signoff/core.toml bandgap_core`` and the kit's KLayout deck.
 * M2.c1: the band taps of XMB and the NMOS carried a Via1 with no Metal2 above
   it. Taps without a Metal2 line have no via.
 * The first floorplan put the resistors in one row of 156 strips, 203 um long,
-  below the whole block (38,998 um2). The two-row block above the mirrors,
-  104 um wide, takes 19% less area in all and shortens the span over which
-  the resistor ratios must hold.
+  below the whole block (38,998 um2 at the first sizes). The two-row block
+  above the mirrors took 19% less area at those sizes and shortens the span
+  over which the resistor ratios must hold.
+* A trial of the script with cascode fingers narrower than the mirror
+  fingers, as the final sizes have them (3.5u against 7u), failed three ways.
+  The cascode dummies took their poly tab from the mirror width (Gat.b, and a
+  floating dummy gate in LVS), the pSD of neighbouring fingers left 0.3 um
+  gaps (pSD.b), and the vdd strap of the MIM came 0.41 um from its top plate
+  (TM1.b). Each dummy now follows its own row's width, one pSD area covers
+  each row, and the strap keeps 3 um from the MIM.
+* With all four resistor counts odd, both rows ended a string in one column
+  and their risers came 0.2 um apart (M3.b). The risers are now 0.3 um wide.
 * M2.b: the vss strip along the bottom edge passed 0.1 um from the via stack
   of the NMOS tie. The strip now covers the stack. Note that LVS cannot see a
   break in this vss path, because the substrate joins every tie, so the metal
@@ -301,7 +316,7 @@ signoff/core.toml bandgap_core`` and the kit's KLayout deck.
 5.4 Extraction
 --------------
 
-The extraction adds 1,467 fF of wiring capacitance in all (``signoff run
+The extraction adds 1,795 fF of wiring capacitance in all (``signoff run
 signoff/core.toml``, extracted layout, capacitance only). The following table
 gives the nets with the largest totals, each summed over its couplings from
 build/extracted/bandgap_core.spice.
@@ -310,12 +325,12 @@ build/extracted/bandgap_core.spice.
 Net      Wiring, fF   Main part
 =======  ===========  =================================================
 z        430          Metal3 rows over the array, 111 fF of it to x
-x        250          Metal3 rows over the array
-gate     73           Metal2 line over the mirror band
-vcas     46           Metal2 lines over the cascode band and to the MIM
-y        32           channel line and R1b, R2 risers
-vbg      23           channel line and R3 riser
-ibias    13           Metal2 output line
+x        258          Metal3 rows over the array
+gate     247          Metal2 line over the 144 um mirror band
+vcas     68           Metal2 lines over the cascode band and to the MIM
+y        44           channel line and R1b, R2 risers
+vbg      34           channel line and R3 riser
+ibias    20           Metal2 output line
 =======  ===========  =================================================
 
 This is far below the 4 pF that the input pair and Cc place on y and the
@@ -328,46 +343,46 @@ signoff rebuilds each extracted npn13G2 with nx alone, so the kit's default
 self-heating (selft=1) returns on every unit and dummy. The benches most
 likely to stall on it were run on the core as signoff builds it, with
 ``signoff sim signoff/pentatrim.toml BENCH --corner CORNER`` (extracted core,
-the other blocks schematic). None stalled, so the project signs off on
-signoff's own netlist. The following table compares them with the schematic.
+the other blocks schematic), and on the schematic with ``--schematic`` (no
+wire loads). None stalled, so the project signs off on signoff's own
+netlist. The following table compares the two.
 
 =========================  ==========  ===================  ===================
 Bench, corner              Figure      Extracted core       Schematic
 =========================  ==========  ===================  ===================
-vref, tt                   Vref        1.1954 V (0.380%)    1.1955 V (0.379%)
-vref, tt                   supply      29.14 uA             29.2 uA
-vref, slow_cold            error       0.096%
-vref, fast_hot             error       0.835%               0.834%
-startup, slow_cold         settling    43.0 us              42.8 us
-startup_off, slow_cold     settling    38.5 us
-psr, tt                    DC          -99.9 dB             -100.6 dB
-psr, tt                    band        -46.7 dB             -46.8 dB
-loop, tt                   margin      76.2 deg             76.3 deg
-trim, slow_cold, nominal   error       0.056%, 18.6 ppm/C
+vref, tt                   Vref        1.2014 V (0.113%)    1.2014 V (0.114%)
+vref, tt                   supply      26.48 uA             26.49 uA
+vref, slow_cold            error       0.387%               0.387%
+vref, fast_hot             error       0.309%               0.308%
+startup, slow_cold         settling    53.3 us              53.1 us
+startup_off, slow_cold     settling    48.5 us              48.3 us
+psr, tt                    DC          -120.3 dB            -121.2 dB
+psr, tt                    band        -53.9 dB             -54.5 dB
+loop, tt                   margin      70.93 deg            70.94 deg
+trim, slow_cold, nominal   error, TC   0.046%, 7.81 ppm/C   0.046%, 7.81 ppm/C
 =========================  ==========  ===================  ===================
 
-The schematic figures at tt for psr and loop are from the same command with
-``--schematic``, the others from the CI run in the README. The startup figure
-is the 10 us ramp, and the trim figure is one part without mismatch
-(``--samples 0``). The locked row core_vref of signoff/core.toml gives 0.835%
-at worst (fast_hot) with the extracted core.
+The startup figure is the 10 us ramp, and the trim figure is one part without
+mismatch (``--samples 0``). The locked row core_vref of signoff/core.toml
+gives 0.113 to 0.387% with the extracted core, the worst at slow_cold.
 
-The extracted core is slower to simulate, because of its 1,583 coupling
-capacitors, the 64 dummy bipolars and the self-heating nodes. The following
-table gives the wall time of single runs on one core.
+The extracted core is slower to simulate, because of its 1,647 coupling
+capacitors and the 64 dummy bipolars. The following table gives the wall time
+of the same single runs on one core.
 
 =========================  ==============  ==============  =====================
 Bench, corner              Extracted core  Schematic       Extracted, selft=0
 =========================  ==============  ==============  =====================
-loop, tt                   118 s           16 s            71 s
-psr, tt                    67 s            15 s
-startup, slow_cold         121 s
-trim, slow_cold, one part  92 s            about 40 s      70 s
+vref, tt                   20 s            11 s
+loop, tt                   88 s            14 s            84 s
+psr, tt                    77 s            16 s
+startup, slow_cold         115 s           83 s
+trim, slow_cold, one part  104 s           44 s            80 s
 =========================  ==============  ==============  =====================
 
-The last column was run on the first floorplan (section 5.3), in a copy of the
-project outside the repository, with selft=0 added by hand to every npn13G2
-line of the extracted netlist and set as its extracted key. Its figures equal
-those of the default netlist (trimmed error 0.055% against 0.056%, 18.6 ppm/C
-in both). At 92 s a part, the trim bench over its 90 parts needs about 140 CPU
-minutes on the extracted core, against 60 on the schematic.
+The last column comes from a copy of the project outside the repository, with
+selft=0 added by hand to every npn13G2 line of the extracted netlist and set
+as its extracted key. Its figures equal those of the default netlist (trimmed
+error 0.046%, 7.81 ppm/C). At 104 s a part, the trim bench over its 90 parts
+needs about 160 CPU minutes on the extracted core, against about 65 on the
+schematic.
