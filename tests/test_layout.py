@@ -5,6 +5,7 @@
 import importlib.util
 import shutil
 import subprocess
+import sys
 
 import klayout.db as klayout_db
 import pytest
@@ -109,6 +110,20 @@ def test_layout_places_every_device(core, tmp_path, monkeypatch):
                 labels.add(iterator.shape().text_string)
             iterator.next()
     assert labels == {"vdd", "vss", "gate", "x", "y", "z", "vbg", "ibias"}
+
+
+def test_drawn_core_meets_the_project_rules(core, tmp_path, monkeypatch):
+    # stands in for the rows tie_distance and wide_line_spacing of
+    # signoff/core.toml, which signoff does not judge (signoff/pending)
+    target = tmp_path / "bandgap_core.gds"
+    monkeypatch.setattr(core, "OUTPUT", target)
+    core.main()
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(target),
+                           "--cell", "bandgap_core"], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert 0 < float(figures["lu_b_um"]) <= 20
+    assert int(figures["spacing_violations"]) == 0
 
 
 def test_picture_of_a_missing_layout_fails(tmp_path):
