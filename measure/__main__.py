@@ -98,6 +98,7 @@ def kind_startup(args, plots):
         lines = [("settle_us", settle * 1e6), ("final_vref", vref[-1])]
     except NotSettled as fault:
         lines = [("final_vref", fault.final), ("settle_us", float("inf"))]
+    lines.append(("peak_v", figures.peak_value(time, vref, args.t_from)))
 
     if args.netlist:
         lines += _stress_lines(plot, args.netlist, args.top)
@@ -303,7 +304,8 @@ def build_parser():
     sub.add_argument("--supply", required=True)
     sub.add_argument("--level", type=float, default=2.7)
     sub.add_argument("--from", dest="t_from", type=float,
-                     help="count from this time, with the supply already up")
+                     help="count settling and the peak from this time, with "
+                     "the supply already up")
     sub.add_argument("--tolerance", type=float, default=0.01)
     sub.add_argument("--target", type=float, default=1.2)
     sub.add_argument("--netlist", action="append", metavar="FILE")

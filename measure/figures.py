@@ -211,6 +211,28 @@ def settle_time(t, v, t_start, tolerance=0.01, target=1.2, final_band=0.03):
     return float(max(0.0, exit_time - t_start))
 
 
+def peak_value(t, v, t_from=None):
+    """Largest value of v from t_from to the last sample, or over all of it.
+
+    The value at t_from is interpolated, so a vector that is falling there
+    counts from the window edge rather than from the next sample.
+    """
+    t = _real("time", t, 2)
+    v = _real("vector", v, 2)
+    _same_length("time", t, "vector", v)
+    _sorted_scale("time", t, strict=False)
+    if t_from is None:
+        return float(v.max())
+    t_from = _scalar("start time", t_from)
+    if not t[0] <= t_from <= t[-1]:
+        raise FigureError(
+            f"start time {t_from:g} s lies outside the data, {t[0]:g} to "
+            f"{t[-1]:g} s")
+    inside = v[t > t_from]
+    edge = float(np.interp(t_from, t, v))
+    return float(max(edge, inside.max())) if len(inside) else edge
+
+
 # -----------------------------------------------------------------------------
 # Frequency response
 # -----------------------------------------------------------------------------

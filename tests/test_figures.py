@@ -183,6 +183,67 @@ def test_settle_garbled_input():
 
 
 # -----------------------------------------------------------------------------
+# peak_value
+# -----------------------------------------------------------------------------
+
+def overshoot(t, t0, tau, peak, final=1.2):
+    """A step to final with a bump of height peak - final at t0 + tau."""
+    rise = final * (1 - np.exp(-np.clip(t - t0, 0, None) / (0.1 * tau)))
+    bump = (peak - final) * np.exp(1 - (t - t0) / tau) * (t - t0) / tau
+    return np.where(t > t0, rise + bump, 0.0)
+
+
+def test_peak_of_a_known_overshoot():
+    t = np.linspace(0, 100e-6, 100001)
+    v = overshoot(t, 10e-6, 5e-6, 1.45)
+    # the bump alone peaks at t0 + tau; the rise is complete there
+    assert figures.peak_value(t, v) == pytest.approx(1.45, abs=2e-4)
+    assert figures.peak_value(t, v * 2) == pytest.approx(2.9, abs=4e-4)
+
+
+def test_peak_takes_the_higher_of_two_bumps_in_either_order():
+    t = np.linspace(0, 10, 1001)
+    low = 0.25 * np.exp(-((t - 3) / 0.3) ** 2)
+    high = 0.4 * np.exp(-((t - 7) / 0.3) ** 2)
+    first = 1.2 + low + high
+    second = 1.2 + low[::-1] + high[::-1]
+    assert figures.peak_value(t, first) == pytest.approx(1.6, abs=1e-6)
+    assert figures.peak_value(t, second) == pytest.approx(1.6, abs=1e-6)
+    # from t = 5 only the bump after it counts
+    assert figures.peak_value(t, first, 5.0) == pytest.approx(1.6, abs=1e-6)
+    assert figures.peak_value(t, second, 5.0) == pytest.approx(1.45,
+                                                                abs=1e-6)
+
+
+def test_peak_from_a_time_between_samples_interpolates_the_edge():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([2.0, 1.0, 0.5, 0.4])
+    assert figures.peak_value(t, v) == 2.0
+    assert figures.peak_value(t, v, 0.5) == pytest.approx(1.5)
+    assert figures.peak_value(t, v, 3.0) == pytest.approx(0.4)
+
+
+def test_peak_missing_or_garbled_input():
+    t = np.linspace(0, 1, 11)
+    v = np.full(11, 1.2)
+    with pytest.raises(FigureError, match="outside the data"):
+        figures.peak_value(t, v, 1.5)
+    with pytest.raises(FigureError, match="outside the data"):
+        figures.peak_value(t, v, -0.1)
+    with pytest.raises(FigureError, match="11 points and vector 10"):
+        figures.peak_value(t, v[:-1])
+    with pytest.raises(FigureError, match="at least 2"):
+        figures.peak_value([0.0], [1.2])
+    with pytest.raises(FigureError, match="not non-decreasing"):
+        figures.peak_value(t[::-1], v)
+    with pytest.raises(FigureError, match="not a number"):
+        figures.peak_value(t, v, "soon")
+    v[4] = np.nan
+    with pytest.raises(FigureError, match="NaN"):
+        figures.peak_value(t, v)
+
+
+# -----------------------------------------------------------------------------
 # psr
 # -----------------------------------------------------------------------------
 
@@ -592,14 +653,16 @@ def test_cli_startup_with_stress(capsys):
         "v(vref)", "--supply", "v(vdd)", "--level", 2.7, "--netlist",
         CASES / "startup_dut.spice", "--top", STARTUP_TOP)
     assert code == 0
-    assert list(printed) == ["settle_us", "final_vref", "vgs_max_hv",
-                             "vds_max_hv"]
+    assert list(printed) == ["settle_us", "final_vref", "peak_v",
+                             "vgs_max_hv", "vds_max_hv"]
     # 10 us step plus tau*ln(1/0.01) less the 8.18 us crossing of 2.7 V
     final = 1.2 * (1 - math.exp(-10))
     exit_time = 10.005 + 5 * math.log(1.2 / (0.01 * final + 1.2 - final))
     assert printed["settle_us"] == pytest.approx(exit_time - 2.7 / 3.3 * 10,
                                                  abs=0.05)
     assert printed["final_vref"] == pytest.approx(final, abs=1e-5)
+    # the stand-in rises monotonically, so its peak is its final value
+    assert printed["peak_v"] == pytest.approx(final, abs=1e-5)
     assert printed["vgs_max_hv"] == pytest.approx(2.97, abs=1e-6)
     assert printed["vds_max_hv"] == pytest.approx(3.3, abs=1e-6)
 
@@ -609,7 +672,8 @@ def test_cli_startup_not_settled(capsys):
         capsys, "startup", "--raw", CASES / "startup.raw.txt", "--vector",
         "v(xdut.x1.mid)", "--supply", "v(vdd)")
     assert code == 0
-    assert out.splitlines() == ["final_vref = 1.98", "settle_us = inf"]
+    assert out.splitlines() == ["final_vref = 1.98", "settle_us = inf",
+                                "peak_v = 1.98"]
 
 
 def test_cli_psr(capsys):
@@ -860,6 +924,51 @@ def test_cli_startup_from_a_fixed_time(capsys):
     final = 1.2 * (1 - math.exp(-10))
     exit_time = 10.005 + 5 * math.log(1.2 / (0.01 * final + 1.2 - final))
     assert printed["settle_us"] == pytest.approx(exit_time - 12, abs=0.05)
+
+
+def test_cli_startup_peak_after_a_supply_dip(capsys, write_raw):
+    time = np.linspace(0, 200e-6, 2001)
+    supply = np.interp(time, [0, 50e-6, 52e-6, 57e-6, 59e-6, 200e-6],
+                       [3.3, 3.3, 1.5, 1.5, 3.3, 3.3])
+    vref = np.full(len(time), 1.2)
+    vref -= 0.3 * np.exp(-((time - 56e-6) / 3e-6) ** 2)
+    vref += 0.17 * np.exp(-((time - 70e-6) / 4e-6) ** 2)
+    vref[:100] = 0.6 + 0.2 * np.sin(time[:100] / 10e-6) ** 2
+    path = write_raw([{"plotname": "Transient Analysis", "vectors": [
+        ("time", "time", time), ("v(vref)", "voltage", vref),
+        ("v(supply)", "voltage", supply)]}])
+    code, _, _, printed = run(capsys, "startup", "--raw", path, "--vector",
+                              "v(vref)", "--supply", "v(supply)", "--level",
+                              2.7)
+    assert code == 0
+    assert printed["peak_v"] == pytest.approx(1.37, abs=1e-4)
+    # the supply passes 2.7 V on its return at 58.33 us; the bump leaves the
+    # 1% band when it falls back through 1.212 V
+    exit_time = 70e-6 + 4e-6 * math.sqrt(math.log(0.17 / 0.012))
+    assert printed["settle_us"] == pytest.approx(
+        (exit_time - 58.333e-6) * 1e6, abs=0.15)
+
+    code, _, _, late = run(capsys, "startup", "--raw", path, "--vector",
+                           "v(vref)", "--supply", "v(supply)", "--from",
+                           80e-6)
+    assert code == 0
+    assert late["peak_v"] == pytest.approx(
+        1.2 + 0.17 * math.exp(-((80 - 70) / 4) ** 2), abs=1e-4)
+
+
+def test_cli_startup_fails_on_a_diverged_run(capsys, write_raw):
+    time = np.linspace(0, 100e-6, 101)
+    vref = np.full(101, 1.2)
+    vref[60] = np.nan
+    path = write_raw([{"plotname": "Transient Analysis", "vectors": [
+        ("time", "time", time), ("v(vref)", "voltage", vref),
+        ("v(supply)", "voltage", np.full(101, 3.3))]}])
+    code, out, err, _ = run(capsys, "startup", "--raw", path, "--vector",
+                            "v(vref)", "--supply", "v(supply)", "--from",
+                            10e-6)
+    assert code == 1
+    assert out == ""
+    assert "NaN" in err
 
 
 def test_cli_startup_from_a_time_before_the_supply_is_up(capsys):
