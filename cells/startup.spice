@@ -15,7 +15,7 @@
 * selft=0 because self-heating stalls the solver at zero current
 XQS   sense x vss vss npn13G2 selft=0
 
-* 0.3u/86u is W/L over 400 of a mirror leg (14u/10u), about 11 nA
+* 0.3u/86u is W/L over 400 of a mirror leg (28u/20u, ng=2), about 10 nA
 XMS   sense gate vdd vdd sg13_hv_pmos w=0.3u l=86u
 
 * The pull-up must be on with every other current at zero, so it is a copy of
@@ -32,27 +32,94 @@ XMU   sense    trickle1 vdd vdd sg13_hv_pmos w=0.3u l=7u
 * -----------------------------------------------------------------------------
 * Release inverters
 * -----------------------------------------------------------------------------
+* hold is low and kick high while the start-up holds.
 * sense moves slowly, so the first inverter is long to bound its crossover
 * current while sense passes mid-supply
 XMP1  hold  sense vdd vdd sg13_hv_pmos w=0.3u l=4u
 XMN1  hold  sense vss vss sg13_hv_nmos w=0.3u l=4u
-XMP2  kick  hold  vdd vdd sg13_hv_pmos w=0.3u l=1u
-XMN2  kick  hold  vss vss sg13_hv_nmos w=0.3u l=1u
+
+* 0.15 pF spreads the release over about a microsecond. Switched in the
+* 0.3 us that the long inverter alone takes, the replica, the hold current
+* and the npn collector all change within one solver step, and ngspice stops
+* with a timestep too small at the 0.5 us steps of the power-up benches. The
+* bottom plate is on vdd, so hold follows the rail and never rises above it.
+XCH   hold  vdd cap_cmim w=10u l=10u
+
+XMP2  kick  hold  vdd vdd sg13_hv_pmos w=0.3u l=4u
+XMN2  kick  hold  vss vss sg13_hv_nmos w=0.3u l=4u
+XMP3  done  kick  vdd vdd sg13_hv_pmos w=0.3u l=4u
+XMN3  done  kick  vss vss sg13_hv_nmos w=0.3u l=4u
 
 * -----------------------------------------------------------------------------
-* Gate pull-down
+* Leg replica
 * -----------------------------------------------------------------------------
-* 0.3u/8u limits the pull to about 10 uA, enough to slew the gate line and
-* its Cc by 1 V in well under a microsecond without driving the legs deep
-* into overload
-XMPD  gate  kick  vss vss sg13_hv_nmos w=0.3u l=8u
+* The hold limits VSG, not current. Four copies of a mirror leg, diode
+* connected, carry four times the hold current, and while the start-up holds
+* the transmission gate ties the gate line to their gate, so every leg carries
+* the hold current however long the hold lasts. The gate carries only the
+* amplifier's output current, so its drop is negligible. Each copy must stay
+* equal to XM1 to XM4 of bandgap_core.
+XMRL1 diode diode vdd vdd sg13_hv_pmos w=28u l=20u ng=2
+XMRL2 diode diode vdd vdd sg13_hv_pmos w=28u l=20u ng=2
+XMRL3 diode diode vdd vdd sg13_hv_pmos w=28u l=20u ng=2
+XMRL4 diode diode vdd vdd sg13_hv_pmos w=28u l=20u ng=2
+XMTN  diode kick  gate  vss sg13_hv_nmos w=2u   l=1u
+XMTP  diode hold  gate  vdd sg13_hv_pmos w=2u   l=1u
+
+* -----------------------------------------------------------------------------
+* Hold current
+* -----------------------------------------------------------------------------
+* XMF holds a unit npn's Vbe across R_ref and sinks Vbe/R_ref from the
+* replica, four times the hold current. The current follows the CTAT share
+* Vbe/R1 of the leg, so R_ref of 9 units against R1 of 53 gives about 1.5
+* times the CTAT current. That clears the release threshold (CTAT plus about
+* 0.5 uA) at 125 C and stays under the leg current at -40 C: a hold that
+* never ended would leave Vref between 0.70 V (fast_hot) and 1.12 V (ss,
+* -40 C, 3.6 V). On release kick opens the path first and done then grounds
+* the collector, by which time the npn has turned off; grounding a conducting
+* npn's collector saturates it and stalls the solver.
+XMIC  base2 trickle1 vdd vdd sg13_hv_pmos w=0.3u l=1u
+XMCL  base2 done     vss vss sg13_hv_nmos w=0.3u l=1u
+XQR   base2 emit vss vss npn13G2 selft=0
+XMFS  diode kick  sink  vss sg13_hv_nmos w=2u l=1u
+XMF   sink  base2 emit  vss sg13_hv_nmos w=8u l=2u
+XRR1  emit  r1   vss rppd w=1u l=19.4u
+XRR2  r1    r2   vss rppd w=1u l=19.4u
+XRR3  r2    r3   vss rppd w=1u l=19.4u
+XRR4  r3    r4   vss rppd w=1u l=19.4u
+XRR5  r4    r5   vss rppd w=1u l=19.4u
+XRR6  r5    r6   vss rppd w=1u l=19.4u
+XRR7  r6    r7   vss rppd w=1u l=19.4u
+XRR8  r7    r8   vss rppd w=1u l=19.4u
+XRR9  r8    vss  vss rppd w=1u l=19.4u
+
+* -----------------------------------------------------------------------------
+* Gate line clamp
+* -----------------------------------------------------------------------------
+* Below about 2 V the amplifier output cannot sit above its folding node and
+* drives the gate line to vss, and the legs then run far above their current.
+* The follower XMCF keeps the gate line above a copy of the folding level
+* plus about 0.15 V, set by a leg copy into two NMOS diodes, so the legs stay
+* below their current until the amplifier regulates. At 2.7 V and above the
+* gate line sits 0.4 V or more above the clamp, which is then off.
+XMQ0  clamp gate  vdd   vdd sg13_hv_pmos w=0.3u l=86u
+XMQ1  clamp clamp fold  vss sg13_hv_nmos w=0.3u l=20u
+XMQ2  fold  fold  vss   vss sg13_hv_nmos w=0.3u l=48u
+XMCF  vdd   clamp gate  vss sg13_hv_nmos w=10u  l=2u
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-XCW1  sense vss cparasitic c=5f
-XCW2  hold  vss cparasitic c=3f
-XCW3  kick  vss cparasitic c=3f
-XCW4  trickle1 vss cparasitic c=5f
+XCW1  sense    vss cparasitic c=5f
+XCW2  hold     vss cparasitic c=3f
+XCW3  kick     vss cparasitic c=3f
+XCW4  done     vss cparasitic c=3f
+XCW5  trickle1 vss cparasitic c=5f
+XCW6  diode    vss cparasitic c=10f
+XCW7  sink     vss cparasitic c=3f
+XCW8  base2    vss cparasitic c=5f
+XCW9  emit     vss cparasitic c=10f
+XCW10 clamp    vss cparasitic c=3f
+XCW11 fold     vss cparasitic c=2f
 
 .ends startup

@@ -180,6 +180,62 @@ pass from 125 C to -40 C in 11 C steps, and every reading is a power-up
 transient (9 s) rather than an operating point from nodesets (11 s). A part now
 takes about 40 s, so the 90 parts take about 60 CPU minutes.
 
+3.12 Start-up overshoot
+-----------------------
+
+The first start-up pulled the gate line to vss through a 10 uA device until
+the bipolars conducted. The legs settle at or above the pull-down current, so
+vbg headed for 10 uA into R3 (2.8 V) and was clipped only by the supply. On
+the schematic the first cut peaked at 1.9 V at tt on the 10 us ramp, 2.1 to
+2.7 V at slow_cold and at ss, -40 C, 3.6 V, 2.3 V on the 1 ms ramp at
+slow_cold, 3.4 V from the held-off state and 2.4 V after a 3.3 to 1.5 to
+3.3 V dip.
+
+The hold now sets VSG rather than a current. Four diode-connected copies of a
+leg device sink a hold current of a unit Vbe over 9 rppd units, about 1.5 times
+the CTAT share of a leg, and a transmission gate ties the gate line to them
+while the start-up holds. Every leg then carries the hold current however long
+the hold lasts. Below about 2 V the amplifier drives the gate line to vss, so
+a follower keeps the gate line above a copy of the folding level plus about
+0.15 V until the amplifier regulates. The project rows startup_peak,
+startup_off_peak and startup_dip_peak (at most 1.32 V) and startup_dip (at most
+100 us after the supply returns) came in with this change. The following table
+gives the figures on the schematic (``signoff sim signoff/pentatrim.toml BENCH
+--corner NAME --schematic``, commit of this change).
+
+============  ===========  ===========  ===========
+Figure        tt           slow_cold    fast_hot
+============  ===========  ===========  ===========
+startup       40.4 us      40.3 us      49.9 us
+peak Vref     1.2015 V     1.2655 V     1.1964 V
+startup_off   41.3 us      24.7 us      77.0 us
+peak Vref     1.2014 V     1.2085 V     1.1963 V
+dip to 1.5 V  24.9 us      26.2 us      13.0 us
+dip to 0.8 V  27.7 us      26.8 us      30.6 us
+============  ===========  ===========  ===========
+
+After either dip Vref never rises above its final value at these corners.
+The start-up with mismatch and at the crossings is in section 7.
+
+3.13 Held-off start at fast_hot
+-------------------------------
+
+With the new start-up, the startup_off bench took 143 us at fast_hot against
+the 100 us of startup_from_off. The bench started with uic, every node not
+held at 0 V. That put the tail bias vbp at vss with its MIM charged to the
+full supply, so the tail source ran fully on from the first step, lifted the
+pair's tail and folding nodes to 3.5 V and cut off the NMOS cascodes. The
+folding nodes then drained only by the 0.6 uA that the sinks carry above the
+tail current, and Vref sat near 0.70 V for about 90 us. No supply history
+leaves vbp at vss while the supply is up, because its MIM returns to vdd.
+
+The bench now solves the operating point with the gate line, the cascode
+bias and the start-up nodes held and lets them go at the first step, so every
+other node starts where leakage leaves it with no current. The tail and
+folding nodes still start near 3.4 V, and the held-off start at fast_hot takes
+77 us, most of it in draining them. A faster recovery would need a larger
+sink excess, which costs the amplifier's offset, so it was left as is.
+
 4. Noise
 ========
 

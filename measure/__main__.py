@@ -17,6 +17,9 @@ class UsageError(Exception):
     """Options that do not fit together."""
 
 
+SUPPLY_SLACK = 1e-6
+
+
 # -----------------------------------------------------------------------------
 # Vectors
 # -----------------------------------------------------------------------------
@@ -85,9 +88,12 @@ def kind_startup(args, plots):
     time = _scale(plot, ("time",), "a transient")
     vref = _real_vector(plot, args.vector)
     supply = _real_vector(plot, args.supply)
+    # the solver leaves a source node a few picovolts off its value, so a
+    # supply that settles at the level itself still counts as reaching it
+    level = args.level - SUPPLY_SLACK
     if args.t_from is None:
-        start = figures.crossing_time(time, supply, args.level, rising=True)
-    elif np.interp(args.t_from, time, supply) < args.level:
+        start = figures.crossing_time(time, supply, level, rising=True)
+    elif np.interp(args.t_from, time, supply) < level:
         raise FigureError(
             f"the supply is below {args.level:g} V at {args.t_from:g} s")
     else:

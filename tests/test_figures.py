@@ -956,6 +956,33 @@ def test_cli_startup_peak_after_a_supply_dip(capsys, write_raw):
         1.2 + 0.17 * math.exp(-((80 - 70) / 4) ** 2), abs=1e-4)
 
 
+@pytest.mark.parametrize("offset, found", [(-3e-12, True), (-1e-3, False)])
+def test_cli_startup_supply_that_settles_at_the_level(capsys, write_raw,
+                                                      offset, found):
+    time = np.linspace(0, 100e-6, 1001)
+    supply = np.interp(time, [0, 20e-6, 21e-6, 22e-6, 23e-6, 100e-6],
+                       [2.7 + offset, 2.7 + offset, 1.5, 1.5, 2.7 + offset,
+                        2.7 + offset])
+    vref = 1.2 - 0.5 * np.exp(-((time - 25e-6) / 3e-6) ** 2)
+    path = write_raw([{"plotname": "Transient Analysis", "vectors": [
+        ("time", "time", time), ("v(vref)", "voltage", vref),
+        ("v(supply)", "voltage", supply)]}])
+    code, _, err, printed = run(capsys, "startup", "--raw", path, "--vector",
+                                "v(vref)", "--supply", "v(supply)",
+                                "--level", 2.7)
+    if found:
+        assert code == 0
+        exit_time = 25e-6 + 3e-6 * math.sqrt(math.log(0.5 / 0.012))
+        assert printed["settle_us"] == pytest.approx(
+            (exit_time - 23e-6) * 1e6, abs=0.1)
+    else:
+        assert code == 1
+        assert "no rising crossing of 2.7" in err
+    code, _, err, _ = run(capsys, "startup", "--raw", path, "--vector",
+                          "v(vref)", "--supply", "v(supply)", "--from", 1e-6)
+    assert (code == 0) == found
+
+
 def test_cli_startup_fails_on_a_diverged_run(capsys, write_raw):
     time = np.linspace(0, 100e-6, 101)
     vref = np.full(101, 1.2)

@@ -18,7 +18,7 @@ foreach node tail fold1 fold2 mirror load1 load2 vbp vcp vcn stack
   let value = v(xdut.xamp.$node)[last]
   alterparam ns_amp_$node = $&value
 end
-foreach node sense hold kick trickle1
+foreach node sense hold kick done trickle1 diode base2 emit clamp fold
   let value = v(xdut.xstart.$node)[last]
   alterparam ns_start_$node = $&value
 end

@@ -43,8 +43,16 @@
 .nodeset v(xdut.xamp.stack)={ns_amp_stack}
 
 * start-up
-.param ns_start_sense=0 ns_start_hold=0 ns_start_kick=0 ns_start_trickle1=0
+.param ns_start_sense=0 ns_start_hold=0 ns_start_kick=0 ns_start_done=0
+.param ns_start_trickle1=0 ns_start_diode=0 ns_start_base2=0 ns_start_emit=0
+.param ns_start_clamp=0 ns_start_fold=0
 .nodeset v(xdut.xstart.sense)={ns_start_sense}
 .nodeset v(xdut.xstart.hold)={ns_start_hold}
 .nodeset v(xdut.xstart.kick)={ns_start_kick}
+.nodeset v(xdut.xstart.done)={ns_start_done}
 .nodeset v(xdut.xstart.trickle1)={ns_start_trickle1}
+.nodeset v(xdut.xstart.diode)={ns_start_diode}
+.nodeset v(xdut.xstart.base2)={ns_start_base2}
+.nodeset v(xdut.xstart.emit)={ns_start_emit}
+.nodeset v(xdut.xstart.clamp)={ns_start_clamp}
+.nodeset v(xdut.xstart.fold)={ns_start_fold}

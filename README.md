@@ -39,7 +39,7 @@ scripts committed beside their output: the bipolar arrays and resistor strings o
 | bandgap_core | vdd vss gate x y z vbg ibias | Q1, Q2, R1a, R1b, R2, R3 in rppd, cascoded sg13_hv PMOS legs and their cascode bias |
 | error_amp | vdd vss inp inn out ibias | PMOS-input folded cascode biased from ibias, Cc from out to vdd |
 | trim_network | vdd vss top bottom tap trim4 trim3 trim2 trim1 trim0 | 32-tap rppd divider, switch tree, two inverters a bit, weak pulls to code 16 |
-| startup | vdd vss x gate | unit npn13G2 sensor against a leg copy and a trickle pull-up, gate pull-down |
+| startup | vdd vss x gate | unit npn13G2 sensor against a leg copy and a trickle pull-up; while it holds, a diode-connected replica of the mirror legs on the gate line; a clamp of the gate line at low supply |
 | output_filter | vss in out | R_f of 20 kohm and C_f of 15 pF of hv NMOS gate |
 
 The trim pins are static CMOS inputs referenced to vdd and vss (high above 0.7 vdd, low below 0.3 vdd). Open
