@@ -17,6 +17,9 @@ class UsageError(Exception):
     """Options that do not fit together."""
 
 
+SUPPLY_SLACK = 1e-6
+
+
 # -----------------------------------------------------------------------------
 # Vectors
 # -----------------------------------------------------------------------------
@@ -85,9 +88,12 @@ def kind_startup(args, plots):
     time = _scale(plot, ("time",), "a transient")
     vref = _real_vector(plot, args.vector)
     supply = _real_vector(plot, args.supply)
+    # the solver leaves a source node a few picovolts off its value, so a
+    # supply that settles at the level itself still counts as reaching it
+    level = args.level - SUPPLY_SLACK
     if args.t_from is None:
-        start = figures.crossing_time(time, supply, args.level, rising=True)
-    elif np.interp(args.t_from, time, supply) < args.level:
+        start = figures.crossing_time(time, supply, level, rising=True)
+    elif np.interp(args.t_from, time, supply) < level:
         raise FigureError(
             f"the supply is below {args.level:g} V at {args.t_from:g} s")
     else:
@@ -98,6 +104,7 @@ def kind_startup(args, plots):
         lines = [("settle_us", settle * 1e6), ("final_vref", vref[-1])]
     except NotSettled as fault:
         lines = [("final_vref", fault.final), ("settle_us", float("inf"))]
+    lines.append(("peak_v", figures.peak_value(time, vref, args.t_from)))
 
     if args.netlist:
         lines += _stress_lines(plot, args.netlist, args.top)
@@ -303,7 +310,8 @@ def build_parser():
     sub.add_argument("--supply", required=True)
     sub.add_argument("--level", type=float, default=2.7)
     sub.add_argument("--from", dest="t_from", type=float,
-                     help="count from this time, with the supply already up")
+                     help="count settling and the peak from this time, with "
+                     "the supply already up")
     sub.add_argument("--tolerance", type=float, default=0.01)
     sub.add_argument("--target", type=float, default=1.2)
     sub.add_argument("--netlist", action="append", metavar="FILE")
