@@ -323,10 +323,12 @@ along the bottom edge. Every N+ area outside the n-well is meant to lie within
 20 um of a contacted p+ tap on vss (LU.b).
 
 No rail is wider than 10 um except the MIM plates, so the 0.6 um spacing of
-wide lines does not arise, and TopMetal2 is not used. A KLayout space check of
-the GDS (run once by hand, not part of the project) found no Metal1 space under
-0.22 um and no Metal2 to Metal5 space under 0.24 um anywhere in the block, and
-no N+ area outside the n-well farther than 20 um from a contacted p+ tap.
+wide lines does not arise, and TopMetal2 is not used. The project's rule
+script (layout/rules.py) counts only contacted p+ taps on vss as ties, because
+the kit's deck also counts the cell's uncontacted ring. On the drawn core it
+gives 9.89 um as the largest distance from an N+ area outside the n-well to
+such a tie, and no wide-line spacing violation (tests/test_layout.py, which
+builds the GDS and runs the script).
 
 5.3 DRC and LVS failures
 ------------------------

@@ -156,3 +156,80 @@ kept as a row of signoff/pentatrim.toml or listed in signoff/pending.
        The extracted core slows the benches (design notes, section 5.5).
      - signoff run signoff/core.toml, and every row of
        signoff/pentatrim.toml
+
+3. Findings of the review of the first cut
+==========================================
+
+The first cut was read and run on its landed commit: the CI run, the vref,
+psr, loop, startup and startup_off benches at eight crossing settings, a
+supply dip and square ripple on the supply. The crossings met every row they
+measure and the dip recovered. The five findings below needed work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The start-up pulled the gate line to vss through 10 uA, and the legs
+       settle at or above that current, so vbg headed for 2.8 V. Peak Vref
+       on the schematic was 1.9 V at tt, up to 2.7 V at slow_cold, 3.4 V from
+       the held-off state and 2.4 V after a dip to 1.5 V. A 1.2 V gate on the
+       output, or a regulator that uses it, would see up to 2.8 times its
+       value.
+     - high
+     - While it holds, the start-up ties the gate line to diode-connected
+       copies of a leg device fed with a Vbe/R hold current near 1.5 times
+       the CTAT share, and a follower keeps the gate line above the folding
+       level at low supply (design notes, sections 3.12 and 3.13).
+     - startup_peak, startup_off_peak, startup_dip_peak (at most 1.32 V) and
+       startup_dip (at most 100 us) at every corner; start-up over 30
+       mismatch samples and at the crossings (design notes, section 7)
+   * - S2
+     - signoff rebuilds each extracted npn13G2 with nx alone, so the kit's
+       self-heating (selft=1) returns on every unit and dummy of the
+       extracted core, which could stall the solver at zero current and at
+       -40 C.
+     - high
+     - The extracted core was run as signoff builds it on the benches most
+       likely to stall (startup and startup_off at slow_cold, trim with one
+       part, loop, psr, vref). None stalled and the figures equal the
+       schematic's within 1 dB and 0.2 us, so the project signs off on
+       signoff's own netlist (design notes, section 5.5).
+     - every row of signoff/pentatrim.toml on the extracted core
+   * - S3
+     - The model's PTAT term without a temperature term on the emission
+       coefficient leaves about 1 mV at the ends of the range.
+     - medium
+     - Taken with the Verilog-A model, which is not built yet.
+     - model_agreement, listed in signoff/pending
+   * - S4
+     - The kit's deck counts the fixed npn13G2 cell's uncontacted p+ ring as
+       a substrate tie, so its LU.b check passes with no real tie drawn.
+     - low
+     - layout/rules.py counts only p+ taps that carry a contact and lie on
+       the vss net, and measures the wide-line spacing rules as well. Its
+       bench runs are voided by signoff, because the script reads the GDS
+       rather than a netlist, so a pytest case stands in.
+     - tests/test_rules.py (a passing layout, a tie just beyond 20 um, an
+       uncontacted ring alone, each spacing violation, a missing and an
+       unreadable GDS) and tests/test_layout.py on the drawn core; the rows
+       tie_distance and wide_line_spacing stay in signoff/pending with
+       reasons starting 'tool:'
+   * - S5
+     - The trimmed TC follows the untrimmed error that is not PTAT, about
+       2.8 ppm/C per mV. Over 300 samples at tt on the schematic one part
+       reached 90.8 ppm/C. The amplifier's offset and the core MOS mirror
+       ratio set most of that error, and the nominal part was centred at
+       1.1955 V, so every part lost about 12 ppm/C of tilt to the trim.
+     - high
+     - The untrimmed part was centred on 1.200 V (R1, R2 and R3 of 53, 5 and
+       61 units), the mirror legs and cascodes were made larger and longer
+       and the amplifier pair was lengthened (design notes, section 6).
+     - tc_trimmed and vref_trimmed rows over 30 samples at three corners;
+       the 300-sample trim run at tt and its split by block (design notes,
+       section 6)
