@@ -84,6 +84,10 @@ def test_a_group_without_devices_or_name_fails(tmp_path):
         mismatch_groups.write_group("q3", root=tmp_path)
 
 
+# Kit device lines over every cell; the start-up holds 35 of them.
+DEVICE_LINES = 614
+
+
 @pytest.mark.parametrize("group, kept", [
     ("npn", 216), ("error_amp", 18), ("core_mos", 12), ("r2_r3", 66), ("r1", 53),
 ])
@@ -94,5 +98,5 @@ def test_the_project_groups_keep_their_devices(tmp_path, group, kept):
         (tmp_path / path).write_text((ROOT / path).read_text())
     written, totals = mismatch_groups.write_group(group, root=tmp_path)
     assert written == Path(f"build/mismatch/{group}/pentatrim.toml")
-    assert totals == {"kept": kept, "off": 589 - kept}
+    assert totals == {"kept": kept, "off": DEVICE_LINES - kept}
     assert (tmp_path / written).is_file()
