@@ -5,6 +5,7 @@
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
@@ -35,3 +36,62 @@ def test_the_bench_fails_without_the_signoff_environment(tmp_path):
                           text=True, timeout=60, env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "environment is incomplete" in done.stderr
+
+
+# -----------------------------------------------------------------------------
+# Power-up retry
+# -----------------------------------------------------------------------------
+
+class FakePlot:
+    def __init__(self, volts):
+        self.scale = np.linspace(0, 200e-6, 401)
+        self.vectors = {"v(vref)": np.full(401, volts), "v(xdut.gate)": np.full(401, 2.2)}
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def fake_ngspice(monkeypatch, faults):
+    """Replace ngspice: each deck name maps to the error it stops with, or to none."""
+    decks = {}
+
+    def run(folder, name, text):
+        decks[name] = text
+        if faults.get(name):
+            raise bench.BenchError(f"ngspice run {name} failed ({faults[name]}); see {name}.log")
+        return ""
+
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "raw", lambda folder, name: [FakePlot(1.1984 if "retry" in name else 1.2016)])
+    return decks
+
+
+def test_a_clean_power_up_is_not_retried(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, {})
+    part = bench.Part(tmp_path, "header.spice", "cells.spice")
+    assert part.read(16) == pytest.approx(1.2016)
+    assert list(decks) == ["read1_code16"] and part.retries == 0
+    assert "trtol" not in decks["read1_code16"]
+
+
+def test_a_stalled_power_up_is_run_again_with_trtol(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, {"read1_code16": "Timestep too small"})
+    part = bench.Part(tmp_path, "header.spice", "cells.spice")
+    assert part.read(16) == pytest.approx(1.1984)
+    assert list(decks) == ["read1_code16", "read1_code16_retry"] and part.retries == 1
+    assert ".option trtol=1\n.tran 1u 200u 0 0.5u uic" in decks["read1_code16_retry"]
+    assert "write read1_code16_retry_state.raw all" in decks["read1_code16_retry"]
+    assert part.states[16] == {"vref": pytest.approx(1.1984), "xdut.gate": pytest.approx(2.2)}
+
+
+@pytest.mark.parametrize("faults, message", [
+    ({"read1_code16": "singular matrix"}, "read1_code16 failed \\(singular matrix\\)"),
+    ({"read1_code16": "Timestep too small", "read1_code16_retry": "Timestep too small"},
+     "read1_code16_retry failed"),
+])
+def test_other_faults_and_a_second_stall_fail(tmp_path, monkeypatch, faults, message):
+    decks = fake_ngspice(monkeypatch, faults)
+    part = bench.Part(tmp_path, "header.spice", "cells.spice")
+    with pytest.raises(bench.BenchError, match=message):
+        part.read(16)
+    assert len(decks) == len(faults)

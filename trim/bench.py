@@ -96,16 +96,37 @@ def raw(folder, name):
 class Part:
     def __init__(self, folder, header, netlist):
         self.folder, self.text = folder, circuit(header, netlist)
-        self.states, self.count = {}, 0
+        self.states, self.count, self.retries = {}, 0, 0
 
     def read(self, code):
-        """One reading at 27 C and 3.3 V, after a power-up at this code."""
+        """One reading at 27 C and 3.3 V, after a power-up at this code.
+
+        About one part in ten stops with 'timestep too small' in a Q1 unit as
+        the start-up lets go of the gate line. Such a power-up is run once
+        more with trtol=1, which would cost every part 60% more time.
+        """
         self.count += 1
         name = f"read{self.count}_code{code}"
+        try:
+            self.power_up(name, code)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            self.retries += 1
+            name = f"{name}_retry"
+            self.power_up(name, code, ".option trtol=1\n")
+        plot = raw(self.folder, name)[0]
+        vref = figures.window_mean(np.real(plot.scale), np.real(plot["v(vref)"]), 180e-6, 200e-6)
+        final = raw(self.folder, f"{name}_state")[0]
+        self.states[code] = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
+                             if key.startswith("v(") and key.endswith(")")}
+        return vref
+
+    def power_up(self, name, code, options=""):
         run(self.folder, name, self.text + f"""
 .param code = {code}
 .temp {READ_TEMP}
-.tran 1u 200u 0 0.5u uic
+{options}.tran 1u 200u 0 0.5u uic
 .control
 set filetype=ascii
 run
@@ -113,12 +134,6 @@ write {name}.raw v(vref)
 linearize
 write {name}_state.raw all
 .endc""")
-        plot = raw(self.folder, name)[0]
-        vref = figures.window_mean(np.real(plot.scale), np.real(plot["v(vref)"]), 180e-6, 200e-6)
-        final = raw(self.folder, f"{name}_state")[0]
-        self.states[code] = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
-                             if key.startswith("v(") and key.endswith(")")}
-        return vref
 
     def sweeps(self, code, corner_vdd):
         """Trimmed Vref over the supply at 27 C, and over temperature at the corner's supply.
@@ -179,6 +194,7 @@ def main():
     print(f"vref_untrimmed_v = {untrimmed:.7g}")
     print(f"code = {result.code}")
     print(f"readings = {len(result.readings)}")
+    print(f"retries = {part.retries}")
     print(f"out_of_range = {int(result.status == 'out_of_range')}")
     print(f"vref_error_pct = {error_pct:.7g}")
     print(f"tc_ppm = {tc_ppm:.7g}")
