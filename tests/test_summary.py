@@ -78,11 +78,41 @@ def test_a_run_short_of_its_samples_fails(tmp_path):
         summary.read_run(tmp_path, samples=2)
 
 
+STOPPED = "trim bench: ngspice run read1_code16 failed (Timestep too small); see read1_code16.log\n"
+
+
 def test_main_fails_on_a_garbled_run(tmp_path, capsys):
-    write_run(tmp_path, {1: BENCH_OUTPUT, 2: "trim bench: ngspice run sweeps failed\n"})
+    write_run(tmp_path, {1: BENCH_OUTPUT, 2: "vref_untrimmed_v = 1.19\ncode = 16\n"})
+    for extra in ([], ["--with-failed"]):
+        with pytest.raises(SystemExit) as stop:
+            summary.main([str(tmp_path), *extra])
+        assert "no out_of_range, vref_error_pct, tc_ppm" in str(stop.value.code)
+
+
+def test_failed_runs_are_kept_apart_and_counted(tmp_path):
+    write_run(tmp_path, {1: BENCH_OUTPUT, 2: STOPPED, 3: BENCH_OUTPUT})
+    parts, failed = summary.read_samples(tmp_path, samples=3)
+    assert [read.sample for read in parts] == [1, 3]
+    assert failed == [(2, "ngspice run read1_code16 failed (Timestep too small); see read1_code16.log")]
+    with pytest.raises(SummaryError, match="1 run\\(s\\) gave no figures, the first sample 2"):
+        summary.read_run(tmp_path)
+    with pytest.raises(SummaryError, match="not 4"):
+        summary.read_samples(tmp_path, samples=4)
+
+
+def test_main_stops_on_a_failed_run_unless_asked(tmp_path, capsys):
+    write_run(tmp_path, {1: BENCH_OUTPUT, 2: BENCH_OUTPUT.replace("90.8", "12.5"), 3: STOPPED})
     with pytest.raises(SystemExit) as stop:
         summary.main([str(tmp_path)])
-    assert "no vref_untrimmed_v" in str(stop.value.code)
+    assert "first sample 3" in str(stop.value.code)
+    assert capsys.readouterr().out == ""
+
+    with pytest.raises(SystemExit) as stop:
+        summary.main([str(tmp_path), "--samples", "3", "--with-failed"])
+    assert str(stop.value.code) == "trim summary: 1 of 3 runs gave no figures"
+    text = capsys.readouterr().out
+    assert "parts                     2" in text
+    assert "runs without figures      1\n  sample 3: ngspice run read1_code16 failed" in text
 
 
 def test_main_prints_a_whole_run(tmp_path, capsys):

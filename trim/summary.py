@@ -18,6 +18,7 @@ TC_LEVELS = (50, 70, 80)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 NEEDED = ("vref_untrimmed_v", "code", "out_of_range", "vref_error_pct", "tc_ppm")
+BENCH_STOP = re.compile(r"^trim bench: (.+)$", re.M)
 
 
 class SummaryError(Exception):
@@ -75,32 +76,51 @@ def parse_part(sample, text, where="part"):
                 tc_ppm=values["tc_ppm"])
 
 
-def read_run(folder, corner="tt", bench="trim", samples=None):
-    """Every part of one corner in a folder written by signoff sim --out.
+def read_samples(folder, corner="tt", bench="trim", samples=None):
+    """Parts and failed runs of one corner in a folder written by signoff sim --out.
 
-    With samples given, the parts must be exactly samples 1 to samples.
+    A failed run is a log whose bench stopped with its own error line; it is
+    returned as (sample, message). Any other log without figures is garbled
+    and fails. With samples given, the runs must be exactly samples 1 to
+    samples.
     """
     where = Path(folder) / "spec" / bench
     if not where.is_dir():
         raise SummaryError(f"{where} does not exist")
-    parts = []
+    parts, failed = [], []
     for sample_folder in where.iterdir():
         match = SAMPLE.fullmatch(sample_folder.name)
         if not match or match.group(1) != corner:
             continue
+        sample = int(match.group(2))
         log = sample_folder / "command.log"
         if not log.is_file():
             raise SummaryError(f"{log} does not exist")
-        parts.append(parse_part(int(match.group(2)), log.read_text(errors="replace"), str(log)))
-    if not parts:
+        text = log.read_text(errors="replace")
+        stop = BENCH_STOP.search(text)
+        if stop and not FIGURE.search(text):
+            failed.append((sample, stop.group(1).strip()))
+        else:
+            parts.append(parse_part(sample, text, str(log)))
+    if not parts and not failed:
         raise SummaryError(f"{where} holds no sample of corner {corner}")
     parts.sort(key=lambda part: part.sample)
-    if samples is not None and [part.sample for part in parts] != list(range(1, samples + 1)):
-        found = [part.sample for part in parts]
+    failed.sort()
+    found = sorted([part.sample for part in parts] + [sample for sample, _ in failed])
+    if samples is not None and found != list(range(1, samples + 1)):
         absent = sorted(set(range(1, samples + 1)) - set(found))
         extra = sorted(set(found) - set(range(1, samples + 1)))
-        raise SummaryError(f"{where} holds {len(parts)} samples of corner {corner}, not {samples}"
+        raise SummaryError(f"{where} holds {len(found)} samples of corner {corner}, not {samples}"
                            f" (absent {absent[:10]}, extra {extra[:10]})")
+    return parts, failed
+
+
+def read_run(folder, corner="tt", bench="trim", samples=None):
+    """Every part of one corner; a failed run fails here."""
+    parts, failed = read_samples(folder, corner, bench, samples)
+    if failed:
+        sample, message = failed[0]
+        raise SummaryError(f"{len(failed)} run(s) gave no figures, the first sample {sample}: {message}")
     return parts
 
 
@@ -134,7 +154,7 @@ def misses(parts, error_max, tc_max):
             if part.error_pct > error_max or part.tc_ppm > tc_max or part.out_of_range]
 
 
-def report(parts, error_max, tc_max):
+def report(parts, error_max, tc_max, failed=()):
     untrimmed = spread(part.untrimmed_mv for part in parts)
     error = spread(part.error_pct for part in parts)
     tc = spread(part.tc_ppm for part in parts)
@@ -167,6 +187,9 @@ def report(parts, error_max, tc_max):
     lines += [f"  sample {part.sample}: untrimmed {part.untrimmed_mv:+.2f} mV, code {part.code}, "
               f"error {part.error_pct:.4f} %, TC {part.tc_ppm:.2f} ppm/C"
               + (", out of range" if part.out_of_range else "") for part in missed]
+    if failed:
+        lines.append(f"runs without figures      {len(failed)}")
+        lines += [f"  sample {sample}: {message}" for sample, message in failed]
     return "\n".join(lines)
 
 
@@ -175,12 +198,19 @@ def main(argv=None):
     parser.add_argument("folder", help="folder given to signoff sim ... trim --out")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--samples", type=int, help="number of samples the run must hold")
+    parser.add_argument("--with-failed", action="store_true",
+                        help="give the figures of the parts that ran and list the failed runs, then exit 1")
     args = parser.parse_args(argv)
     try:
-        parts = read_run(args.folder, args.corner, samples=args.samples)
-        print(report(parts, *read_limits()))
+        parts, failed = read_samples(args.folder, args.corner, samples=args.samples)
+        if failed and not args.with_failed:
+            sample, message = failed[0]
+            raise SummaryError(f"{len(failed)} run(s) gave no figures, the first sample {sample}: {message}")
+        print(report(parts, *read_limits(), failed))
     except (SummaryError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"trim summary: {error}")
+    if failed:
+        sys.exit(f"trim summary: {len(failed)} of {len(parts) + len(failed)} runs gave no figures")
 
 
 if __name__ == "__main__":
