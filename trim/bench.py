@@ -101,9 +101,10 @@ class Part:
     def read(self, code):
         """One reading at 27 C and 3.3 V, after a power-up at this code.
 
-        About one part in ten stops with 'timestep too small' in a Q1 unit as
-        the start-up lets go of the gate line. Such a power-up is run once
-        more with trtol=1, which would cost every part 60% more time.
+        About one part in ten stops with 'timestep too small' in a Q1 unit
+        during the error amplifier's recovery, after the start-up has let go
+        of the gate line. Such a power-up is run once more with trtol=1,
+        which would cost every part 40 to 60% more time if always set.
         """
         self.count += 1
         name = f"read{self.count}_code{code}"
