@@ -45,6 +45,12 @@ scripts committed beside their output: the bipolar arrays and resistor strings o
 The trim pins are static CMOS inputs referenced to vdd and vss (high above 0.7 vdd, low below 0.3 vdd). Open
 pins read code 16. The production trim procedure is `trim/procedure.py`.
 
+The core is drawn by `layout/bandgap_core.py`, a short klayout.db script that places the kit's fixed npn13G2
+cell and PCells: the 216 units in a common-centroid array with Q1's 24 at its centre and a ring of dummies, the
+mirror legs interdigitated in one n-well with the cascodes in a second row, and the four resistors interleaved
+from one rppd unit strip. `doc/bandgap_core.png` is its picture. The other four blocks stay schematic around
+the extracted core.
+
 ## 2. Results
 
 The following table gives the worst figure of each row over its corners and samples. Every figure is from the
@@ -105,8 +111,16 @@ and calls `make test`.
 
 `make layout` draws the core into `build/gds/bandgap_core.gds` with the KLayout Python module of the machine
 (`$PYTHON_EXE`), and `make picture` renders `doc/bandgap_core.png` from it. `signoff run signoff/core.toml` checks
-the drawn core (DRC, LVS, extraction) and runs its row with the extracted core, and `signoff extract
-signoff/core.toml bandgap_core` runs the LVS match alone in seconds.
+the drawn core (the kit's DRC deck, LVS, extraction), runs core_vref on the extracted core at every corner, and
+runs `layout/rules.py`, the project's rule script for the two rules that the kit's deck misjudges or leaves out:
+the distance from N+ outside an n-well to a contacted p+ tap on vss (LU.b), and the spacing of wide lines.
+`signoff extract signoff/core.toml bandgap_core` runs the LVS match alone in seconds. `signoff/pentatrim.toml`
+reads the same layout, so every row of the reference runs on the extracted core unless `--schematic` is given.
+
+Each configuration plants a fault that its rows must catch under `signoff run`. In `signoff/core.toml`,
+`tests/faults/q2_unit_on_x.patch` lands one Q2 unit on x in the layout script, which LVS must fail. In
+`signoff/pentatrim.toml`, `tests/faults/cc_to_vss.patch` returns the amplifier's Cc to vss, which psr_band must
+fail.
 
 Design benches that no row uses (the unit device, the amplifier and trim network alone, the loop error map) run
 one at a time, for example `signoff sim signoff/pentatrim.toml device_vbe --corner tt`.
