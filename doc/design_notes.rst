@@ -53,7 +53,7 @@ of 20.6 in simulation. With 5 units the tap moves to alpha = 0.85 and the gain
 falls to 13.9, which also lowers the divider's source resistance at the
 amplifier input from 97 to 51 kohm. R3/R1 then places the zero temperature
 slope. With 61/53 the untrimmed part at tt has its zero slope at code 15.50
-and 1.2002 V (section 5.2). At tt the legs carry 3.9 uA each, the mirror
+and 1.2002 V (section 6). At tt the legs carry 3.9 uA each, the mirror
 devices sit at a VSD of 0.57 V and the gate line at vdd - 1.12 V.
 
 3. Design failures
@@ -235,6 +235,26 @@ other node starts where leakage leaves it with no current. The tail and
 folding nodes still start near 3.4 V, and the held-off start at fast_hot takes
 77 us, most of it in draining them. A faster recovery would need a larger
 sink excess, which costs the amplifier's offset, so it was left as is.
+
+3.14 Power-up stalls over mismatch
+----------------------------------
+
+The first 300-sample trim run on the cured design lost 31 of its 300 parts
+to "timestep too small" in a Q1 unit, 10 to 25 us into a power-up read at
+27 C and 3.3 V. In sample 30, read back from its waveforms, the start-up had
+let go by about 20 us (sense low, hold and done high), and the stall came
+during the error amplifier's recovery: its load node slewed from 1.9 to
+3.08 V at about 1.5 V/us while the gate line stayed at 2.228 V and y sat
+20 mV below x. No fault of the circuit was seen there. All 31 decks ran to
+the end with ``.option trtol=1`` (Vref 1.186 to 1.218 V), which on every run
+would cost each power-up 40 to 60% more time. The trim bench therefore runs a
+power-up that stalls once more with trtol=1 and counts it in its figure
+``retries`` (trim/bench.py); any other error still stops the part. In the
+run of section 6.2, 30 parts retried one power-up and one part two, and every
+retry ran to the end. The start-up over mismatch (section 7) stalled in
+4 of 240 sample runs, and those decks were run again by hand with trtol=1. The
+cause inside the solver was not found. The deck benches of CI run without
+mismatch and have not stalled, and signoff counts a stalled run as a failure.
 
 4. Noise
 ========
@@ -448,3 +468,207 @@ as its extracted key. Its figures equal those of the default netlist (trimmed
 error 0.046%, 7.81 ppm/C). At 104 s a part, the trim bench over its 90 parts
 needs about 160 CPU minutes on the extracted core, against about 65 on the
 schematic.
+
+6. Mismatch and centring
+========================
+
+The trimmed temperature coefficient follows the part of the untrimmed error
+that is not PTAT, about 2.8 ppm/C per mV, because the trim removes any error
+with a PTAT knob. The first cut (commit abd0a4c) trimmed 300 mismatch samples
+at tt on the schematic to a mean of 25.1 ppm/C (sigma 15.3), with 22 parts
+above 50, 3 above 70 and one, sample 283, at 90.8 ppm/C (untrimmed -27.7 mV,
+code 28), against the limit of 80 ppm/C (design review, S5). Its untrimmed
+sigma was 9.25 mV. Two causes were measured on that cut.
+
+* Centring. A part without mismatch read 1.1955 V at code 16 and trimmed to
+  code 18 or 19. The 4.5 mV that it was trimmed by is not PTAT, so every part
+  lost about 12 ppm/C of tilt to the trim and ended near 20 ppm/C.
+* Random error that is not PTAT: the amplifier's offset (5.6 mV at vref,
+  about 0.45 mV at its input, well above the pair's own 0.17 mV, so the
+  folding sinks shared it) and the core MOS (the output leg's ratio to the
+  core legs is a gain error of 1.2 V times its mismatch).
+
+6.1 Cure
+--------
+
+* The untrimmed part is centred: R1, R2 and R3 of 53, 5 and 61 units place
+  the zero temperature slope at code 15.50 and 1.2002 V at tt (benches/zero_tc.sp,
+  ``signoff sim signoff/pentatrim.toml zero_tc --corner tt --schematic``,
+  commit dff7e78). The longer R2 also moves the tap to alpha = 0.85, which cuts
+  the gain from an amplifier offset to vbg from 20.6 to 13.9 (section 2).
+* The mirror legs M1 to M4 went from 14u/10u to 28u/20u in two fingers: the
+  same W/L and VSG, half the current mismatch. M5 went from 3.5u/10u to 7u/20u
+  to match, the cascodes are split into two fingers, and the cascode bias MB
+  went from 2u/9u to 1u/14u, which gives the mirror devices 0.48 to 0.71 V of
+  VSD.
+* The input pair went from 400u/3.5u to 400u/7u (0.12 mV of offset), and the
+  folding sinks and their bias from 20u/32u to 40u/64u (2560 um2, 0.14 mV).
+  Their overdrive could not rise, because the fold level leaves the sinks
+  0.18 V of VDS margin at fast_hot.
+
+The amplifier's margins stay positive at every crossing, the least being the
+output cascode XMP6's 0.09 V at ss, 125 C, 2.7 V (section 7).
+
+6.2 300 parts at tt
+-------------------
+
+The trim bench ran over 300 mismatch samples at tt on the schematic with
+``signoff sim signoff/pentatrim.toml trim --corner tt --schematic --samples 300
+-j 4`` (commit d02d292, 2026-12-25, 47 minutes on four cores), summarised by
+``python3 -m trim.summary FOLDER --samples 300``. Both rows are met by every
+part. The following table compares the run with that of the first cut.
+
+==================================  ==================  ==================
+Figure                              First cut           This run
+==================================  ==================  ==================
+Untrimmed, mV from 1.200 V          sigma 9.25          mean +1.19, sigma 7.48
+Untrimmed range, mV                                     -21.74 to +26.59
+Codes chosen                        up to 30            5 to 26
+Trimmed TC, ppm/C                   mean 25.1, s 15.3   mean 13.19, s 7.27
+Worst trimmed TC, ppm/C             90.8 (sample 283)   43.60 (sample 178)
+Parts above 50, 70, 80 ppm/C        22, 3, 1            0, 0, 0
+Trimmed error, %                                        mean 0.049, s 0.029
+Worst trimmed error, %                                  0.099 (sample 231)
+Parts out of the trim range         0                   0
+==================================  ==================  ==================
+
+The worst part, sample 178, read +1.9 mV untrimmed and took code 15. Its
+tilt comes from errors that cancel at 27 C, not from a large trim. Four
+parts needed the one-code move (a third reading), and 30 parts had a
+power-up that stalled and was run again (section 3.14).
+
+6.3 Split by block
+------------------
+
+The kit's mismatch was kept on one group of devices alone, with mm_ok=0 on
+every other device (``python3 -m trim.mismatch_groups`` writes the cells and
+a configuration for each group into build/mismatch/), and the trim bench ran
+over 30 samples at tt on the schematic, ``signoff sim
+build/mismatch/GROUP/pentatrim.toml trim --corner tt --schematic --samples 30``
+(commit d02d292). Switching a device's draw off moves the draws of every
+device after it in the netlist, so only the spreads compare, never single
+samples. The first-cut columns come from the same split on the first cut.
+
+=========================  ============  ============  ============  ============
+Mismatch kept on           First cut,    First cut,    This run,     This run,
+                           untrimmed     trimmed TC    untrimmed     trimmed TC
+                           sigma, mV     ppm/C         sigma, mV     ppm/C
+=========================  ============  ============  ============  ============
+npn13G2 units (Q1, Q2)     6.2           17 to 24      6.22          6.1 to 9.1
+error_amp                  5.6           7 to 40       2.48          6.0 to 20.4
+core MOS (legs, cascodes)  4.2           7 to 50       1.99          7.1 to 21.4
+R2, R3                     1.4           13 to 25      1.36          6.1 to 12.8
+R1a, R1b                   0.6           18 to 31      0.62          7.2 to 12.5
+=========================  ============  ============  ============  ============
+
+The npn13G2 units' error is PTAT and the trim removes it as designed; with
+the part centred, their trimmed TC fell from 17 to 24 ppm/C to 6.1 to
+9.1 ppm/C, the curvature and the half step that remain. The error that is not
+PTAT, summed in power over the other four groups, fell from 7.2 to 3.5 mV
+sigma, led now by the amplifier (2.5 mV) and the core MOS (2.0 mV). The
+resistor groups hardly moved, as their devices were not changed.
+
+7. Crossings
+============
+
+7.1 Crossing corners
+--------------------
+
+Each block's shortest bench and the whole-reference benches ran at six
+settings that cross the corners of the specification. They ran on commit
+26875e2 (2026-12-25) with the extracted core and the other blocks'
+schematics, one run a setting, with ``signoff sim CONFIG BENCH --corner
+CORNER [--at ...] -j 1``. CONFIG is a scratch configuration outside the
+repository that includes signoff/pentatrim.toml and adds the corners ss_bcs
+and ff_wcs of settings e and f.
+
+=======  ======================================  ======================================================
+Setting  Process, temperature, supply, passives  Reached by
+=======  ======================================  ======================================================
+a        ss, -40 C, 3.6 V, wcs                   ``--corner slow_cold --at vdd=3.6``
+b        ff, -40 C, 2.7 V, bcs                   ``--corner fast_hot --at vdd=2.7 --at temp=-40``
+c        ff, 125 C, 2.7 V, bcs                   ``--corner fast_hot --at vdd=2.7``
+d        ss, 125 C, 2.7 V, wcs                   ``--corner slow_cold --at temp=125``
+e        ss, -40 C, 2.7 V, bcs                   ``--corner ss_bcs``
+f        ff, 125 C, 3.6 V, wcs                   ``--corner ff_wcs``
+=======  ======================================  ======================================================
+
+Passives here means the res, cap and hbt corners together, so e and f set
+the passives and the bipolars against the transistors. The table gives the
+figure of each run and, for a row's figure, its limit. The block benches
+have no rows; their figures are held to the block budgets of the
+architecture (amplifier gain of 80 dB or more, positive headroom margins, a
+phase margin of 50 deg). Every run completed and every figure is met.
+
+=============  =================  ================================  =======  =======  =======  =======  =======  =======  ====
+Block          Bench              Figure (limit)                    a        b        c        d        e        f        Met
+=============  =================  ================================  =======  =======  =======  =======  =======  =======  ====
+npn13G2 unit   device_vbe         Vbe of a Q1 unit, 27 C, V         0.6075   0.5935   0.5935   0.6075   0.5935   0.6075   yes
+npn13G2 unit   device_vbe         zero-TC voltage, 27 C, V          1.0665   1.0663   1.0663   1.0665   1.0663   1.0665   yes
+error_amp      error_amp_open     DC gain, dB (80)                  125.1    126.1    114.7    116.1    125.7    106.7    yes
+error_amp      error_amp_open     least headroom margin, V (0)      0.143    0.255    0.174    0.089    0.144    0.172    yes
+error_amp      error_amp_loop     phase margin, deg (50)            70.8     66.0     75.0     78.9     67.4     78.0     yes
+error_amp      error_amp_loop     PSR at DC on vbg, dB (-55)        -83.3    -120.9   -118.8   -115.9   -118.1   -69.4    yes
+trim_network   trim_network_taps  largest step / nominal            1.0035   1.0035   1.0034   1.0036   1.0035   1.0034   yes
+trim_network   trim_network_taps  least step / nominal              0.9963   0.9963   0.9965   0.9962   0.9963   0.9965   yes
+reference      vref               untrimmed error, % (3)            0.387    0.266    0.307    0.858    0.266    0.855    yes
+reference      vref               supply current, uA                24.7     29.5     28.6     23.7     29.4     23.9     yes
+reference      psr                PSR at DC, dB (-55)               -87.5    -105.5   -100.5   -97.5    -105.5   -73.5    yes
+reference      psr                PSR, 1 kHz to 100 MHz, dB (-25)   -52.3    -51.5    -53.2    -53.1    -50.4    -53.7    yes
+reference      loop               phase margin, deg (50)            69.3     65.9     72.1     74.5     66.9     74.8     yes
+reference      startup            settling, 10 us ramp, us (100)    41.6     26.2     51.4     69.2     31.1     61.4     yes
+reference      startup            settling, 1 ms ramp, us (100)     0        0        0        0        0        0        yes
+reference      startup            peak Vref, both ramps, V (1.32)   1.2855   1.2537   1.1964   1.2104   1.2745   1.2104   yes
+reference      startup_off        settling, us (100)                32.9     29.5     55.3     69.4     12.1     75.4     yes
+reference      startup_off        peak Vref, V (1.32)               1.2046   1.1968   1.1963   1.2103   1.2111   1.2103   yes
+reference      startup_dip        settling, dip to 1.5 V, us (100)  23.5     20.9     16.6     25.1     21.4     7.9      yes
+reference      startup_dip        settling, dip to 0.8 V, us (100)  25.0     23.0     32.5     41.5     21.9     37.6     yes
+reference      startup_dip        peak Vref, both dips, V (1.32)    1.2046   1.1968   1.1963   1.2103   1.1968   1.2103   yes
+=============  =================  ================================  =======  =======  =======  =======  =======  =======  ====
+
+device_vbe sweeps temperature itself and reads only the hbt corner, so a, d
+and f repeat one figure and b, c and e the other. The supply current has a
+row at tt alone (at most 40 uA). error_amp_loop drives the core without the
+output filter, so its supply rejection in band is read at vbg (-15.7 to
+-16.8 dB at these settings against -16.5 dB at tt) and the psr bench gives
+the row's figure at vref. On the 1 ms ramp Vref is within 1% of its final
+value when the supply reaches 2.7 V, so the settling time reads 0. After
+either dip Vref never rises above its final value. The least headroom
+margin of error_amp_open is that of the PMOS output cascode XMP6 at a, b, d and
+e, and that of the input pair at c and f.
+
+7.2 Start-up over mismatch
+--------------------------
+
+The start-up benches ran over 30 mismatch samples on the schematic at
+slow_cold (ss, -40 C, 2.7 V, wcs) and at ff, -40 C, 2.7 V (bcs), with
+``signoff sim CONFIG BENCH --corner slow_cold --schematic --samples 30`` and
+``signoff sim CONFIG BENCH --corner fast_hot --at vdd=2.7 --at temp=-40
+--schematic --samples 30`` (commit 26875e2, 2026-12-25). A mismatch sample
+runs the deck's own parameters, the 10 us ramp and the dip to 1.5 V, so the
+scratch configuration also held copies of the startup and startup_dip decks
+with the 1 ms ramp and the dip to 0.8 V as their defaults. Four of the 240
+sample runs stalled with "timestep too small" (section 3.14): the 10 us ramp
+at slow_cold, sample 25, and the 1 ms ramp at slow_cold, samples 10 and 26,
+in a Q1 unit, and the 1 ms ramp at ff, -40 C, sample 24, at node trim4. Each
+was run again by hand from its own deck with ``.option trtol=1`` added and
+measured by the bench's own post command; the table includes them. Every
+sample meets the rows.
+
+==================  ===========  ===================  ===================  ============
+Bench               Setting      Peak Vref, V (1.32)  Settling, us (100)   Peak - final
+==================  ===========  ===================  ===================  ============
+startup, 10 us      slow_cold    1.2515 to 1.2869     37.9 to 42.5         84.3 mV
+startup, 10 us      ff, -40 C    1.2390 to 1.2669     25.3 to 27.9         72.4 mV
+startup, 1 ms       slow_cold    1.1872 to 1.2190     0                    0.7 mV
+startup, 1 ms       ff, -40 C    1.1792 to 1.2105     0                    0.1 mV
+dip to 1.5 V        slow_cold    1.1868 to 1.2185     25.5 to 27.0         0
+dip to 1.5 V        ff, -40 C    1.1791 to 1.2104     20.4 to 21.5         0
+dip to 0.8 V        slow_cold    1.1868 to 1.2185     26.1 to 27.7         0
+dip to 0.8 V        ff, -40 C    1.1791 to 1.2104     22.6 to 23.5         0
+==================  ===========  ===================  ===================  ============
+
+The highest peak, 1.2869 V, is sample 9 on the 10 us ramp at slow_cold,
+33 mV under the row. The largest overshoot over the final value is that of
+sample 20 on the same ramp. After a dip Vref never rises above its final
+value in any sample.

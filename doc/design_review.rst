@@ -95,9 +95,9 @@ the fix taken and the run or test that covers it now.
    * - R9
      - The hv gates are rated 3.3 V while the supply reaches 3.6 V.
      - low
-     - |VGS| is kept below 3.3 V where the circuit allows; the benches print
-       the largest |VGS| and |VDS| of any hv device, and the datasheet lists
-       the nodes that see the full supply.
+     - The magnitude of VGS is kept below 3.3 V where the circuit allows;
+       the benches print the largest magnitudes of VGS and VDS of any hv
+       device, and the datasheet lists the nodes that see the full supply.
      - stress figures of the startup and psr benches
 
 2. Cases from a second review
@@ -185,7 +185,10 @@ measure and the dip recovered. The five findings below needed work.
      - While it holds, the start-up ties the gate line to diode-connected
        copies of a leg device fed with a Vbe/R hold current near 1.5 times
        the CTAT share, and a follower keeps the gate line above the folding
-       level at low supply (design notes, sections 3.12 and 3.13).
+       level at low supply (design notes, sections 3.12 and 3.13). The
+       highest peak is now 1.2855 V at the crossings (ss, -40 C, 3.6 V,
+       extracted core) and 1.2869 V over 30 mismatch samples (slow_cold,
+       schematic), against 1.32 V (design notes, section 7).
      - startup_peak, startup_off_peak, startup_dip_peak (at most 1.32 V) and
        startup_dip (at most 100 us) at every corner; start-up over 30
        mismatch samples and at the crossings (design notes, section 7)
@@ -228,8 +231,11 @@ measure and the dip recovered. The five findings below needed work.
        1.1955 V, so every part lost about 12 ppm/C of tilt to the trim.
      - high
      - The untrimmed part was centred on 1.200 V (R1, R2 and R3 of 53, 5 and
-       61 units), the mirror legs and cascodes were made larger and longer
-       and the amplifier pair was lengthened (design notes, section 6).
+       61 units), the mirror legs and cascodes were made larger and longer,
+       the amplifier pair was lengthened and its folding sinks enlarged. Over
+       300 samples at tt on the schematic the trimmed TC now has a mean of
+       13.2 ppm/C, a sigma of 7.3 and a worst part at 43.6 ppm/C, none above
+       50 (design notes, section 6).
      - tc_trimmed and vref_trimmed rows over 30 samples at three corners;
        the 300-sample trim run at tt and its split by block (design notes,
        section 6)

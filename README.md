@@ -122,6 +122,13 @@ Each configuration plants a fault that its rows must catch under `signoff run`. 
 `signoff/pentatrim.toml`, `tests/faults/cc_to_vss.patch` returns the amplifier's Cc to vss, which psr_band must
 fail.
 
+Some runs are too long for CI and are recorded with their commands and figures in `doc/design_notes.rst`
+(sections 6 and 7): the trim bench over 300 mismatch samples at tt (`signoff sim signoff/pentatrim.toml trim --schematic
+--corner tt --samples 300 --out DIR`), summarised by `python3 -m trim.summary DIR --samples 300`; the same bench
+with the kit's mismatch on one group of devices at a time, from the configurations that `python3 -m
+trim.mismatch_groups` writes into `build/mismatch/`; the benches at the crossings of the corners; and the start-up
+over 30 mismatch samples.
+
 Design benches that no row uses (the unit device, the amplifier and trim network alone, the loop error map) run
 one at a time, for example `signoff sim signoff/pentatrim.toml device_vbe --corner tt`.
 
