@@ -236,8 +236,8 @@ folding nodes still start near 3.4 V, and the held-off start at fast_hot takes
 77 us, most of it in draining them. A faster recovery would need a larger
 sink excess, which costs the amplifier's offset, so it was left as is.
 
-3.14 Power-up stalls over mismatch
-----------------------------------
+3.14 Transients stalled on "timestep too small"
+-----------------------------------------------
 
 The first 300-sample trim run on the cured design lost 31 of its 300 parts
 to "timestep too small" in a Q1 unit, 10 to 25 us into a power-up read at
@@ -246,15 +246,31 @@ let go by about 20 us (sense low, hold and done high), and the stall came
 during the error amplifier's recovery: its load node slewed from 1.9 to
 3.08 V at about 1.5 V/us while the gate line stayed at 2.228 V and y sat
 20 mV below x. No fault of the circuit was seen there. All 31 decks ran to
-the end with ``.option trtol=1`` (Vref 1.186 to 1.218 V), which on every run
-would cost each power-up 40 to 60% more time. The trim bench therefore runs a
-power-up that stalls once more with trtol=1 and counts it in its figure
-``retries`` (trim/bench.py); any other error still stops the part. In the
-run of section 6.2, 30 parts retried one power-up and one part two, and every
-retry ran to the end. The start-up over mismatch (section 7) stalled in
-4 of 240 sample runs, and those decks were run again by hand with trtol=1. The
-cause inside the solver was not found. The deck benches of CI run without
-mismatch and have not stalled, and signoff counts a stalled run as a failure.
+the end with ``.option trtol=1`` (Vref 1.186 to 1.218 V). The trim bench then
+ran a stalled power-up once more with trtol=1 and counted it in its figure
+``retries`` (trim/bench.py): in the run of section 6.2, 30 parts retried one
+power-up and one part two, and every retry ran to the end. The start-up over
+mismatch (section 7) stalled in 4 of 240 sample runs, three in a Q1 unit and
+one at the pin node trim4, and each deck ran to the end with trtol=1 added by
+hand.
+
+The CI run of commit aa2e257 then stalled without mismatch: the vref bench
+at fast_hot on the extracted core, in signoff/core.toml (core_vref) and in
+signoff/pentatrim.toml alike, stopped at 10.47 us in a Q1 unit, just after
+the 10 us supply ramp, with the core still at zero current and the start-up
+about to kick. It stalled as well with selft=0 added to every npn13G2 of the
+extracted netlist (then in a Q2 unit), so the self-heating that signoff's
+netlist restores (section 5.5) is not the cause. The same deck ran to the
+end with any one of trtol=1, trtol=3, gmin=1e-11, abstol=1e-13 or
+chgtol=1e-16 added, and stalled with xmu=0.4: the stall sits on a knife edge
+of the step control, not in the circuit.
+
+Both configurations now set trtol=1 for every simulation, which let each of
+the 36 stalled decks above run to the end; it costs a power-up read about 40
+to 60% more time. The trim bench runs a power-up that stalls all the same
+once more at ngspice's default trtol of 7, so that the steps fall
+elsewhere, and still counts it in ``retries``. The runs of sections 6 and 7
+predate this setting and ran at the default trtol.
 
 4. Noise
 ========
@@ -427,7 +443,9 @@ likely to stall on it were run on the core as signoff builds it, with
 ``signoff sim signoff/pentatrim.toml BENCH --corner CORNER`` (extracted core,
 the other blocks schematic), and on the schematic with ``--schematic`` (no
 wire loads). None stalled, so the project signs off on signoff's own
-netlist. The following table compares the two.
+netlist. After the start-up was repaired, the vref bench at fast_hot stalled
+on this netlist and on a copy with selft=0 on every npn13G2 alike; the cure
+was a solver option, not the netlist (section 3.14). The following table compares the two.
 
 =========================  ==========  ===================  ===================
 Bench, corner              Figure      Extracted core       Schematic

@@ -202,7 +202,10 @@ measure and the dip recovered. The five findings below needed work.
        likely to stall (startup and startup_off at slow_cold, trim with one
        part, loop, psr, vref). None stalled and the figures equal the
        schematic's within 1 dB and 0.2 us, so the project signs off on
-       signoff's own netlist (design notes, section 5.5).
+       signoff's own netlist (design notes, section 5.5). A later stall of
+       the vref bench at fast_hot came back with selft=0 on every unit too,
+       and was cured by trtol=1 in both configurations (design notes,
+       section 3.14).
      - every row of signoff/pentatrim.toml on the extracted core
    * - S3
      - The model's PTAT term without a temperature term on the emission

@@ -74,12 +74,12 @@ def test_a_clean_power_up_is_not_retried(tmp_path, monkeypatch):
     assert "trtol" not in decks["read1_code16"]
 
 
-def test_a_stalled_power_up_is_run_again_with_trtol(tmp_path, monkeypatch):
+def test_a_stalled_power_up_is_run_again_at_the_default_trtol(tmp_path, monkeypatch):
     decks = fake_ngspice(monkeypatch, {"read1_code16": "Timestep too small"})
     part = bench.Part(tmp_path, "header.spice", "cells.spice")
     assert part.read(16) == pytest.approx(1.1984)
     assert list(decks) == ["read1_code16", "read1_code16_retry"] and part.retries == 1
-    assert ".option trtol=1\n.tran 1u 200u 0 0.5u uic" in decks["read1_code16_retry"]
+    assert ".option trtol=7\n.tran 1u 200u 0 0.5u uic" in decks["read1_code16_retry"]
     assert "write read1_code16_retry_state.raw all" in decks["read1_code16_retry"]
     assert part.states[16] == {"vref": pytest.approx(1.1984), "xdut.gate": pytest.approx(2.2)}
 

@@ -101,10 +101,12 @@ class Part:
     def read(self, code):
         """One reading at 27 C and 3.3 V, after a power-up at this code.
 
-        About one part in ten stops with 'timestep too small' in a Q1 unit
-        during the error amplifier's recovery, after the start-up has let go
-        of the gate line. Such a power-up is run once more with trtol=1,
-        which would cost every part 40 to 60% more time if always set.
+        With ngspice's default trtol of 7, about one part in ten stopped with
+        'timestep too small' in a Q1 unit during the error amplifier's
+        recovery, after the start-up had let go of the gate line; each ran to
+        the end with trtol=1, which the configuration now sets. A power-up
+        that stalls all the same is run once more at the default trtol, so
+        that the steps fall elsewhere.
         """
         self.count += 1
         name = f"read{self.count}_code{code}"
@@ -115,7 +117,7 @@ class Part:
                 raise
             self.retries += 1
             name = f"{name}_retry"
-            self.power_up(name, code, ".option trtol=1\n")
+            self.power_up(name, code, ".option trtol=7\n")
         plot = raw(self.folder, name)[0]
         vref = figures.window_mean(np.real(plot.scale), np.real(plot["v(vref)"]), 180e-6, 200e-6)
         final = raw(self.folder, f"{name}_state")[0]
