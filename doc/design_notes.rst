@@ -276,14 +276,17 @@ predate this setting and ran at the default trtol.
 ========
 
 The stretch row of 125 uVrms is not met: the noise bench gives 266 uVrms from
-1 Hz to 5 MHz at tt (schematic). At 10 kHz the output density is about
+1 Hz to 5 MHz at tt on the first cut (schematic). At 10 kHz the output density is about
 1.2 uV/sqrt(Hz), flat to the 30 kHz pole of the output filter, and the
 contributions in power are roughly: the tap divider's thermal noise (its
 97 kohm source resistance seen by the amplifier, gain 12.6) and the five on
 switches of the tree, together near 58%; the amplifier's input pair 17% and
 folding sinks 5%; the mirror legs about 10%; and R2 about 5%. A lower divider
 resistance costs supply current and a wider switch only part of it, so the
-row stays open.
+row stays open. After the cure of section 6, whose longer R2 lowers the
+divider's source resistance and the gain from the amplifier input, the CI
+run of commit 27b615c gives 174 uVrms at tt and 160 to 193 uVrms over the
+corners, the worst at fast_hot (extracted core).
 
 5. Layout of the core
 =====================

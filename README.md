@@ -53,41 +53,63 @@ the extracted core.
 
 ## 2. Results
 
-The following table gives the worst figure of each row over its corners and samples. Every figure is from the
-schematic with estimated wire loads (no layout is drawn yet), made by `signoff run signoff/pentatrim.toml` in the
-CI run of commit 378e0d1 (`.ci/run` in a fresh clone, 2026-12-25). The trim rows cover 30 mismatch samples at each
-of tt, slow_cold and fast_hot.
+The following tables give the worst figure of each row over its corners and samples, from the CI run of commit
+27b615c (`.ci/run` in a fresh clone, 2026-12-25, 2249 s on 8 cores). Every figure of `signoff/pentatrim.toml` comes
+from the extracted core (signoff's extraction of the drawn layout, 1,795 fF of wiring capacitance) inside the whole
+reference, whose other blocks (error amplifier, trim network, start-up, output filter) are schematic; the "From"
+column says so as "extracted". The trim rows cover 30 mismatch samples at each of tt, slow_cold and fast_hot.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| Untrimmed Vref at code 16, error, tt | at most 3% | 0.113% (1.2014 V) | tt | extracted | met |
+| Untrimmed Vref at code 16, error, every corner | at most 3% | 0.387% | slow_cold | extracted | met |
+| Trim span, 27 C, 3.3 V | at least 6.0% | 6.060% | slow_cold | extracted | met |
+| Largest trim step, 27 C, 3.3 V | at most 0.200% | 0.1974% | tt | extracted | met |
+| Trimmed Vref error, 27 C, 2.7 to 3.6 V | at most 0.3% | 0.099% | tt, sample 10 | extracted | met |
+| Temperature coefficient after trim, box | at most 80 ppm/C | 31.5 ppm/C | fast_hot, sample 4 | extracted | met |
+| Supply rejection at DC | at most -55 dB | -75.3 dB | fast_hot | extracted | met |
+| Supply rejection, 1 kHz to 100 MHz | at most -25 dB | -51.6 dB | slow_cold | extracted | met |
+| Supply rejection, 1 kHz to 100 MHz (stretch) | at most -30 dB | -51.6 dB | slow_cold | extracted | met |
+| Phase margin with filter and 2 pF | at least 50 deg | 68.7 deg | slow_cold | extracted | met |
+| Start-up to 1% of final, 10 us and 1 ms ramps | at most 100 us | 49.9 us | fast_hot, 10 us ramp | extracted | met |
+| Supply current, tt, 3.3 V, 27 C | at most 40 uA | 26.6 uA | tt | extracted | met |
+| Output noise, 1 Hz to 5 MHz (stretch) | at most 125 uVrms | 193 uVrms | fast_hot | extracted | missed |
+| Model against transistors | at most 1 mV | none | | | not built |
+
+The project adds rows of its own, from cases found in review of the plan and of the first cut, from the same run.
+
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| Start-up from the zero-current state at a steady supply | at most 100 us | 77.9 us | fast_hot | extracted | met |
+| Peak Vref during power-up, 10 us and 1 ms ramps | at most 1.32 V | 1.2687 V | slow_cold, 10 us ramp | extracted | met |
+| Peak Vref from the zero-current state | at most 1.32 V | 1.2108 V | slow_cold | extracted | met |
+| Peak Vref during and after a dip to 1.5 V and to 0.8 V | at most 1.32 V | 1.2046 V | slow_cold | extracted | met |
+| Settling after a dip to 1.5 V and to 0.8 V | at most 100 us | 30.8 us | fast_hot, dip to 0.8 V | extracted | met |
+| Start-up current once released | at most 0.5 uA | 0.277 uA | tt | extracted | met |
+| Code read, trim4 open and trim0 at mid-supply through 1 Mohm | 16 or 17 | 16 to 17 | every corner | extracted | met |
+| Supply current, trim4 open and trim0 at mid-supply | at most 40 uA | 31.0 uA | fast_hot | extracted | met |
+| Vref shift with the pins at 0.3 and 0.7 vdd | at most 0.02% | 5e-8 % | tt | extracted | met |
+
+`signoff/core.toml` checks the drawn core alone, in the same run.
+
+| Item | Limit | Result | From | Status |
 |---|---|---|---|---|
-| Untrimmed Vref at code 16, error, tt | at most 3% | 0.379% (1.1955 V) | tt | met |
-| Untrimmed Vref at code 16, error, every corner | at most 3% | 0.834% | fast_hot | met |
-| Trim span, 27 C, 3.3 V | at least 6.0% | 6.057% | slow_cold | met |
-| Largest trim step, 27 C, 3.3 V | at most 0.200% | 0.1974% | fast_hot | met |
-| Trimmed Vref error, 27 C, 2.7 to 3.6 V | at most 0.3% | 0.098% | tt, sample 20 | met |
-| Temperature coefficient after trim, box | at most 80 ppm/C | 60.6 ppm/C | fast_hot, sample 5 | met |
-| Supply rejection at DC | at most -55 dB | -70.8 dB | fast_hot | met |
-| Supply rejection, 1 kHz to 100 MHz | at most -25 dB | -44.4 dB | slow_cold | met |
-| Supply rejection, 1 kHz to 100 MHz (stretch) | at most -30 dB | -44.4 dB | slow_cold | met |
-| Phase margin with filter and 2 pF | at least 50 deg | 75.6 deg | slow_cold | met |
-| Start-up to 1% of final, 10 us and 1 ms ramps | at most 100 us | 42.8 us | slow_cold, 10 us ramp | met |
-| Supply current, tt, 3.3 V, 27 C | at most 40 uA | 29.2 uA | tt | met |
-| Output noise, 1 Hz to 5 MHz (stretch) | at most 125 uVrms | 294 uVrms | fast_hot | missed |
-| Model against transistors | at most 1 mV | none | | not built |
+| DRC, the kit's KLayout deck | no violation | no violation | drawn layout | met |
+| LVS against the schematic | match | 401 devices and 8 ports match | drawn layout | met |
+| core_vref, untrimmed Vref error in the reference | at most 3% | 0.387% at slow_cold (0.113 to 0.387%) | extracted | met |
+| LU.b, N+ outside an n-well to a contacted p+ tap on vss | at most 20 um | 9.89 um (tests/test_layout.py, design notes 5.2) | drawn layout | open (tool) |
+| Wide-line spacing violations | 0 | 0 (tests/test_layout.py) | drawn layout | open (tool) |
 
-The project adds rows of its own, from cases found in review of the plan, also from that run.
+Signoff voids the runs of the rules bench, because the rule script reads the GDS rather than a netlist, so the
+last two rows stand in `signoff/pending` with reasons that start with 'tool:', and `tests/test_layout.py` holds the
+drawn core to both. Both planted faults were caught: q2_unit_on_x by LVS (24 emitters of Q1 in the schematic, 25
+in the layout) and cc_to_vss by psr_band (+2.7 dB against at most -25 dB). Both configurations end on `SIGNOFF
+OPEN`, never `SIGNOFF PASS`: the Verilog-A model, its row model_agreement and its fault are not built yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Start-up from the zero-current state at a steady supply | at most 100 us | 42.5 us | fast_hot | met |
-| Start-up current once released | at most 0.5 uA | 0.186 uA | tt | met |
-| Code read, trim4 open and trim0 at mid-supply through 1 Mohm | 16 or 17 | 16 to 17 | every corner | met |
-| Supply current, trim4 open and trim0 at mid-supply | at most 40 uA | 33.8 uA | fast_hot | met |
-| Vref shift with the pins at 0.3 and 0.7 vdd | at most 0.02% | 2e-7 % | tt | met |
-
-Over the 30 samples of each corner the untrimmed Vref at 27 C has a sigma of 7.5 mV (tt mean 1.1960 V, range
-1.1773 to 1.2117 V), the trim procedure chose codes 8 to 28, no part was left outside the trim range, and 4 of
-the 90 parts needed the one-code move. These figures are read from the trim bench's logs of the same run.
+Over the 30 samples of each corner the untrimmed Vref at 27 C has a sigma of 5.3 to 5.4 mV (tt mean 1.2029 V,
+range 1.1918 to 1.2151 V), the trim procedure chose codes 7 to 21, no part was left outside the trim range, one of
+the 90 parts needed the one-code move, and no power-up was run again. These figures are read from the trim bench's
+logs of the same run with `python3 -m trim.summary build/signoff/pentatrim --corner CORNER --samples 30`.
 
 ## 3. Use
 
