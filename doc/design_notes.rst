@@ -251,8 +251,8 @@ ran a stalled power-up once more with trtol=1 and counted it in its figure
 ``retries`` (trim/bench.py): in the run of section 6.2, 30 parts retried one
 power-up and one part two, and every retry ran to the end. The start-up over
 mismatch (section 7) stalled in 4 of 240 sample runs, three in a Q1 unit and
-one at the pin node trim4, and each deck ran to the end with trtol=1 added by
-hand.
+one at the pin node trim4, and each deck ran to the end with trtol=1 added
+to it, outside signoff.
 
 The CI run of commit aa2e257 then stalled without mismatch: the vref bench
 at fast_hot on the extracted core, in signoff/core.toml (core_vref) and in
@@ -484,7 +484,7 @@ trim, slow_cold, one part  104 s           44 s            80 s
 =========================  ==============  ==============  =====================
 
 The last column comes from a copy of the project outside the repository, with
-selft=0 added by hand to every npn13G2 line of the extracted netlist and set
+selft=0 added to every npn13G2 line of the extracted netlist and set
 as its extracted key. Its figures equal those of the default netlist (trimmed
 error 0.046%, 7.81 ppm/C). At 104 s a part, the trim bench over its 90 parts
 needs about 160 CPU minutes on the extracted core, against about 65 on the
@@ -672,7 +672,7 @@ with the 1 ms ramp and the dip to 0.8 V as their defaults. Four of the 240
 sample runs stalled with "timestep too small" (section 3.14): the 10 us ramp
 at slow_cold, sample 25, and the 1 ms ramp at slow_cold, samples 10 and 26,
 in a Q1 unit, and the 1 ms ramp at ff, -40 C, sample 24, at node trim4. Each
-was run again by hand from its own deck with ``.option trtol=1`` added and
+was run again from its own deck with ``.option trtol=1`` added, outside signoff, and
 measured by the bench's own post command; the table includes them. Every
 sample meets the rows.
 

@@ -9,7 +9,7 @@ pentatrim design review
 1. Findings of the first review
 ===============================
 
-The plan was checked by hand calculation from the kit's model cards before any
+The plan was checked by calculation from the kit's model cards before any
 circuit was drawn, for ordinary operation, for limits, errors and mode changes,
 and for its budgets. Each finding below gives the failing case, its severity,
 the fix taken and the run or test that covers it now.
@@ -59,7 +59,7 @@ the fix taken and the run or test that covers it now.
        gate line low until the bipolars carry several percent of the leg
        current.
      - startup row at every corner; the loop error map (benches/loop_error.sp,
-       run by hand at slow_cold on the schematic) finds one working state at
+       run outside CI at slow_cold on the schematic) finds one working state at
        vbg 1.200 V and a restoring error below 103 uV while dVbe is under
        0.1 mV, a tenth of a 1 mV offset, so the case holds without the
        start-up
