@@ -202,10 +202,10 @@ def main(argv=None):
                         help="give the figures of the parts that ran and list the failed runs, then exit 1")
     args = parser.parse_args(argv)
     try:
-        parts, failed = read_samples(args.folder, args.corner, samples=args.samples)
-        if failed and not args.with_failed:
-            sample, message = failed[0]
-            raise SummaryError(f"{len(failed)} run(s) gave no figures, the first sample {sample}: {message}")
+        if args.with_failed:
+            parts, failed = read_samples(args.folder, args.corner, samples=args.samples)
+        else:
+            parts, failed = read_run(args.folder, args.corner, samples=args.samples), []
         print(report(parts, *read_limits(), failed))
     except (SummaryError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"trim summary: {error}")
