@@ -13,6 +13,9 @@ import math
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from trim.design import CODES, MID_CODE, STEP  # noqa: E402
+
 # -----------------------------------------------------------------------------
 # Kit and core
 # -----------------------------------------------------------------------------
@@ -34,8 +37,6 @@ R1_UNITS, R2_UNITS, R3_UNITS = 53, 5, 61
 # -----------------------------------------------------------------------------
 
 RDIV = 400e3
-CODES, MID_CODE = 32, 16
-STEP = 0.1965e-2           # Vref step as a share of Vref(MID_CODE)
 # The whole reference steps 0.28% more than these equations predict (trimcode
 # bench, typical, 27 C, this network), so the equations aim that much lower.
 SIMULATED_STEP_RATIO = 1.0028

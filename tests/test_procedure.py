@@ -2,14 +2,18 @@
 # test_procedure.py   production trim against fake parts
 # =============================================================================
 
+import importlib.util
+import inspect
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from trim import TrimError, parse_reading, trim_part
+from trim.design import STEP
 
-STEP_PCT = 0.1965
+STEP_PCT = 100 * STEP
 HALF_STEP_V = 0.5 * STEP_PCT / 100 * 1.2
 
 
@@ -208,3 +212,17 @@ def test_bad_settings():
         trim_part(FakePart(0.0), step_pct=0)
     with pytest.raises(TrimError, match="mid code"):
         trim_part(FakePart(0.0), mid_code=32)
+
+
+# -----------------------------------------------------------------------------
+# One step for the taps and the procedure
+# -----------------------------------------------------------------------------
+
+def test_procedure_and_tap_generator_share_the_step():
+    assert STEP_PCT == pytest.approx(0.1965)
+    assert inspect.signature(trim_part).parameters["step_pct"].default == 100 * STEP
+    path = Path(__file__).resolve().parent.parent / "cells" / "trim_network.py"
+    spec = importlib.util.spec_from_file_location("trim_network", path)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert generator.STEP is STEP

@@ -22,10 +22,10 @@ import numpy as np
 
 from measure import figures
 from measure.raw import RawError, read_raw
+from trim.design import TARGET
 from trim.procedure import TrimError, trim_part
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET = 1.2
 READ_TEMP = 27
 SUPPLY_RANGE = (2.7, 3.6)
 TEMP_RANGE = (-40, 125)
@@ -196,6 +196,7 @@ def main():
     untrimmed = result.readings[0][1]
     print(f"vref_untrimmed_v = {untrimmed:.7g}")
     print(f"code = {result.code}")
+    print(f"vref_confirm_v = {result.vref:.7g}")
     print(f"readings = {len(result.readings)}")
     print(f"retries = {part.retries}")
     print(f"out_of_range = {int(result.status == 'out_of_range')}")

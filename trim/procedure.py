@@ -7,6 +7,8 @@ import numbers
 import re
 from dataclasses import dataclass
 
+from .design import CODES, MID_CODE, STEP, TARGET
+
 
 class TrimError(Exception):
     """A reading that cannot be used, or trim settings that make no sense."""
@@ -67,7 +69,7 @@ def _round_half_away(x):
     return int(math.copysign(math.floor(abs(x) + 0.5), x))
 
 
-def trim_part(read, step_pct=0.1965, target=1.2, mid_code=16, codes=32):
+def trim_part(read, step_pct=100 * STEP, target=TARGET, mid_code=MID_CODE, codes=CODES):
     """Trim one part and return a TrimResult.
 
     read(code) returns one reading of Vref with that code applied. The
