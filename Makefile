@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GENERATED := cells/bandgap_core_units.spice cells/trim_network.spice
 
-.PHONY: all netlists check-netlists layout picture sim test pytest signoff clean
+.PHONY: all netlists check-netlists layout picture sim lot test pytest signoff clean
 
 # -----------------------------------------------------------------------------
 # Build
@@ -48,6 +48,24 @@ check-netlists:
 
 sim: netlists
 	$(SIGNOFF) sim signoff/pentatrim.toml vref psr loop --corner tt
+
+# -----------------------------------------------------------------------------
+# Production lot, outside CI
+# -----------------------------------------------------------------------------
+# The trim bench over 300 mismatch samples at tt on the extracted core, and its
+# report in doc/lot_report.rst.
+
+LOT_DIR  ?= build/lot
+LOT_JOBS ?= 8
+LOT_SIM   = $(SIGNOFF) sim signoff/pentatrim.toml trim --corner tt --samples 300 -j $(LOT_JOBS) --out $(LOT_DIR)
+
+lot: netlists layout
+	@mkdir -p build; date=$$(date -u +%F); commit=$$(git describe --always --dirty); \
+	$(LOT_SIM) > build/lot.log 2>&1; status=$$?; tail -n 5 build/lot.log; \
+	$(PYTHON) -m trim.lot $(LOT_DIR) --corner tt --samples 300 --core extracted \
+		--command "$(LOT_SIM)" --commit $$commit --date $$date > doc/lot_report.rst.new \
+		&& mv doc/lot_report.rst.new doc/lot_report.rst || { rm -f doc/lot_report.rst.new; exit 1; }; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Tests, as CI runs them

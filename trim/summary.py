@@ -11,13 +11,15 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from .design import MID_CODE, TARGET
+
 ROOT = Path(__file__).resolve().parent.parent
-TARGET = 1.2
 TC_LEVELS = (50, 70, 80)
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 NEEDED = ("vref_untrimmed_v", "code", "out_of_range", "vref_error_pct", "tc_ppm")
+OPTIONAL = ("vref_confirm_v",)
 BENCH_STOP = re.compile(r"^trim bench: (.+)$", re.M)
 
 
@@ -33,10 +35,18 @@ class Part:
     out_of_range: bool
     error_pct: float
     tc_ppm: float
+    confirm_v: float | None = None
 
     @property
     def untrimmed_mv(self):
         return 1e3 * (self.untrimmed_v - TARGET)
+
+    @property
+    def step_pct(self):
+        """Step of this part from its readings at code 16 and at its code, or None."""
+        if self.confirm_v is None or self.code == MID_CODE:
+            return None
+        return 100 * (self.confirm_v / self.untrimmed_v - 1) / (self.code - MID_CODE)
 
 
 @dataclass(frozen=True)
@@ -67,13 +77,13 @@ def parse_part(sample, text, where="part"):
     missing = [name for name in NEEDED if name not in found]
     if missing:
         raise SummaryError(f"{where}: no {', '.join(missing)} in the bench output")
-    values = {name: _number(found[name], name, where) for name in NEEDED}
+    values = {name: _number(found[name], name, where) for name in NEEDED + OPTIONAL if name in found}
     if values["code"] != int(values["code"]) or values["out_of_range"] not in (0, 1):
         raise SummaryError(f"{where}: code {found['code']} or out_of_range "
                            f"{found['out_of_range']} is not a whole number")
     return Part(sample=sample, untrimmed_v=values["vref_untrimmed_v"], code=int(values["code"]),
                 out_of_range=bool(values["out_of_range"]), error_pct=values["vref_error_pct"],
-                tc_ppm=values["tc_ppm"])
+                tc_ppm=values["tc_ppm"], confirm_v=values.get("vref_confirm_v"))
 
 
 def read_samples(folder, corner="tt", bench="trim", samples=None):
