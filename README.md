@@ -45,6 +45,9 @@ scripts committed beside their output: the bipolar arrays and resistor strings o
 The trim pins are static CMOS inputs referenced to vdd and vss (high above 0.7 vdd, low below 0.3 vdd). Open
 pins read code 16. The production trim procedure is `trim/procedure.py`.
 
+The macro holds no logic. The code pins drive the switch tree through hv inverters, and these are transistors
+in every bench, so the project has no Icarus bench, no OpenROAD flow and no logic fault.
+
 The core is drawn by `layout/bandgap_core.py`, a short klayout.db script that places the kit's fixed npn13G2
 cell and PCells: the 216 units in a common-centroid array with Q1's 24 at its centre and a ring of dummies, the
 mirror legs interdigitated in one n-well with the cascodes in a second row, and the four resistors interleaved
