@@ -81,7 +81,7 @@ def test_a_stalled_power_up_is_run_again_at_the_default_trtol(tmp_path, monkeypa
     assert list(decks) == ["read1_code16", "read1_code16_retry"] and part.retries == 1
     assert ".option trtol=7\n.tran 1u 200u 0 0.5u uic" in decks["read1_code16_retry"]
     assert "write read1_code16_retry_state.raw all" in decks["read1_code16_retry"]
-    assert part.states[16] == {"vref": pytest.approx(1.1984), "xdut.gate": pytest.approx(2.2)}
+    assert part.states[16, 27] == {"vref": pytest.approx(1.1984), "xdut.gate": pytest.approx(2.2)}
 
 
 @pytest.mark.parametrize("faults, message", [

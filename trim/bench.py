@@ -44,14 +44,14 @@ class BenchError(Exception):
 # Decks
 # -----------------------------------------------------------------------------
 
-def circuit(header, netlist):
+def circuit(header, netlist, supply=3.3):
     return f"""* pentatrim part under trim
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/cells/pentatrim.spice"
 
 Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
-.param supply = 3.3
+.param supply = {supply:g}
 Vsupply supply 0 dc {{supply}} pwl(0 0 10u {{supply}})
 Rsupply supply vdd 2
 .include "{ROOT}/benches/common/pins.sp"
@@ -94,12 +94,16 @@ def raw(folder, name):
 # -----------------------------------------------------------------------------
 
 class Part:
-    def __init__(self, folder, header, netlist):
-        self.folder, self.text = folder, circuit(header, netlist)
+    def __init__(self, folder, header, netlist, supply=3.3):
+        self.folder, self.text = folder, circuit(header, netlist, supply)
         self.states, self.count, self.retries = {}, 0, 0
 
-    def read(self, code):
-        """One reading at 27 C and 3.3 V, after a power-up at this code.
+    def read(self, code, temp=READ_TEMP):
+        """One reading at 27 C and the part's supply (3.3 V), after a power-up at this code.
+
+        Another temperature serves the model bench, which reads the core's
+        nodes at a few temperatures. The final state of each reading is kept
+        under (code, temp).
 
         With ngspice's default trtol of 7, about one part in ten stopped with
         'timestep too small' in a Q1 unit during the error amplifier's
@@ -109,26 +113,26 @@ class Part:
         that the steps fall elsewhere.
         """
         self.count += 1
-        name = f"read{self.count}_code{code}"
+        name = f"read{self.count}_code{code}" + ("" if temp == READ_TEMP else f"_temp{temp:g}")
         try:
-            self.power_up(name, code)
+            self.power_up(name, code, temp=temp)
         except BenchError as error:
             if "timestep too small" not in str(error).lower():
                 raise
             self.retries += 1
             name = f"{name}_retry"
-            self.power_up(name, code, ".option trtol=7\n")
+            self.power_up(name, code, ".option trtol=7\n", temp)
         plot = raw(self.folder, name)[0]
         vref = figures.window_mean(np.real(plot.scale), np.real(plot["v(vref)"]), 180e-6, 200e-6)
         final = raw(self.folder, f"{name}_state")[0]
-        self.states[code] = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
-                             if key.startswith("v(") and key.endswith(")")}
+        self.states[code, temp] = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
+                                   if key.startswith("v(") and key.endswith(")")}
         return vref
 
-    def power_up(self, name, code, options=""):
+    def power_up(self, name, code, options="", temp=READ_TEMP):
         run(self.folder, name, self.text + f"""
 .param code = {code}
-.temp {READ_TEMP}
+.temp {temp}
 {options}.tran 1u 200u 0 0.5u uic
 .control
 set filetype=ascii
@@ -148,7 +152,7 @@ write {name}_state.raw all
         10 uV.
         """
         step = 0.15
-        run(self.folder, "sweeps", self.text + nodesets(self.states[code]) + f"""
+        run(self.folder, "sweeps", self.text + nodesets(self.states[code, READ_TEMP]) + f"""
 .param code = {code}
 .temp {READ_TEMP}
 .option noopiter
