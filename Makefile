@@ -6,12 +6,13 @@ PYTHON        ?= python3
 SIGNOFF       ?= signoff
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 KLAYOUT       ?= klayout
+OPENVAF       ?= openvaf
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GENERATED := cells/bandgap_core_units.spice cells/trim_network.spice
 
-.PHONY: all netlists check-netlists layout picture sim test pytest signoff clean
+.PHONY: all netlists check-netlists layout picture model sim test pytest signoff clean
 
 # -----------------------------------------------------------------------------
 # Build
@@ -41,6 +42,16 @@ doc/bandgap_core.png: build/gds/bandgap_core.gds layout/plot_layout.py
 check-netlists:
 	$(PYTHON) cells/bandgap_core_units.py --check
 	$(PYTHON) cells/trim_network.py --check
+
+# -----------------------------------------------------------------------------
+# Behavioural model
+# -----------------------------------------------------------------------------
+
+model: build/model/pentatrim.osdi
+
+build/model/pentatrim.osdi: model/pentatrim.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # -----------------------------------------------------------------------------
 # Main job: the reference at the typical corner

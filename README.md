@@ -113,16 +113,16 @@ logs of the same run with `python3 -m trim.summary build/signoff/pentatrim --cor
 
 ## 3. Use
 
-The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy and pytest,
-KLayout's Python module (`klayout.db`, that of `$PYTHON_EXE`, which `python3` must import as well), GNU make, and
-`signoff`, the sign-off command of this machine, which runs every bench over the corners and holds each
-figure to the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy, SciPy and
+pytest, OpenVAF (`openvaf`, which compiles the behavioural model), KLayout's Python module (`klayout.db`, that of
+`$PYTHON_EXE`, which `python3` must import as well), GNU make, and `signoff`, the sign-off command of this
+machine, which runs every bench over the corners and holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failed item stands in `signoff/pending`.
 
 Set up and build:
 
 ```
-python3 -m pip install numpy pytest
+python3 -m pip install numpy scipy pytest
 make
 ```
 
