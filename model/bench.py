@@ -10,16 +10,20 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.figures import FigureError
+from measure.raw import RawError
 from model import fit
 from trim.bench import READ_TEMP, BenchError, Part, nodesets, raw, run
-from trim.design import CODES, MID_CODE, STEP, TARGET
+from trim.design import MID_CODE, STEP, TARGET
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "pentatrim.va"
 
-FIT_TEMPS = (125, 70, 15, -40)
-SWEEP_TEMPS = (125, -40, -5)        # start, stop, step: 34 temperatures
-STEP_CODES = (0, 8, 16, 24, 31)
+FIT_TEMPS    = (125, 70, 15, -40)
+SWEEP_START  = 125
+SWEEP_STOP   = -40
+SWEEP_STEP   = -5                   # 34 temperatures
+STEP_CODES   = (0, 8, 16, 24, 31)
 UNIT_CURRENT = 2e-6 / 24            # Q1 unit at the core's current density
 
 # model parameters printed by the bench, in this order
@@ -30,10 +34,6 @@ PRINTED = ("vg0", "vbe0", "eta", "n0", "tnf", "leak0", "gain", "alpha", "alpha_s
 # -----------------------------------------------------------------------------
 # Block simulations
 # -----------------------------------------------------------------------------
-
-def sweep_text(start, stop, step):
-    return f"dc temp {start} {stop} {step}"
-
 
 def check_working(values, what):
     # a sweep that jumped to another state would still give numbers
@@ -86,10 +86,10 @@ end
 
 def code_points(part, mid_volts):
     """Vref over the codes at 27 C, each read after a power-up as the trim procedure reads it."""
-    codes = sorted(set(STEP_CODES) | {MID_CODE})
-    vrefs = np.array([mid_volts if code == MID_CODE else part.read(code) for code in codes])
-    check_working(vrefs / (1 + (np.array(codes) - MID_CODE) * STEP), "the code readings")
-    return np.array(codes), vrefs
+    codes = np.array(STEP_CODES)
+    vrefs = np.array([mid_volts if code == MID_CODE else part.read(code) for code in STEP_CODES])
+    check_working(vrefs / (1 + (codes - MID_CODE) * STEP), "the code readings")
+    return codes, vrefs
 
 
 def supply_points(part, state):
@@ -116,7 +116,7 @@ def transistor_sweep(part, state):
 .option noopiter
 .control
 set filetype=ascii
-{sweep_text(*SWEEP_TEMPS)}
+dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}
 write sweep.raw v(vref) v(xdut.x) v(xdut.z) v(xdut.vbg)
 .endc""")
     plot = raw(part.folder, "sweep")[0]
@@ -179,21 +179,25 @@ Ndut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim_fit
 pre_osdi {osdi}
 set filetype=ascii
 set appendwrite
-{sweep_text(*SWEEP_TEMPS)}
+dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}
 write model.raw v(vref)
 alter @vsupply[acmag] = 1
 ac dec 20 0.1 1g
-write model.raw v(vref)
+write model.raw v(vref) v(vdd)
 .endc""")
     over_temp, over_freq = raw(folder, "model")
     temps, volts = np.real(over_temp.scale), np.real(over_temp["v(vref)"])
 
-    # the compiled model must follow the fitted equations
+    # the compiled model must follow the fitted equations and supply path
     expected = fit.vref(params, temps, MID_CODE)
     if np.max(np.abs(volts - expected)) > 1e-6:
         raise BenchError(f"the compiled model departs from the fitted equations by "
                          f"{np.max(np.abs(volts - expected)) * 1e3:.3f} mV")
-    return temps, volts, np.real(over_freq.scale), over_freq["v(vref)"]
+    path = fit.fit_supply(np.real(over_freq.scale), over_freq["v(vref)"] / over_freq["v(vdd)"])
+    fitted = (params["psr_dc"], params["psr_band"], params["psr_pole"])
+    if not np.allclose(path, fitted, rtol=0.01, atol=0):
+        raise BenchError(f"the compiled model's supply path {path} is not the fitted {fitted}")
+    return temps, volts
 
 
 # -----------------------------------------------------------------------------
@@ -220,11 +224,10 @@ def main():
         params = fit_model(core, unit, codes, supply, vdd)
 
         osdi = compile_model(folder)
-        temps, model_volts, freq, model_response = model_sweep(folder, osdi, params, vdd)
+        temps, model_volts = model_sweep(folder, osdi, params, vdd)
         sweep_temps, volts = transistor_sweep(part, state)
         error, where = fit.largest_difference(temps, model_volts, sweep_temps, volts)
-        model_dc, model_band, model_pole = fit.fit_supply(freq, model_response)
-    except (BenchError, fit.FitError) as error:
+    except (BenchError, fit.FitError, FigureError, RawError) as error:
         sys.exit(f"model bench: {error}")
 
     print(f"vref_error_mv = {error * 1e3:.6g}")
@@ -233,8 +236,8 @@ def main():
         print(f"{name} = {params[name]:.8g}")
     print(f"step_pct = {params['step'] * 100:.6g}")
     print(f"design_step_pct = {STEP * 100:.6g}")
-    print(f"model_psr_dc_db = {20 * np.log10(abs(model_dc)):.6g}")
-    print(f"model_psr_pole_hz = {model_pole:.6g}")
+    print(f"psr_dc_db = {20 * np.log10(abs(params['psr_dc'])):.6g}")
+    print(f"psr_band_db = {20 * np.log10(abs(params['psr_band'])):.6g}")
     print(f"retries = {part.retries}")
     print(f"seconds = {time.monotonic() - start:.1f}")
 

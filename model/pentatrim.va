@@ -14,28 +14,28 @@ module pentatrim(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
     // Parameters, set per corner by model/fit.py
     // -------------------------------------------------------------------------
     // Unit Vbe law
-    parameter real vg0       = 1.17    from (0:inf);
-    parameter real vbe0      = 0.60    from (0:inf);
-    parameter real eta       = 3.0;
-    parameter real t0        = 300.15  from (0:inf);
+    parameter real vg0        = 1.17    from (0:inf);
+    parameter real vbe0       = 0.60    from (0:inf);
+    parameter real eta        = 3.0;
+    parameter real t0         = 300.15  from (0:inf);
     // PTAT term and gain
-    parameter real n0        = 1.0     from (0:inf);
-    parameter real tnf       = 0.0;
-    parameter real leak0     = 0.0     from [0:inf);
-    parameter real leak_ea   = 1.12;
-    parameter real leak_xti  = 3.3;
-    parameter real alpha     = 8.5;
+    parameter real n0         = 1.0     from (0:inf);
+    parameter real tnf        = 0.0;
+    parameter real leak0      = 0.0;
+    parameter real leak_ea    = 1.12;
+    parameter real leak_xti   = 3.3;
+    parameter real alpha      = 8.5;
     parameter real alpha_step = 0.0;
-    parameter real mid_code  = 16;
-    parameter real gain      = 1.15    from (0:inf);
+    parameter real mid_code   = 16;
+    parameter real gain       = 1.15    from (0:inf);
     // Supply path
-    parameter real vdd0      = 3.3;
-    parameter real psr_dc    = 0.0;
-    parameter real psr_band  = 0.0;
-    parameter real psr_pole  = 1e3     from (0:inf);
+    parameter real vdd0       = 3.3;
+    parameter real psr_dc     = 0.0;
+    parameter real psr_band   = 0.0;
+    parameter real psr_pole   = 1e3     from (0:inf);
     // Output and pins
-    parameter real rout      = 1e3     from (0:inf);
-    parameter real vswitch   = 10e-3   from (0:inf);
+    parameter real rout       = 1e3     from (0:inf);
+    parameter real vswitch    = 10e-3   from (0:inf);
 
     real temp, vt, vbe, n, leak, code, half, ptat, core, ripple;
 
@@ -46,11 +46,11 @@ module pentatrim(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
         // Core equations
         vbe  = vg0 - (vg0 - vbe0) * temp / t0 - (eta - 1) * vt * ln(temp / t0);
         n    = n0 * (1 + tnf * (temp - t0));
-        // Collector-substrate leakage of the units, over the unit current;
-        // it lifts dVbe by about 0.2 mV at 125 C.
+        // Collector-substrate leakage of the units as a share of their
+        // current, with the temperature law of the kit's card
         leak = leak0 * pow(temp / t0, leak_xti) * exp(leak_ea / $vt(t0) - leak_ea / vt);
 
-        // Trim code; a pin reads 1 above half the supply
+        // Trim code, each pin reads 1 above half the supply
         half = V(vdd, vss) / 2;
         code = 16 * 0.5 * (1 + tanh((V(trim4, vss) - half) / vswitch))
              +  8 * 0.5 * (1 + tanh((V(trim3, vss) - half) / vswitch))

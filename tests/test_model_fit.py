@@ -281,6 +281,52 @@ def test_a_model_that_does_not_compile_fails(tmp_path, monkeypatch):
         bench.compile_model(tmp_path)
 
 
+def synthetic_blocks(params, vdd=3.3):
+    temps = np.array(bench.FIT_TEMPS, dtype=float)
+    x = fit.vbe_law(temps, params["vg0"], params["vbe0"], params["eta"])
+    dvbe = fit.ptat(temps, params["n0"], params["tnf"], params["leak0"])
+    core = {"temps": temps, "x": x, "z": x - dvbe, "vbg": params["gain"] * (x + params["alpha"] * dvbe)}
+    unit = (temps, fit.vbe_law(temps, params["vg0"], 0.5996, 5.43))
+    codes = np.array(bench.STEP_CODES)
+    vrefs = np.array([float(fit.vref(params, 27.0, code)) for code in codes])
+    freq = np.logspace(-1, 9, 201)
+    return core, unit, (codes, vrefs), (freq, path_response(freq, -9.6e-7, 2.2e-3, 13e3))
+
+
+def test_the_bench_fit_recovers_every_parameter_from_block_data():
+    core, unit, codes, supply = synthetic_blocks(PARAMS)
+    params = bench.fit_model(core, unit, codes, supply, 3.3)
+    for name, value in PARAMS.items():
+        assert params[name] == pytest.approx(value, rel=1e-5, abs=1e-12), name
+    assert params["psr_dc"] == pytest.approx(-9.6e-7, rel=1e-4)
+    assert params["psr_band"] == pytest.approx(2.2e-3, rel=1e-4)
+    assert params["psr_pole"] == pytest.approx(13e3, rel=1e-4)
+    assert params["unit_eta"] == pytest.approx(5.43, abs=1e-4)
+
+
+def test_the_bench_fit_tells_x_from_z():
+    core, unit, codes, supply = synthetic_blocks(PARAMS)
+    core["x"], core["z"] = core["z"], core["x"]
+    with pytest.raises(FitError, match="dVbe must be positive"):
+        bench.fit_model(core, unit, codes, supply, 3.3)
+
+
+def test_the_bench_runs_the_compiled_model(tmp_path):
+    params = dict(PARAMS, vdd0=3.3, psr_dc=-9.6e-7, psr_band=2.2e-3, psr_pole=13e3)
+    osdi = bench.compile_model(tmp_path)
+    temps, volts = bench.model_sweep(tmp_path, osdi, params, 3.3)
+    assert len(temps) == 34 and temps[0] == 125 and temps[-1] == pytest.approx(-40)
+    assert np.allclose(volts, fit.vref(PARAMS, temps), atol=1e-7)
+
+
+def test_a_model_card_the_compiled_model_does_not_follow_fails(tmp_path, monkeypatch):
+    params = dict(PARAMS, vdd0=3.3, psr_dc=-9.6e-7, psr_band=2.2e-3, psr_pole=13e3)
+    osdi = bench.compile_model(tmp_path)
+    monkeypatch.setattr(bench, "MODEL_PARAMS", tuple(name for name in bench.MODEL_PARAMS if name != "leak0"))
+    with pytest.raises(BenchError, match="departs from the fitted equations"):
+        bench.model_sweep(tmp_path, osdi, params, 3.3)
+
+
 @pytest.mark.parametrize("volts", [np.array([1.2, 1.2, 1.27]), np.array([1.13, 1.2, 1.2])])
 def test_a_sweep_in_another_state_fails(volts):
     with pytest.raises(BenchError, match="leaves 1.2 V"):
