@@ -693,3 +693,189 @@ The highest peak, 1.2869 V, is sample 9 on the 10 us ramp at slow_cold,
 33 mV under the row. The largest overshoot over the final value is that of
 sample 20 on the same ramp. After a dip Vref never rises above its final
 value in any sample.
+
+8. Behavioural model
+====================
+
+The behavioural model (model/pentatrim.va, compiled by OpenVAF with ``make
+model`` into build/model/pentatrim.osdi) gives Vref from temperature, code and
+supply with the terms of the core equations. The model bench
+(``python3 -m model.bench``, bench model of signoff/pentatrim.toml) fits its
+parameters at each corner from block simulations at that corner, compiles it
+and compares it with the transistors. Its figure vref_error_mv is the largest
+difference from -40 to 125 C, held to 1 mV by the row model_agreement.
+
+8.1 Equations
+-------------
+
+With T in kelvin, T0 = 300.15 K, Vt = kT/q and c the code, the model computes
+
+::
+
+   Vbe(T)   = VG0 - (VG0 - Vbe0) T/T0 - (eta - 1) Vt ln(T/T0)
+   n(T)     = n0 (1 + TNF (T - T0))
+   dVbe(T)  = n(T) Vt ln 8 + Vt leak0 (T/T0)^3.3 exp(1.12 eV/(k T0) - 1.12 eV/(k T))
+   alpha(c) = alpha + (c - 16) alpha_step
+   Vref     = gain (Vbe(T) + alpha(c) dVbe(T)) + psr_dc u + psr_band u (s/p) / (1 + s/p)
+
+where u = V(vdd) - vdd0 is the supply's distance from that of the fit and p
+the pole. Vbe is that of a Q1 unit in the core (node x), dVbe that of the 1:8
+pair (x - z), gain stands for R3/R1 and alpha for the PTAT gain on dVbe,
+(R1/R2) a - (1 - a) at a tap fraction a. The leakage term is the
+collector-substrate leakage of the npn13G2 units as a share of their current,
+with the temperature law of the kit's card (eaic = 1.12 eV, xii = 3.3). The
+supply path is first order: an inner node follows u through the pole with
+ddt, and u less that node passes psr_band above the pole. The model has the
+macro's ports, as the following table shows.
+
+=============  ==============================================================
+Port           Function
+=============  ==============================================================
+vdd, vss       supply, read for the supply path and the pin threshold
+vref           Vref through 1 kohm
+trim4..trim0   code, each pin reading 1 above V(vdd)/2 (tanh over 10 mV)
+=============  ==============================================================
+
+8.2 Fit
+-------
+
+Each parameter comes from one block simulation at the corner's models and
+supply, with the cells that signoff builds (model/fit.py, least squares
+throughout). The following table lists them. The core's operating points are
+the final states of 200 us power-up transients at code 16, one at each of
+125, 70, 15 and -40 C.
+
+===========================  ====================================================
+Parameter                    Fitted from
+===========================  ====================================================
+VG0                          a unit npn13G2 at 83.3 nA (the core's Q1 density,
+                             selft=0) at the four temperatures, Vbe law
+Vbe0, eta                    x at the four temperatures, Vbe law with VG0 kept
+n0, TNF, leak0               x - z at the four temperatures, linear in all three
+gain, alpha                  vbg = gain (x + alpha (x - z)) at the four
+                             temperatures
+alpha_step                   Vref at codes 0, 8, 16, 24 and 31, 27 C, each read
+                             after a power-up as the trim procedure reads it:
+                             the slope over Vref(16) is the step
+psr_dc, psr_band, p          AC of vref against vdd at code 16 and the corner's
+                             temperature, the psr bench's circuit, up to the
+                             peak of the response
+vdd0                         the corner's supply
+===========================  ====================================================
+
+The bench then sweeps the compiled model and the whole reference (code 16,
+the corner's supply) from 125 to -40 C in 5 C steps, 34 temperatures. The
+reference's sweep is a DC sweep from the nodesets of the 27 C power-up, with
+noopiter. The bench fails when an ngspice run prints an error, when the
+compiled model departs from the fitted equations by more than 1 uV or from
+the fitted supply path by more than 1%, and when Vref leaves 1.2 V by more
+than 5% in any block simulation.
+
+8.3 Agreement
+-------------
+
+The following table gives the figures and fitted parameters of ``signoff sim
+signoff/pentatrim.toml model --corner CORNER -j 1 --out
+/work/runs/model/CORNER`` on commit b040b98, with the extracted core and the
+other blocks' schematics. The run time is the bench's own, on one core.
+
+========================  ===========  ===========  ===========
+Figure                    tt           slow_cold    fast_hot
+========================  ===========  ===========  ===========
+vref_error_mv             0.0955       0.0910       0.0983
+at                        0 C          0 C          0 C
+VG0, V                    0.97718      0.97759      0.97686
+Vbe0, V                   0.59296      0.59840      0.58962
+eta                       4.410        4.386        4.427
+n0                        0.94158      0.94159      0.94157
+TNF, 1/K                  1.654e-4     1.650e-4     1.656e-4
+leak0                     5.52e-8      6.04e-8      4.99e-8
+gain                      1.15096      1.15095      1.15098
+alpha                     8.9033       8.9033       8.9027
+alpha_step                0.040503     0.040500     0.040507
+step, %                   0.19651      0.19548      0.19717
+design step, %            0.1965       0.1965       0.1965
+psr_dc, dB                -120.4       -102.0       -75.3
+psr_band, dB              -52.9        -53.1        -52.8
+pole, kHz                 13.7         12.4         12.9
+bench run time            210 s        169 s        214 s
+========================  ===========  ===========  ===========
+
+The differences stay within 0.1 mV over the whole range at every corner: at
+tt they are -4 uV at 125 C and -55 uV at -40 C, and the largest lies near
+0 C, where the Vbe law's residual on x adds to that of dVbe. The transistor
+curve has a box of 1.9 mV at tt and fast_hot and 5.6 mV at slow_cold. The
+fitted step lies within 0.6% of the design step at every corner, and TNF
+comes out at 1.65e-4/K, near the 1.5e-4/K of the design review. On the
+schematic core at tt the figure is 0.0959 mV (``--schematic``, run
+tt-schematic, commit b040b98).
+
+8.4 Runs
+--------
+
+Every run of the model bench that gave a figure is listed in the following
+table. Each was ``signoff sim signoff/pentatrim.toml model --corner CORNER -j
+1 --out /work/runs/model/RUN``, with ``--schematic`` where the core column
+says schematic, while a mismatch run held six other cores.
+
+===============  ====================================  ==========  ==========  =========
+RUN              Commit                                Core        Figure      Run time
+===============  ====================================  ==========  ==========  =========
+tt-try1          82c1bf8 with the first model,         extracted   0.872 mV    956 s
+                 not committed
+tt-try2          4b94f55                               extracted   0.0955 mV   235 s
+tt-sch-try2      4b94f55                               schematic   0.0959 mV   121 s
+slow_cold-try2   4b94f55                               extracted   0.0910 mV   220 s
+fast_hot-try2    4b94f55                               extracted   0.0983 mV   221 s
+tt               b040b98                               extracted   0.0955 mV   210 s
+slow_cold        b040b98                               extracted   0.0910 mV   169 s
+fast_hot         b040b98                               extracted   0.0983 mV   214 s
+tt-schematic     b040b98                               schematic   0.0959 mV   114 s
+===============  ====================================  ==========  ==========  =========
+
+Two earlier starts of tt-try2 and tt-sch-try2 stopped in the unit device's
+deck and gave no figure: a loop variable named temp clashed with ngspice's
+option of that name, and an operating point written alone repeats its one
+vector as the scale, which the raw reader refuses. Commit b040b98 adds checks
+and tests to 4b94f55 and changes no equation, and it gives the same figures.
+
+8.5 Leakage at the hot end
+--------------------------
+
+The first model had the architecture's terms alone, with VG0 fitted on x and a
+straight n(T) on x - z. It gave 0.872 mV at tt (run tt-try1), at 95 C, within
+the row but with 13% left. The transistor reference rises by 1.08 mV from 105
+to 125 C, and n(T) read from x - z lies 0.0027 above its straight line at
+125 C, 0.19 mV of dVbe and 2 mV at Vref. The bend follows the
+collector-substrate current of the npn13G2 card: a unit at the 10.4 nA of a
+Q2 unit leaks 85 pA to the substrate at 125 C, 13 pA at 105 C and 0.8 pA at
+70 C (tt, a deck outside the bench). The bend is the same on the schematic
+core (leak0 = 5.5e-8 on both). On a 5 C sweep of x, z, vbg and Vref from the
+deck of run tt-try1, refitted outside the bench, no choice of four fit
+temperatures on that grid brought the first model below 0.69 mV, and a fit
+that forced the model through vbg at four temperatures reached 0.42 mV only
+with eta = 24 and TNF = 2.2e-3/K. The leakage term, with the card's
+temperature law and one fitted share, brought the figure to 0.095 mV with
+TNF = 1.65e-4/K. VG0 now comes from the unit device, which moved the figure
+by about 0.02 mV in the same refit.
+
+8.6 Bench run time
+------------------
+
+The first bench took 956 s at tt. Its operating points, started from the
+nodesets of the 27 C state, failed the plain Newton attempt and ran gmin
+stepping, 10 to 30 s each on the extracted core, so the 32 codes took 9.5
+minutes, and a DC sweep over the four fit temperatures in 55 C steps took 5
+minutes. A power-up transient takes 10 to 15 s, so the fit temperatures and
+the codes are now read from power-ups, the codes are five, and the bench
+takes 170 to 235 s a corner.
+
+8.7 Sweep in a wrong state
+--------------------------
+
+A temperature sweep started right after a power-up transient at 125 C,
+without nodesets, solved its first point at 1.41 V and then followed a state
+about 20 mV low, within the 5% check (a deck outside the bench). Both DC
+analyses of the bench start from the nodesets of the 27 C power-up, as the
+trim bench's sweeps do, and a sweep in another state would show as a large
+vref_error_mv.

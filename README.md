@@ -74,7 +74,7 @@ column says so as "extracted". The trim rows cover 30 mismatch samples at each o
 | Start-up to 1% of final, 10 us and 1 ms ramps | at most 100 us | 49.9 us | fast_hot, 10 us ramp | extracted | met |
 | Supply current, tt, 3.3 V, 27 C | at most 40 uA | 26.6 uA | tt | extracted | met |
 | Output noise, 1 Hz to 5 MHz (stretch) | at most 125 uVrms | 193 uVrms | fast_hot | extracted | missed |
-| Model against transistors | at most 1 mV | none | | | not built |
+| Model against transistors | at most 1 mV | 0.0983 mV | fast_hot | extracted, from `signoff sim` on commit b040b98 rather than the CI run (design notes, section 8.3) | met |
 
 The project adds rows of its own, from cases found in review of the plan and of the first cut, from the same run.
 
@@ -104,7 +104,8 @@ Signoff voids the runs of the rules bench, because the rule script reads the GDS
 last two rows stand in `signoff/pending` with reasons that start with 'tool:', and `tests/test_layout.py` holds the
 drawn core to both. Both planted faults were caught: q2_unit_on_x by LVS (24 emitters of Q1 in the schematic, 25
 in the layout) and cc_to_vss by psr_band (+2.7 dB against at most -25 dB). Both configurations end on `SIGNOFF
-OPEN`, never `SIGNOFF PASS`: the Verilog-A model, its row model_agreement and its fault are not built yet.
+OPEN`, never `SIGNOFF PASS`. The Verilog-A model and its row model_agreement came after that run, and the fault
+of the model is not built yet.
 
 Over the 30 samples of each corner the untrimmed Vref at 27 C has a sigma of 5.3 to 5.4 mV (tt mean 1.2029 V,
 range 1.1918 to 1.2151 V), the trim procedure chose codes 7 to 21, no part was left outside the trim range, one of
@@ -130,6 +131,10 @@ make
 and the phase margin. `make test` is the test command: it checks the generated netlists, runs pytest and then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs what it uses
 and calls `make test`.
+
+`make model` compiles the behavioural model (`model/pentatrim.va`) into `build/model/pentatrim.osdi`. The model
+bench, `python3 -m model.bench`, fits it from block simulations at each corner and compares it with the
+transistors (design notes, section 8).
 
 `make layout` draws the core into `build/gds/bandgap_core.gds` with the KLayout Python module of the machine
 (`$PYTHON_EXE`), and `make picture` renders `doc/bandgap_core.png` from it. `signoff run signoff/core.toml` checks
