@@ -8,15 +8,15 @@ import numpy as np
 from scipy.optimize import least_squares
 
 BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
-T0 = 300.15
-LN8 = math.log(8.0)
+CHARGE    = 1.602176634e-19
+KELVIN    = 273.15
+T0        = 300.15
+LN8       = math.log(8.0)
 
 # Temperature law of the npn13G2 collector-substrate saturation current, as
 # the kit's VBIC card gives it (eaic, xii)
-LEAK_EA = 1.12              # eV
-LEAK_XTI = 3.3
+LEAK_EA   = 1.12            # eV
+LEAK_XTI  = 3.3
 
 
 class FitError(Exception):

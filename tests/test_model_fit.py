@@ -273,6 +273,17 @@ def test_the_bench_fails_without_the_signoff_environment():
     assert "environment is incomplete" in done.stderr
 
 
+def test_the_bench_fails_when_a_simulation_fails(tmp_path):
+    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3",
+           "SIGNOFF_HEADER": str(tmp_path / "missing_header.spice"),
+           "SIGNOFF_NETLIST": str(tmp_path / "missing_cells.spice")}
+    done = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120, env=env)
+    assert done.returncode != 0
+    assert "model bench: ngspice run read1_code16 failed" in done.stderr
+    assert "vref_error_mv" not in done.stdout
+
+
 def test_a_model_that_does_not_compile_fails(tmp_path, monkeypatch):
     source = tmp_path / "broken.va"
     source.write_text("module broken(a); inout a; electrical a; analog begin V(a) <+ cross(1); end\n")
