@@ -211,8 +211,14 @@ measure and the dip recovered. The five findings below needed work.
      - The model's PTAT term without a temperature term on the emission
        coefficient leaves about 1 mV at the ends of the range.
      - medium
-     - Taken with the Verilog-A model, which is not built yet.
-     - model_agreement, listed in signoff/pending
+     - The model's PTAT term carries n(T) = n0 (1 + TNF (T - T0)), fitted on
+       x - z at four temperatures (TNF 1.65e-4/K). The units' collector to
+       substrate leakage bends dVbe by a further 0.19 mV at 125 C, so dVbe
+       carries a leakage share with the temperature law of the kit's card
+       as well. The model agrees with the extracted transistors within 0.091
+       to 0.098 mV at the three corners (design notes, section 8).
+     - model_agreement at every corner (model bench); tests/test_model_fit.py
+       recovers known parameters from synthetic data
    * - S4
      - The kit's deck counts the fixed npn13G2 cell's uncontacted p+ ring as
        a substrate tie, so its LU.b check passes with no real tie drawn.
