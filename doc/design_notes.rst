@@ -879,3 +879,34 @@ about 20 mV low, within the 5% check (a deck outside the bench). Both DC
 analyses of the bench start from the nodesets of the 27 C power-up, as the
 trim bench's sweeps do, and a sweep in another state would show as a large
 vref_error_mv.
+
+8.8 Planted fault in the core
+-----------------------------
+
+The fault r2_one_unit_long (tests/faults/r2_one_unit_long.patch) draws R2
+with six unit strips instead of five in the core's layout script, a slip in
+one count. With the patch applied to a copy of commit 4147d34 and the layout
+rebuilt, ``signoff sim signoff/pentatrim.toml vref --corner tt -j 1`` on the
+extracted core gave 1.0991 V at code 16 (-8.4%), so the row vref_typical
+fails. The model bench stops on the same copy, because the power-up at 125 C
+lies more than 5% from 1.2 V. To read the fitted figures, the model bench of
+commit 30ce389 was run at tt on a copy with the patch and that check opened
+to 15% (not a change of the product). The fit then gave the following
+figures against those of run tt in section 8.3.
+
+==================  ==========  ==========
+Figure              Design      R2 of 6
+==================  ==========  ==========
+alpha               8.9033      7.395
+alpha_step          0.040503    0.035658
+step, %             0.19651     0.18576
+n0                  0.94158     0.925
+Vbe0, V             0.59296     0.58713
+vref_error_mv       0.0955      0.0920
+==================  ==========  ==========
+
+The PTAT gain alpha falls by 16.9%, close to the sixth that R1/R2 loses, and
+the step by 5.5%. The model still follows the faulty transistors within
+0.1 mV, because it is fitted to them, so the fault shows in the fitted
+figures and in Vref, never in model_agreement.
+
