@@ -885,7 +885,7 @@ vref_error_mv.
 
 The fault r2_one_unit_long (tests/faults/r2_one_unit_long.patch) draws R2
 with six unit strips instead of five in the core's layout script, a slip in
-one count. With the patch applied to a copy of commit 4147d34 and the layout
+one count. With the patch applied to a copy of commit 303d684 and the layout
 rebuilt, ``signoff sim signoff/pentatrim.toml vref --corner tt -j 1`` on the
 extracted core gave 1.0991 V at code 16 (-8.4%), so the row vref_typical
 fails. The model bench stops on the same copy, because the power-up at 125 C
