@@ -13,7 +13,7 @@ import numpy as np
 from measure.figures import FigureError
 from measure.raw import RawError
 from model import fit
-from trim.bench import READ_TEMP, BenchError, Part, nodesets, raw, run
+from trim.bench import READ_TEMP, BenchError, Part, join_legs, nodesets, raw, run, temperature_legs
 from trim.design import MID_CODE, STEP, TARGET
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +23,7 @@ FIT_TEMPS    = (125, 70, 15, -40)
 SWEEP_START  = 125
 SWEEP_STOP   = -40
 SWEEP_STEP   = -5                   # 34 temperatures
+LEG_START    = 25                   # the transistors from here up, then down
 STEP_CODES   = (0, 8, 16, 24, 31)
 UNIT_CURRENT = 2e-6 / 24            # Q1 unit at the core's current density
 
@@ -116,11 +117,13 @@ def transistor_sweep(part, state):
 .option noopiter
 .control
 set filetype=ascii
-dc temp {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}
-write sweep.raw v(vref) v(xdut.x) v(xdut.z) v(xdut.vbg)
+set appendwrite
+{temperature_legs(LEG_START, -SWEEP_STEP, "sweep", "v(vref) v(xdut.x) v(xdut.z) v(xdut.vbg)")}
 .endc""")
-    plot = raw(part.folder, "sweep")[0]
-    temps, volts = np.real(plot.scale), np.real(plot["v(vref)"])
+    plots = raw(part.folder, "sweep")
+    if len(plots) != 2:
+        raise BenchError(f"the temperature sweep wrote {len(plots)} plots, not its two legs")
+    temps, volts = join_legs(*plots, "v(vref)")
     check_working(volts, "the temperature sweep")
     return temps, volts
 

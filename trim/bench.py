@@ -89,6 +89,30 @@ def raw(folder, name):
         raise BenchError(str(error)) from None
 
 
+def temperature_legs(start, step, name, vectors):
+    """Control lines that sweep from start up to the hot end, then from start down to the cold end.
+
+    Each leg begins at its own operating point from the nodesets of a state
+    settled near start. A single sweep that began at 125 C from the 27 C
+    nodesets fell into the zero-current state in 2 parts of 300 and went on
+    through states that are no solution of the part.
+    """
+    return (f"dc temp {start} {TEMP_RANGE[1]} {step}\nwrite {name}.raw {vectors}\n"
+            f"dc temp {start} {TEMP_RANGE[0]} {-step}\nwrite {name}.raw {vectors}")
+
+
+def join_legs(hot, cold, vector):
+    """Temperatures from hot to cold and the vector over them, from the two legs of temperature_legs."""
+    hot_temps, cold_temps = np.real(hot.scale), np.real(cold.scale)
+    if len(hot_temps) < 2 or len(cold_temps) < 2 or abs(hot_temps[0] - cold_temps[0]) > 1e-6 \
+            or hot_temps[-1] <= hot_temps[0] or cold_temps[-1] >= cold_temps[0]:
+        raise BenchError(f"the temperature legs {hot_temps[0]:g} to {hot_temps[-1]:g} C and "
+                         f"{cold_temps[0]:g} to {cold_temps[-1]:g} C do not start together and part")
+    temps = np.concatenate([hot_temps[::-1], cold_temps[1:]])
+    values = np.concatenate([np.real(hot[vector])[::-1], np.real(cold[vector])[1:]])
+    return temps, values
+
+
 # -----------------------------------------------------------------------------
 # Part
 # -----------------------------------------------------------------------------
@@ -149,7 +173,7 @@ write {name}_state.raw all
         (noopiter), which fails here after its full count of iterations and
         triples the run time before gmin stepping converges. The temperature
         steps of 11 C read the box of a curve with 1.4 mV of bow within about
-        10 uV.
+        10 uV, from 26 C up and from 26 C down (temperature_legs).
         """
         step = 0.15
         run(self.folder, "sweeps", self.text + nodesets(self.states[code, READ_TEMP]) + f"""
@@ -162,15 +186,17 @@ set appendwrite
 dc vsupply {SUPPLY_RANGE[0]} {SUPPLY_RANGE[1] + step / 2} {step}
 write sweeps.raw v(vref)
 alter vsupply dc = {corner_vdd}
-dc temp {TEMP_RANGE[1]} {TEMP_RANGE[0]} -11
-write sweeps.raw v(vref)
+{temperature_legs(READ_TEMP - 1, 11, "sweeps", "v(vref)")}
 .endc""")
-        supply, over = raw(self.folder, "sweeps")
+        plots = raw(self.folder, "sweeps")
+        if len(plots) != 3:
+            raise BenchError(f"the sweeps wrote {len(plots)} plots, not the supply sweep and two temperature legs")
+        supply, hot, cold = plots
         volts = np.real(supply["v(vref)"])
         sweep = np.real(supply.scale)
         if sweep.min() > SUPPLY_RANGE[0] + 1e-9 or sweep.max() < SUPPLY_RANGE[1] - 1e-9:
             raise BenchError(f"the supply sweep covers {sweep.min():g} to {sweep.max():g} V only")
-        temps, over_temp = np.real(over.scale), np.real(over["v(vref)"])
+        temps, over_temp = join_legs(hot, cold, "v(vref)")
         # a sweep that jumped to another state would still give numbers
         for values, what in ((volts, "supply"), (over_temp, "temperature")):
             if np.any(np.abs(values / TARGET - 1) > 0.05):
