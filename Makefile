@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GENERATED := cells/bandgap_core_units.spice cells/trim_network.spice
 
-.PHONY: all netlists check-netlists layout picture sim test pytest signoff clean
+.PHONY: all netlists check-netlists layout picture sim test pytest signoff datasheet clean
 
 # -----------------------------------------------------------------------------
 # Build
@@ -72,6 +72,27 @@ signoff: layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Datasheet plots, outside CI (needs matplotlib)
+# -----------------------------------------------------------------------------
+# RUN is a folder of signoff run signoff/pentatrim.toml and LOT one of
+# signoff sim ... trim --samples N --out LOT; each label names the run and its
+# commit on the plots.
+
+COMMIT       := $(shell git rev-parse --short HEAD 2>/dev/null)
+RUN          ?= build/signoff/pentatrim
+RUN_LABEL    ?= run of commit $(COMMIT)
+LOT          ?= build/lot
+LOT_LABEL    ?= lot run of commit $(COMMIT)
+LOT_SAMPLES  ?=
+LAYOUT_LABEL ?= layout/bandgap_core.py of commit $(COMMIT)
+
+datasheet: layout
+	$(PYTHON) -m datasheet.plots --run '$(RUN)' --run-label '$(RUN_LABEL)' \
+		--lot '$(LOT)' --lot-label '$(LOT_LABEL)' $(if $(LOT_SAMPLES),--lot-samples $(LOT_SAMPLES)) \
+		--picture doc/bandgap_core.png --gds build/gds/bandgap_core.gds \
+		--layout-label '$(LAYOUT_LABEL)' --out doc/plots
 
 clean:
 	rm -rf build

@@ -1,0 +1,234 @@
+# =============================================================================
+# test_curves.py   datasheet curves from small known run folders
+# =============================================================================
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, raw_text
+from datasheet import curves
+from datasheet.curves import EXTRACTED, SCHEMATIC, CurveError
+from measure.raw import RawError
+
+EXTRACTED_CELLS = "* The cells of bench psr\n* bandgap_core, extracted by Magic\n.subckt bandgap_core\n"
+SCHEMATIC_CELLS = "* The cells of bench psr\n* bandgap_core\n.subckt core_q1 x vss\n"
+
+PART = """vref_untrimmed_v = 1.2053
+code = 14
+vref_confirm_v = 1.2006
+readings = 2
+retries = 0
+out_of_range = 0
+vref_error_pct = 0.0489
+tc_ppm = {tc}
+"""
+
+
+def bench(root, bench_name, setting, raws=None, post="", cells=EXTRACTED_CELLS):
+    folder = root / "spec" / bench_name / setting
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(cells)
+    (folder / "post.log").write_text(post)
+    for name, plots in (raws or {}).items():
+        (folder / name).write_text(raw_text(plots), encoding="ascii")
+    return folder
+
+
+def ac_plot(freq, vectors):
+    return {"plotname": "AC Analysis",
+            "vectors": [("frequency", "frequency", freq.astype(complex))]
+                       + [(name, "voltage", values) for name, values in vectors]}
+
+
+# -----------------------------------------------------------------------------
+# Conversions
+# -----------------------------------------------------------------------------
+
+def test_decibels_of_known_levels():
+    assert curves.decibels([0.01, 10.0, -0.5j]) == pytest.approx([-40.0, 20.0, -6.0206], abs=1e-4)
+
+
+@pytest.mark.parametrize("values", [[1.0, 0.0], [1.0, np.nan], []])
+def test_decibels_refuse_zero_and_garbage(values):
+    with pytest.raises(CurveError):
+        curves.decibels(values)
+
+
+def test_phase_of_a_pole_lags_and_is_unwrapped():
+    freq = np.logspace(0, 4, 41)
+    pole = 1.0 / (1.0 + 1j * freq / 100.0)
+    phase = curves.phase_degrees(pole)
+    assert phase[20] == pytest.approx(-45.0)
+    assert phase[-1] == pytest.approx(-89.43, abs=0.01)
+
+    turning = np.exp(-1j * np.radians(np.arange(0, 541, 30)))
+    assert curves.phase_degrees(turning)[-1] == pytest.approx(-540.0)
+
+
+# -----------------------------------------------------------------------------
+# Run folders and logs
+# -----------------------------------------------------------------------------
+
+def test_netlist_is_read_from_the_deck(tmp_path):
+    assert curves.netlist_kind(bench(tmp_path, "psr", "tt")) == EXTRACTED
+    assert curves.netlist_kind(bench(tmp_path, "psr", "slow_cold", cells=SCHEMATIC_CELLS)) == SCHEMATIC
+    with pytest.raises(CurveError, match="netlist of the run is unknown"):
+        curves.netlist_kind(bench(tmp_path, "psr", "fast_hot", cells="* error_amp\n"))
+    with pytest.raises(CurveError, match="cannot be read"):
+        curves.netlist_kind(tmp_path)
+
+
+def test_mixed_netlists_fail():
+    line = curves.Curve("tt", np.zeros(2), np.zeros(2), EXTRACTED)
+    assert curves.one_netlist([line, line]) == EXTRACTED
+    with pytest.raises(CurveError, match="extracted core and schematic"):
+        curves.one_netlist([line, curves.Curve("tt", np.zeros(2), np.zeros(2), SCHEMATIC)])
+
+
+def test_post_figures(tmp_path):
+    folder = bench(tmp_path, "noise", "tt", post="vn_uvrms = 173.7366\nrppd_noise_ratio = 1.000001\n")
+    assert curves.post_figures(folder, ("vn_uvrms",)) == {"vn_uvrms": 173.7366}
+    with pytest.raises(CurveError, match="no pm_deg"):
+        curves.post_figures(folder, ("pm_deg",))
+    (folder / "post.log").write_text("vn_uvrms = nan\n")
+    with pytest.raises(CurveError, match="vn_uvrms is nan"):
+        curves.post_figures(folder, ("vn_uvrms",))
+
+
+# -----------------------------------------------------------------------------
+# Bench curves
+# -----------------------------------------------------------------------------
+
+def test_supply_rejection_is_vref_over_vdd(tmp_path):
+    freq = np.logspace(-1, 9, 11)
+    vdd = np.full(11, 2.0 + 0j)
+    bench(tmp_path, "psr", "tt", {"psr.raw": [ac_plot(freq, [("v(vref)", 0.002 * vdd), ("v(vdd)", vdd)])]},
+          post="psr_dc_db = -60\npsr_band_db = -60\n")
+    line = curves.supply_rejection(tmp_path, "tt")
+    assert line.x == pytest.approx(freq)
+    assert line.y == pytest.approx(np.full(11, -53.979), abs=1e-3)
+    assert line.figures == {"psr_dc_db": -60.0, "psr_band_db": -60.0}
+    assert line.netlist == EXTRACTED
+
+
+def test_missing_folder_or_raw_file_fails(tmp_path):
+    with pytest.raises(CurveError, match="spec/psr/tt does not exist"):
+        curves.supply_rejection(tmp_path, "tt")
+    bench(tmp_path, "psr", "tt", post="psr_dc_db = -60\npsr_band_db = -60\n")
+    with pytest.raises(RawError, match="no such raw file"):
+        curves.supply_rejection(tmp_path, "tt")
+    (tmp_path / "spec" / "psr" / "tt" / "psr.raw").write_text("Title: psr\nPlotname: AC Analysis\n")
+    with pytest.raises(RawError):
+        curves.supply_rejection(tmp_path, "tt")
+
+
+def test_loop_gain_of_an_ideal_amplifier(tmp_path):
+    # Loop broken in front of an ideal amplifier of gain A that loads nothing:
+    # the voltage run gives v(x) = 1/(1 + A) and no current, the current run
+    # v(x) = 0 and all of the 1 A through the probe, so T = A.
+    freq = np.logspace(-3, 5, 81)
+    gain = 1000.0 / (1.0 + 1j * freq / 10.0)
+    voltage_run = ac_plot(freq, [("v(xdut.gate)", 1.0 / (1.0 + gain)),
+                                 ("i(v.xdut.vprobe)", np.zeros(81, complex))])
+    current_run = ac_plot(freq, [("v(xdut.gate)", np.zeros(81, complex)),
+                                 ("i(v.xdut.vprobe)", np.ones(81, complex))])
+    bench(tmp_path, "loop", "tt", {"loop.raw": [voltage_run, current_run]},
+          post="pm_deg = 90\nunity_mhz = 1e-2\nloop_dc_db = 60\n")
+    line = curves.loop_gain(tmp_path, "tt")
+    assert line.y[0] == pytest.approx(60.0, abs=1e-3)
+    assert line.second[40] == pytest.approx(-45.0)
+    assert line.figures["pm_deg"] == 90.0
+
+
+def test_startup_gives_vref_and_supply(tmp_path):
+    time = np.linspace(0, 2e-4, 5)
+    plot = {"plotname": "Transient Analysis",
+            "vectors": [("time", "time", time), ("v(vref)", "voltage", np.linspace(0, 1.2, 5)),
+                        ("v(supply)", "voltage", np.full(5, 3.3))]}
+    bench(tmp_path, "startup", "tt_tramp_1e-05", {"startup.raw": [plot]},
+          post="settle_us = 40.2\nfinal_vref = 1.2\npeak_v = 1.2\n")
+    line = curves.startup(tmp_path, "tt", "1e-05")
+    assert line.y[-1] == 1.2 and line.second[0] == 3.3
+    assert line.figures["settle_us"] == 40.2
+
+
+def test_trim_transfer_needs_one_point_for_each_code(tmp_path):
+    plots = [{"plotname": "Operating Point",
+              "vectors": [("v(drive4)", "voltage", np.zeros(1)),
+                          ("v(vref)", "voltage", np.array([1.16 + 0.0024 * code]))]}
+             for code in range(32)]
+    bench(tmp_path, "trimcode", "tt_temp_27_vdd_3.3", {"trimcode.raw": plots},
+          post="span_pct = 6.2\nstep_max_pct = 0.2\nstep_min_pct = 0.2\n")
+    line = curves.trim_transfer(tmp_path, "tt")
+    assert list(line.x) == list(range(32))
+    assert line.y[31] - line.y[0] == pytest.approx(31 * 0.0024)
+
+    bench(tmp_path, "trimcode", "slow_cold_temp_27_vdd_3.3", {"trimcode.raw": plots[:31]},
+          post="span_pct = 6.2\nstep_max_pct = 0.2\nstep_min_pct = 0.2\n")
+    with pytest.raises(CurveError, match="31 plots"):
+        curves.trim_transfer(tmp_path, "slow_cold")
+
+
+def test_trimmed_parts_over_temperature(tmp_path):
+    temps = np.arange(125.0, -41.0, -11.0)
+    for sample, tc in ((2, 12.5), (1, 9.8)):
+        sweeps = [{"plotname": "DC transfer characteristic",
+                   "vectors": [("v(v-sweep)", "voltage", np.linspace(2.7, 3.6, 7)),
+                               ("v(vref)", "voltage", np.full(7, 1.2))]},
+                  {"plotname": "DC transfer characteristic",
+                   "vectors": [("temp-sweep", "voltage", temps),
+                               ("v(vref)", "voltage", 1.2 + sample * 1e-3 + 0 * temps)]}]
+        folder = bench(tmp_path, "trim", f"tt_sample_{sample}", {"sweeps.raw": sweeps})
+        (folder / "command.log").write_text(PART.format(tc=tc))
+    lines = curves.trimmed_temperature(tmp_path, "tt")
+    assert [line.label for line in lines] == ["sample 1", "sample 2"]
+    assert lines[1].x[0] == 125.0 and lines[1].y[0] == pytest.approx(1.202)
+    assert lines[0].figures == {"tc_ppm": 9.8, "code": 14}
+
+    (tmp_path / "spec" / "trim" / "tt_sample_2" / "sweeps.raw").unlink()
+    with pytest.raises(RawError, match="no such raw file"):
+        curves.trimmed_temperature(tmp_path, "tt")
+
+
+def test_lot_parts_and_their_netlist(tmp_path):
+    for sample in (1, 2):
+        folder = bench(tmp_path, "trim", f"tt_sample_{sample}")
+        (folder / "command.log").write_text(PART.format(tc=10.0))
+    parts, netlist = curves.lot_parts(tmp_path, samples=2)
+    assert len(parts) == 2 and netlist == EXTRACTED
+    (tmp_path / "spec" / "trim" / "tt_sample_2" / "cells.spice").write_text(SCHEMATIC_CELLS)
+    with pytest.raises(CurveError, match="extracted core and schematic"):
+        curves.lot_parts(tmp_path)
+
+
+def test_layout_extent_is_the_bounding_box(tmp_path):
+    klayout_db = pytest.importorskip("klayout.db")
+    layout = klayout_db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("block")
+    cell.shapes(layout.layer(8, 0)).insert(klayout_db.Box(500, 500, 20500, 10500))
+    layout.write(str(tmp_path / "block.gds"))
+    assert curves.layout_extent(tmp_path / "block.gds") == pytest.approx((20.0, 10.0))
+    with pytest.raises(CurveError, match="does not exist"):
+        curves.layout_extent(tmp_path / "none.gds")
+
+
+def test_curves_import_without_matplotlib():
+    check = "import sys, datasheet.curves; sys.exit('matplotlib' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", check], cwd=ROOT).returncode == 0
+
+
+def test_plot_script_stops_on_a_missing_run(tmp_path):
+    pytest.importorskip("matplotlib")
+    from datasheet import plots
+
+    options = ["--run", str(tmp_path / "run"), "--run-label", "run", "--lot", str(tmp_path),
+               "--lot-label", "lot", "--picture", "none.png", "--gds", "none.gds",
+               "--layout-label", "layout", "--out", str(tmp_path / "plots")]
+    with pytest.raises(SystemExit) as stop:
+        plots.main(options)
+    assert "run/spec does not exist" in str(stop.value.code)
+    assert not (tmp_path / "plots").exists()

@@ -118,6 +118,7 @@ KLayout's Python module (`klayout.db`, that of `$PYTHON_EXE`, which `python3` mu
 `signoff`, the sign-off command of this machine, which runs every bench over the corners and holds each
 figure to the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failed item stands in `signoff/pending`.
+`make datasheet` runs outside CI and alone needs matplotlib, which `.ci/run` does not install.
 
 Set up and build:
 
@@ -154,8 +155,15 @@ over 30 mismatch samples.
 Design benches that no row uses (the unit device, the amplifier and trim network alone, the loop error map) run
 one at a time, for example `signoff sim signoff/pentatrim.toml device_vbe --corner tt`.
 
+`make datasheet RUN=DIR RUN_LABEL=TEXT LOT=DIR LOT_LABEL=TEXT` draws the plots of `doc/datasheet.rst` into
+`doc/plots/` with `python3 -m datasheet.plots`. RUN is a folder written by `signoff run signoff/pentatrim.toml`
+(`build/signoff/pentatrim` by default), LOT one written by the trim bench over mismatch samples with `--out`, and
+each label names its run and commit on the plots. It fails on a missing folder, log or raw file rather than draw
+an empty plot.
+
 ## 4. Documents
 
 - `doc/design_notes.rst`: sizing figures and each design failure met, with its cause and fix.
+- `doc/datasheet.rst`: the datasheet, with its electrical characteristics, trim procedure, ratings and curves.
 - `doc/design_review.rst`: the faults found in review of the plan, their fixes and the runs that cover them.
 - `signoff/pending`: every row not met and every part of the specification not built yet.
