@@ -1,0 +1,322 @@
+.. ============================================================================
+.. datasheet.rst   datasheet of the pentatrim bandgap reference
+.. ============================================================================
+
+=====================================================
+pentatrim, 1.200 V bandgap reference with 5-bit trim
+=====================================================
+
+1. Description
+==============
+
+pentatrim is a bandgap voltage reference hard macro in IHP SG13G2. It gives
+1.200 V at vref from a supply of 2.7 to 3.6 V over -40 to 125 C and drives up
+to 2 pF of MOS gate load. Five static trim pins set Vref in 32 equal steps of
+0.1965% during production test, and open pins select the middle code 16.
+
+The core sums currents. Each cascoded PMOS leg carries a CTAT current, the
+base-emitter voltage of Q1 over R1, and a PTAT current set by the difference
+of the base-emitter voltages of Q1 (24 npn13G2 units) and Q2 (192 units). The
+output leg mirrors the sum into R3, which scales the 1.066 V zero-TC voltage
+of the unit device up to 1.200 V. The error amplifier holds node y at a tap of
+the trim divider that spans x to z, so the code sets the PTAT share of the
+current. The amplifier's compensation capacitor returns to vdd, so the gate
+line of the mirrors follows supply ripple and the leg currents stay fixed. Until
+the bipolars conduct, the start-up circuit senses x and ties the gate line to a
+diode-connected replica of the mirror legs. It then lets go and draws less than
+0.3 uA. An RC filter (R_f, C_f) lies between the core output vbg and the pin
+vref.
+
+The following diagram shows the blocks and the nets between them. vdd and vss
+reach every block, and the output filter uses vss alone.
+
+::
+
+                          ┌─────────────────────────┐  vbg  ┌───────────────┐
+       ┌───────────┐  x   │ bandgap_core            ├──────►│ output_filter ├──► vref
+       │  startup  │◄─────┤  Q1, 24 units, on x     │       │  R_f, C_f     │
+       └─────┬─────┘      │  Q2, 192 units, on z    │       └───────────────┘
+             │            │  R1a, R1b, R2, R3       │
+             │            │  cascoded PMOS legs     │
+             │            └──┬─────────┬─────┬───▲──┘
+             │             x, z        y   ibias │
+             │       ┌───────▼──────┐  │     │   │
+             │       │ trim_network │  │  ┌──▼───┴───────┐
+             │       │ tap on x..z  ├──┼─►│ error_amp    │
+             │       └───────▲──────┘  └─►│ Cc to vdd    │
+             │               │  tap and y └──────┬───────┘
+             │         trim4..trim0              │
+             └──────────────── gate ─────────────┘
+
+2. Pinout
+=========
+
+The macro has eight pins, listed in the following table.
+
+======  =========  ==============================================  ============================================
+Pin     Direction  Function                                        Level
+======  =========  ==============================================  ============================================
+vdd     supply     positive supply                                 2.7 to 3.6 V
+vss     supply     ground and substrate ties                       0 V
+vref    output     reference voltage, through R_f of 20 kohm       1.200 V after trim, up to 2 pF of MOS gate
+                   and C_f of 15 pF
+trim4   input      code bit 4 (most significant), weak pull-up     CMOS, high above 0.7 vdd, low below 0.3 vdd
+trim3   input      code bit 3, weak pull-down                      CMOS, as trim4
+trim2   input      code bit 2, weak pull-down                      CMOS, as trim4
+trim1   input      code bit 1, weak pull-down                      CMOS, as trim4
+trim0   input      code bit 0 (least significant), weak pull-down  CMOS, as trim4
+======  =========  ==============================================  ============================================
+
+The pulls carry about 30 nA, so open pins read code 16, and a pin driven
+through 1 Mohm moves by about 30 mV. The code is static, set once in production
+test. In every run of this datasheet vref drives the gate of a 22u by 22u hv
+NMOS (about 2 pF) and no DC load.
+
+3. Electrical characteristics
+=============================
+
+Every figure below comes from the CI run of commit 6f40f37 (``signoff run
+signoff/pentatrim.toml`` on a fresh clone), in which the core is the
+extraction of its drawn layout and the error amplifier, trim network,
+start-up and output filter are schematic. The circuits of the present design
+equal those of commit 6f40f37, as later commits changed only the trim
+bookkeeping. Least and greatest are taken over the corners tt (tt,
+3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff,
+3.6 V, 125 C, bcs passives), and over the mismatch samples where the
+conditions name them. Typical is the figure at tt, or for rows over mismatch
+samples the mean of the 30 parts at tt (``python3 -m trim.summary``). The last
+column names the run and its bench. Benches without a trim step run at code
+16, and the trim bench reads and trims every part at 27 C and 3.3 V with the
+process and passives of its corner.
+
+======================  ============================  ======  =======  ========  =====  ================  ===================
+Parameter               Conditions                    Least   Typical  Greatest  Unit   Source            Run, bench
+======================  ============================  ======  =======  ========  =====  ================  ===================
+Vref, untrimmed         code 16, no mismatch          1.1963  1.2014   1.2046    V      extracted layout  CI, vref
+Untrimmed error         distance from 1.200 V         0.113   0.113    0.387     %      extracted layout  CI, vref
+Vref, untrimmed         code 16, 27 C, 3.3 V, 30      1.1880  1.2029   1.2214    V      extracted layout  CI, trim
+                        mismatch samples a corner
+Trimmed error           27 C, 2.7 to 3.6 V, 90 parts  0.0042  0.0496   0.0986    %      extracted layout  CI, trim
+TC, trimmed             box, -40 to 125 C, 90 parts   6.17    13.36    31.51     ppm/C  extracted layout  CI, trim
+Trim span               code 0 to 31, 27 C, 3.3 V     6.060   6.092    6.112     %      extracted layout  CI, trimcode
+Trim step               adjacent codes, 27 C, 3.3 V   0.1955           0.1974    %      extracted layout  CI, trimcode
+PSR at DC               0.1 Hz                        -120.4  -120.4   -75.3     dB     extracted layout  CI, psr
+PSR in band             worst, 1 kHz to 100 MHz       -53.7   -53.0    -51.6     dB     extracted layout  CI, psr
+Phase margin            filter and 2 pF load          68.7    71.0     73.1      deg    extracted layout  CI, loop
+Unity-gain frequency    loop at the gate line         51.8    69.1     82.7      kHz    extracted layout  CI, loop
+Loop gain at DC         1 mHz                         93.5    115.8    117.8     dB     extracted layout  CI, loop
+Start-up time           to 1%, 10 us ramp             40.2    40.2     49.9      us     extracted layout  CI, startup
+Start-up time           to 1%, 1 ms ramp              0       0        0         us     extracted layout  CI, startup
+Start-up peak           Vref, both ramps              1.1963  1.2015   1.2687    V      extracted layout  CI, startup
+Start from rest         to 1%, steady supply          24.4    40.9     77.9      us     extracted layout  CI, startup_off
+Start from rest, peak   Vref, steady supply           1.1963  1.2014   1.2108    V      extracted layout  CI, startup_off
+Recovery after a dip    to 1%, dips to 1.5 and 0.8 V  12.8    27.7     30.8      us     extracted layout  CI, startup_dip
+Peak after a dip        Vref, dips to 1.5 and 0.8 V   1.1963  1.2014   1.2046    V      extracted layout  CI, startup_dip
+Supply current          code 16                       24.36   26.57    28.76     uA     extracted layout  CI, vref, idd
+Start-up current        once released                 0.200   0.277    0.277     uA     extracted layout  CI, startup_current
+Output noise            1 Hz to 5 MHz                 160.2   173.7    193.4     uVrms  extracted layout  CI, noise
+Code read, open pins    trim4 open, trim0 at vdd/2    16      17       17               extracted layout  CI, pins_open
+                        through 1 Mohm
+Supply current          same pin state                24.99   28.14    30.96     uA     extracted layout  CI, pins_open
+Vref shift, pin levels  0.3 and 0.7 vdd, code 15      3.5e-8  4.7e-8   4.7e-8    %      extracted layout  CI, pin_levels
+======================  ============================  ======  =======  ========  =====  ================  ===================
+
+The 1 ms ramp gives a start-up time of 0 us because Vref is already within 1%
+of its final value when the supply reaches 2.7 V. The trim step is the least
+and the greatest of the 31 steps at each corner. The trim step over mismatch
+samples was not run, because the trim bench reads only two or three codes of a
+part.
+
+The output noise misses its stretch limit of 125 uVrms at every corner (160 to
+193 uVrms, worst at fast_hot). The tap divider's thermal noise, the on switches
+of the tree, the amplifier's input pair and the mirror leg M2 dominate it
+(design notes, section 4), and a lower divider resistance would cost supply
+current, so the row stays open. Every other row of the specification is met in
+this run. The row that compares the Verilog-A model with the transistors has
+no figure, because the model is not built.
+
+4. Trim procedure
+=================
+
+Vref is trimmed once in production test at 27 C and 3.3 V, in the following
+steps.
+
+1. Apply code 16 and read Vref (V16).
+2. Take the code as 16 + round((1.200 V / V16 - 1) / 0.001965), rounding halves
+   away from zero, where 0.1965% is the step of the design as a share of V16.
+   A code below 0 or above 31 is limited to the range, and the part is
+   reported as out of range.
+3. Apply that code and read Vref again to confirm it.
+4. If the confirming reading lies more than half a step (1.18 mV) from
+   1.200 V, move one code towards 1.200 V, read once more and keep the code
+   whose reading is the closer of the last two. No further move is made.
+5. Report the part as out of range when the final reading is still more than
+   half a step off and the code that would reduce the error lies outside 0 to
+   31. Such a part is not passed.
+
+A reading that is not a number, or that lies outside 0.6 to 1.8 V, cannot come
+from a working part at any code and is refused as a contact or tester fault.
+The part is then not trimmed. The procedure is ``trim_part`` of the production
+trim (trim/procedure.py), and the trim bench runs it on every simulated part.
+
+In the CI run of commit 6f40f37 (extracted core, 30 mismatch samples at each
+corner) the procedure chose codes 7 to 21, one of the 90 parts needed the
+one-code move, no part was out of range and no power-up was run again. The
+trimmed parts stay within 0.099% of 1.200 V from 2.7 to 3.6 V at 27 C, against
+a limit of 0.3%.
+
+5. Untrimmed spread over mismatch
+=================================
+
+The spread of Vref at code 16 before trim, and what the trim procedure makes
+of it, is measured by the trim bench over 300 mismatch samples at tt on the
+extracted core. The figures of that run, with its command and commit, are
+given in the lot report (doc/lot_report.rst).
+
+An earlier run of the same bench over 300 mismatch samples at tt on the
+schematic (commit d02d292, design notes, section 6.2) gave the following
+figures.
+
+====================================  ==========================
+Figure                                Schematic, commit d02d292
+====================================  ==========================
+Untrimmed Vref, mV from 1.200 V       mean +1.19, sigma 7.48
+Untrimmed range, mV from 1.200 V      -21.74 to +26.59
+Codes chosen                          5 to 26
+Trimmed TC, ppm/C                     mean 13.19, sigma 7.27
+Worst trimmed TC, ppm/C               43.60
+Trimmed error, %                      mean 0.049, sigma 0.029
+Worst trimmed error, %                0.099
+Parts out of the trim range           0
+====================================  ==========================
+
+The 30 parts at each corner of the CI run of commit 6f40f37 are in section 3.
+
+6. Absolute maximum ratings
+===========================
+
+No run went beyond the supply range of the specification, so the following
+ratings are the limits that the runs cover. The ratings of the kit's sg13_hv
+devices apply beyond them.
+
+==========================  =====  ========  ====
+Parameter                   Least  Greatest  Unit
+==========================  =====  ========  ====
+Supply, vdd to vss          0      3.6       V
+Trim pins                   vss    vdd
+Temperature, operating      -40    125       C
+==========================  =====  ========  ====
+
+Every MOS device of the macro is an sg13_hv device. Several see the full
+supply between two terminals in normal operation, so the supply rating leaves
+them no margin. The following table lists their nodes. They were found by the
+stress check of the measurement library (the gate-source and drain-source
+voltage of each hv device), applied to the operating point of the psr bench at
+each corner of the CI run of commit 6f40f37, as the devices at 95% of the
+supply or more.
+
+=============  ===============================================================
+Block          Nodes at the full supply from a rail or from another node
+=============  ===============================================================
+trim_network   the pins trim4 to trim0, the inverter outputs in4_b to in0_b,
+               the select lines sel4 to sel0 and sel4_b to sel0_b, the
+               driver rail vdrv and the pull bias nbias
+startup        sense, hold, kick, done, trickle1, base2, and at tt and
+               fast_hot the diode node
+=============  ===============================================================
+
+The psr and startup benches print the largest voltages of any hv device, which
+the following table lists. The psr figures come from the settled operating
+point and the startup figures from the whole power-up.
+
+=========================  =========  ======  =====================  =====================
+Bench                      Corner     Supply  Largest abs(VGS), V    Largest abs(VDS), V
+=========================  =========  ======  =====================  =====================
+psr                        tt         3.3 V   3.300                  3.300
+psr                        slow_cold  2.7 V   2.700                  2.700
+psr                        fast_hot   3.6 V   3.600                  3.600
+startup, 10 us ramp        tt         3.3 V   3.300                  3.300
+startup, 10 us ramp        slow_cold  2.7 V   2.701                  2.806
+startup, 10 us ramp        fast_hot   3.6 V   3.600                  3.600
+startup, 1 ms ramp         tt         3.3 V   3.300                  3.300
+startup, 1 ms ramp         slow_cold  2.7 V   2.700                  2.700
+startup, 1 ms ramp         fast_hot   3.6 V   3.600                  3.600
+=========================  =========  ======  =====================  =====================
+
+On the 10 us ramp at slow_cold one device sees 0.106 V more than the supply
+for a moment. The benches print no device name, and the waveform of that run
+was not kept.
+
+7. Layout
+=========
+
+The core (bandgap_core) is drawn, and the other four blocks exist as schematics
+only, so the area of the whole macro is not known yet. The core measures
+277.1 um by 146.2 um (40,506 um2), the bounding box of its GDS
+(``make layout``), which equals the area figure of ``signoff run
+signoff/core.toml`` in the CI run of commit 6f40f37. In that run the core has
+no DRC violation, and LVS matches its 401 devices and 8 ports to the
+schematic. The extraction adds 1,795 fF of wiring capacitance. The project's
+rule script for LU.b (N+ outside an n-well within 20 um of a contacted p+ tap
+on vss) and for the spacing of wide lines is not judged by signoff, which voids
+the runs of that bench because the script reads the GDS rather than a netlist.
+tests/test_layout.py holds the drawn core to both instead, with
+9.89 um against 20 um and no wide-line violation.
+
+The bipolar array of Q1 and Q2 fills the left side in a common-centroid
+arrangement with a ring of dummies. The mirror legs sit at the bottom right,
+interdigitated in one n-well with their cascodes in a second row, the four
+resistors above them in a common-centroid block of rppd strips, and the
+cascode bias capacitor at the top right.
+
+.. figure:: plots/layout.png
+   :width: 100%
+
+   Figure 1. The drawn core, bandgap_core, as ``make picture`` renders the GDS
+   of layout/bandgap_core.py, unchanged since commit a86b3d6 (drawn layout).
+   The title gives the extent of the GDS's bounding box.
+
+8. Typical curves
+=================
+
+The curves are drawn by ``make datasheet`` from the folders of the runs named
+in each caption. Every curve of this section comes from the CI run of commit
+6f40f37 with the extracted core.
+
+.. figure:: plots/vref_temperature.png
+   :width: 100%
+
+   Figure 2. Trimmed Vref from -40 to 125 C at the three corners, each of the
+   30 mismatch samples at its own code (trim bench, CI run of commit 6f40f37,
+   extracted core).
+
+.. figure:: plots/psr.png
+   :width: 100%
+
+   Figure 3. Supply rejection at vref over frequency (psr bench, CI run of
+   commit 6f40f37, extracted core).
+
+.. figure:: plots/loop.png
+   :width: 100%
+
+   Figure 4. Return ratio of the loop broken at the gate line, with the output
+   filter and the 2 pF load in place, by Tian's method (loop bench, CI run of
+   commit 6f40f37, extracted core).
+
+.. figure:: plots/startup.png
+   :width: 100%
+
+   Figure 5. Power-up on the 10 us and the 1 ms supply ramp (startup bench, CI
+   run of commit 6f40f37, extracted core).
+
+.. figure:: plots/trim_transfer.png
+   :width: 100%
+
+   Figure 6. Vref at each of the 32 codes at 27 C and 3.3 V (trimcode bench,
+   CI run of commit 6f40f37, extracted core).
+
+.. figure:: plots/noise.png
+   :width: 100%
+
+   Figure 7. Output noise density at vref (noise bench, CI run of commit
+   6f40f37, extracted core).
