@@ -78,7 +78,8 @@ signoff: layout
 # -----------------------------------------------------------------------------
 # RUN is a folder of signoff run signoff/pentatrim.toml and LOT one of
 # signoff sim ... trim --samples N --out LOT; each label names the run and its
-# commit on the plots.
+# commit on the plots. A lot run with failed parts stops the plots unless
+# LOT_FAILED=1, which draws the parts that ran and names the others.
 
 COMMIT       := $(shell git rev-parse --short HEAD 2>/dev/null)
 RUN          ?= build/signoff/pentatrim
@@ -86,11 +87,13 @@ RUN_LABEL    ?= run of commit $(COMMIT)
 LOT          ?= build/lot
 LOT_LABEL    ?= lot run of commit $(COMMIT)
 LOT_SAMPLES  ?=
+LOT_FAILED   ?=
 LAYOUT_LABEL ?= layout/bandgap_core.py of commit $(COMMIT)
 
 datasheet: layout
 	$(PYTHON) -m datasheet.plots --run '$(RUN)' --run-label '$(RUN_LABEL)' \
 		--lot '$(LOT)' --lot-label '$(LOT_LABEL)' $(if $(LOT_SAMPLES),--lot-samples $(LOT_SAMPLES)) \
+		$(if $(LOT_FAILED),--lot-with-failed) \
 		--picture doc/bandgap_core.png --gds build/gds/bandgap_core.gds \
 		--layout-label '$(LAYOUT_LABEL)' --out doc/plots
 

@@ -226,14 +226,24 @@ def trimmed_temperature(run, corner):
     return curves
 
 
-def lot_parts(lot, corner="tt", samples=None):
-    """Trimmed parts of a lot run and the netlist they ran on."""
-    parts = summary.read_run(lot, corner, samples=samples)
-    kinds = {netlist_kind(bench_folder(lot, "trim", f"{corner}_sample_{part.sample}"))
-             for part in parts}
+def lot_parts(lot, corner="tt", samples=None, with_failed=False):
+    """Trimmed parts of a lot run, its failed runs and the netlist they ran on.
+
+    A run whose bench stopped with its own error line fails here unless
+    with_failed is given; it is then returned as (sample, message).
+    """
+    if with_failed:
+        parts, failed = summary.read_samples(lot, corner, samples=samples)
+    else:
+        parts, failed = summary.read_run(lot, corner, samples=samples), []
+    if not parts:
+        raise CurveError(f"{lot}: no run of corner {corner} gave figures")
+    numbers = [part.sample for part in parts] + [sample for sample, _ in failed]
+    kinds = {netlist_kind(bench_folder(lot, "trim", f"{corner}_sample_{sample}"))
+             for sample in numbers}
     if len(kinds) != 1:
         raise CurveError(f"{lot}: the parts ran on {' and '.join(sorted(kinds))}")
-    return parts, kinds.pop()
+    return parts, failed, kinds.pop()
 
 
 # -----------------------------------------------------------------------------

@@ -46,8 +46,8 @@ def _source(label, bench, corners, netlist):
 
 
 def _write(figure, path):
-    # Agg's RGBA output of thin antialiased lines runs to several hundred kB,
-    # so the image is stored with an adaptive palette instead
+    # Agg's RGBA output of many thin antialiased lines and of the layout
+    # picture runs past 100 kB, so the image is stored with a 64-colour palette
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
@@ -178,7 +178,7 @@ def plot_noise(lines, label, path):
 # Lot and layout
 # -----------------------------------------------------------------------------
 
-def plot_lot(parts, netlist, corner, label, path):
+def plot_lot(parts, failed, netlist, corner, label, path):
     figure, axes = _figure(2, 2)
     (untrimmed, codes), (tc, error) = axes
     untrimmed.hist([part.untrimmed_mv for part in parts], bins=24, color="tab:blue")
@@ -194,8 +194,13 @@ def plot_lot(parts, netlist, corner, label, path):
     for axis in axes.flat:
         axis.set_ylabel("parts", fontsize=8)
         _grid(axis)
-    return _save(figure, f"Trimmed parts over mismatch, {len(parts)} samples",
-                 _source(label, "trim", [corner], netlist), path)
+    title = f"Trimmed parts over mismatch, {len(parts)} samples"
+    source = _source(label, "trim", [corner], netlist)
+    if failed:
+        title = f"Trimmed parts over mismatch, {len(parts)} of {len(parts) + len(failed)} samples"
+        source += (f", {len(failed)} runs gave no figures (samples "
+                   f"{', '.join(str(sample) for sample, _ in failed)})")
+    return _save(figure, title, source, path)
 
 
 def plot_layout(picture, extent, label, path):
@@ -228,7 +233,7 @@ def read_everything(args):
                     for ramp in RAMPS},
         "trimcode": [curves.trim_transfer(run, corner) for corner in CORNERS],
         "noise": [curves.noise_density(run, corner) for corner in CORNERS],
-        "lot": curves.lot_parts(args.lot, args.lot_corner, args.lot_samples),
+        "lot": curves.lot_parts(args.lot, args.lot_corner, args.lot_samples, args.lot_with_failed),
         "extent": curves.layout_extent(args.gds),
     }
 
@@ -242,6 +247,8 @@ def main(argv=None):
     parser.add_argument("--lot-label", required=True, help="lot run named on its plot")
     parser.add_argument("--lot-corner", default="tt")
     parser.add_argument("--lot-samples", type=int, help="number of samples the lot must hold")
+    parser.add_argument("--lot-with-failed", action="store_true",
+                        help="draw the lot's parts that ran and name its failed runs on the plot")
     parser.add_argument("--picture", required=True, help="PNG of the drawn core")
     parser.add_argument("--gds", required=True, help="GDS of the drawn core, for its extent")
     parser.add_argument("--layout-label", required=True, help="layout named on its plot")
@@ -258,7 +265,7 @@ def main(argv=None):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    parts, netlist = data["lot"]
+    parts, failed, netlist = data["lot"]
     written = [
         plot_temperature(data["temperature"], args.run_label, out / "vref_temperature.png"),
         plot_supply_rejection(data["psr"], args.run_label, out / "psr.png"),
@@ -266,7 +273,7 @@ def main(argv=None):
         plot_startup(data["startup"], args.run_label, out / "startup.png"),
         plot_trim_transfer(data["trimcode"], args.run_label, out / "trim_transfer.png"),
         plot_noise(data["noise"], args.run_label, out / "noise.png"),
-        plot_lot(parts, netlist, args.lot_corner, args.lot_label, out / "lot.png"),
+        plot_lot(parts, failed, netlist, args.lot_corner, args.lot_label, out / "lot.png"),
         plot_layout(args.picture, data["extent"], args.layout_label, out / "layout.png"),
     ]
     for path in written:

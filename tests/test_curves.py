@@ -12,6 +12,7 @@ from conftest import ROOT, raw_text
 from datasheet import curves
 from datasheet.curves import EXTRACTED, SCHEMATIC, CurveError
 from measure.raw import RawError
+from trim.summary import SummaryError
 
 EXTRACTED_CELLS = "* The cells of bench psr\n* bandgap_core, extracted by Magic\n.subckt bandgap_core\n"
 SCHEMATIC_CELLS = "* The cells of bench psr\n* bandgap_core\n.subckt core_q1 x vss\n"
@@ -197,11 +198,24 @@ def test_lot_parts_and_their_netlist(tmp_path):
     for sample in (1, 2):
         folder = bench(tmp_path, "trim", f"tt_sample_{sample}")
         (folder / "command.log").write_text(PART.format(tc=10.0))
-    parts, netlist = curves.lot_parts(tmp_path, samples=2)
-    assert len(parts) == 2 and netlist == EXTRACTED
+    parts, failed, netlist = curves.lot_parts(tmp_path, samples=2)
+    assert len(parts) == 2 and failed == [] and netlist == EXTRACTED
     (tmp_path / "spec" / "trim" / "tt_sample_2" / "cells.spice").write_text(SCHEMATIC_CELLS)
     with pytest.raises(CurveError, match="extracted core and schematic"):
         curves.lot_parts(tmp_path)
+
+
+def test_failed_lot_runs_stop_the_lot_unless_asked(tmp_path):
+    for sample in (1, 2):
+        folder = bench(tmp_path, "trim", f"tt_sample_{sample}")
+        (folder / "command.log").write_text(PART.format(tc=10.0))
+    folder = bench(tmp_path, "trim", "tt_sample_3")
+    (folder / "command.log").write_text("trim bench: ngspice run sweeps failed (gmin stepping failed)\n")
+    with pytest.raises(SummaryError, match="first sample 3"):
+        curves.lot_parts(tmp_path, samples=3)
+    parts, failed, _ = curves.lot_parts(tmp_path, samples=3, with_failed=True)
+    assert [part.sample for part in parts] == [1, 2]
+    assert failed == [(3, "ngspice run sweeps failed (gmin stepping failed)")]
 
 
 def test_layout_extent_is_the_bounding_box(tmp_path):

@@ -159,7 +159,8 @@ one at a time, for example `signoff sim signoff/pentatrim.toml device_vbe --corn
 `doc/plots/` with `python3 -m datasheet.plots`. RUN is a folder written by `signoff run signoff/pentatrim.toml`
 (`build/signoff/pentatrim` by default), LOT one written by the trim bench over mismatch samples with `--out`, and
 each label names its run and commit on the plots. It fails on a missing folder, log or raw file rather than draw
-an empty plot.
+an empty plot, and on a lot run with failed parts unless `LOT_FAILED=1` is given, which draws the parts that ran
+and names the others on the plot.
 
 ## 4. Documents
 
