@@ -171,7 +171,17 @@ a limit of 0.3%.
 The spread of Vref at code 16 before trim, and what the trim procedure makes
 of it, is measured by the trim bench over 300 mismatch samples at tt on the
 extracted core. The figures of that run, with its command and commit, are
-given in the lot report (doc/lot_report.rst).
+given in the lot report (doc/lot_report.rst), and Figure 1 shows its
+histograms.
+
+.. figure:: plots/lot.png
+   :width: 100%
+
+   Figure 1. Untrimmed Vref at code 16, code chosen, trimmed temperature
+   coefficient and trimmed error of the mismatch samples at tt (trim bench,
+   lot run of commit 82c1bf8, extracted core). Samples 271 and 280 gave no
+   figures, because the sweeps of their trimmed parts stopped with gmin
+   stepping failed, so the histograms hold 298 of the 300 parts.
 
 An earlier run of the same bench over 300 mismatch samples at tt on the
 schematic (commit d02d292, design notes, section 6.2) gave the following
@@ -272,7 +282,7 @@ cascode bias capacitor at the top right.
 .. figure:: plots/layout.png
    :width: 100%
 
-   Figure 1. The drawn core, bandgap_core, as ``make picture`` renders the GDS
+   Figure 2. The drawn core, bandgap_core, as ``make picture`` renders the GDS
    of layout/bandgap_core.py, unchanged since commit a86b3d6 (drawn layout).
    The title gives the extent of the GDS's bounding box.
 
@@ -286,37 +296,37 @@ in each caption. Every curve of this section comes from the CI run of commit
 .. figure:: plots/vref_temperature.png
    :width: 100%
 
-   Figure 2. Trimmed Vref from -40 to 125 C at the three corners, each of the
+   Figure 3. Trimmed Vref from -40 to 125 C at the three corners, each of the
    30 mismatch samples at its own code (trim bench, CI run of commit 6f40f37,
    extracted core).
 
 .. figure:: plots/psr.png
    :width: 100%
 
-   Figure 3. Supply rejection at vref over frequency (psr bench, CI run of
+   Figure 4. Supply rejection at vref over frequency (psr bench, CI run of
    commit 6f40f37, extracted core).
 
 .. figure:: plots/loop.png
    :width: 100%
 
-   Figure 4. Return ratio of the loop broken at the gate line, with the output
+   Figure 5. Return ratio of the loop broken at the gate line, with the output
    filter and the 2 pF load in place, by Tian's method (loop bench, CI run of
    commit 6f40f37, extracted core).
 
 .. figure:: plots/startup.png
    :width: 100%
 
-   Figure 5. Power-up on the 10 us and the 1 ms supply ramp (startup bench, CI
+   Figure 6. Power-up on the 10 us and the 1 ms supply ramp (startup bench, CI
    run of commit 6f40f37, extracted core).
 
 .. figure:: plots/trim_transfer.png
    :width: 100%
 
-   Figure 6. Vref at each of the 32 codes at 27 C and 3.3 V (trimcode bench,
+   Figure 7. Vref at each of the 32 codes at 27 C and 3.3 V (trimcode bench,
    CI run of commit 6f40f37, extracted core).
 
 .. figure:: plots/noise.png
    :width: 100%
 
-   Figure 7. Output noise density at vref (noise bench, CI run of commit
+   Figure 8. Output noise density at vref (noise bench, CI run of commit
    6f40f37, extracted core).
