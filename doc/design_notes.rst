@@ -272,6 +272,26 @@ once more at ngspice's default trtol of 7, so that the steps fall
 elsewhere, and still counts it in ``retries``. The runs of sections 6 and 7
 predate this setting and ran at the default trtol.
 
+3.15 Temperature sweep in the zero-current state
+------------------------------------------------
+
+The lot run of commit 82c1bf8 (trim bench, 300 mismatch samples at tt,
+extracted core, section 6.4) lost samples 271 and 280 in the sweeps of the
+trimmed part, on "gmin stepping failed". The temperature sweep began at
+125 C from the nodesets of the 27 C state. At 125 C gmin and source stepping
+failed, and ngspice's transient operating point settled in the zero-current
+state (Vref 40 uV). The sweep then went on from there through points that
+are no state of the part (2.8 V at 114 C in sample 271, 3.1 V at -40 C in
+sample 280). The trim bench had refused both runs, because ngspice reported
+the failed stepping, so no figure came from them.
+
+The trim bench now sweeps from 26 C up to 125 C and from 26 C down to
+-40 C, each leg from its own operating point near the settled state, on
+the same 16 temperatures as before. The model bench sweeps its transistors
+from 25 C in the same way. Both parts then ran to the end from their
+recorded decks (trimmed TC 15.4 and 30.2 ppm/C), and the whole lot was run
+again on the new bench (section 6.4).
+
 4. Noise
 ========
 
