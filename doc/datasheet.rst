@@ -79,8 +79,10 @@ Every figure below comes from the CI run of commit 6f40f37 (``signoff run
 signoff/pentatrim.toml`` on a fresh clone), in which the core is the
 extraction of its drawn layout and the error amplifier, trim network,
 start-up and output filter are schematic. The circuits of the present design
-equal those of commit 6f40f37, as later commits changed only the trim
-bookkeeping. Least and greatest are taken over the corners tt (tt,
+equal those of commit 6f40f37. Later commits added the behavioural model,
+the lot report and this datasheet, and changed the order in which the trim
+bench sweeps temperature (design notes, section 3.15). The model row comes
+from the model bench (section 9). Least and greatest are taken over the corners tt (tt,
 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff,
 3.6 V, 125 C, bcs passives), and over the mismatch samples where the
 conditions name them. Typical is the figure at tt, or for rows over mismatch
@@ -119,21 +121,25 @@ Code read, open pins    trim4 open, trim0 at vdd/2    16      17       17       
                         through 1 Mohm
 Supply current          same pin state                24.99   28.14    30.96     uA     extracted layout  CI, pins_open
 Vref shift, pin levels  0.3 and 0.7 vdd, code 15      3.5e-8  4.7e-8   4.7e-8    %      extracted layout  CI, pin_levels
+Model against           -40 to 125 C, code 16         0.0910  0.0955   0.0983    mV     model and         model bench,
+transistors                                                                             extracted layout  commit b040b98
 ======================  ============================  ======  =======  ========  =====  ================  ===================
 
 The 1 ms ramp gives a start-up time of 0 us because Vref is already within 1%
 of its final value when the supply reaches 2.7 V. The trim step is the least
-and the greatest of the 31 steps at each corner. The trim step over mismatch
-samples was not run, because the trim bench reads only two or three codes of a
-part.
+and the greatest of the 31 steps at each corner. Its spread over mismatch
+samples, read from each part's readings at code 16 and at its own code, is
+given in the lot report (section 5).
 
 The output noise misses its stretch limit of 125 uVrms at every corner (160 to
 193 uVrms, worst at fast_hot). The tap divider's thermal noise, the on switches
 of the tree, the amplifier's input pair and the mirror leg M2 dominate it
 (design notes, section 4), and a lower divider resistance would cost supply
 current, so the row stays open. Every other row of the specification is met in
-this run. The row that compares the Verilog-A model with the transistors has
-no figure, because the model is not built.
+this run. The Verilog-A model came after that run. Its row, the largest
+difference from the extracted transistors over temperature, is met at every
+corner by the model bench (``signoff sim signoff/pentatrim.toml model
+--corner CORNER``, commit b040b98).
 
 4. Trim procedure
 =================
@@ -330,3 +336,39 @@ in each caption. Every curve of this section comes from the CI run of commit
 
    Figure 8. Output noise density at vref (noise bench, CI run of commit
    6f40f37, extracted core).
+
+9. Behavioural model
+====================
+
+The Verilog-A model (model/pentatrim.va) has the macro's pins and gives Vref
+from temperature, code and supply by the core equations, with a first-order
+supply path. Its parameters are fitted at each corner from block simulations
+at that corner, and the model is then compared with the whole reference over
+34 temperatures from -40 to 125 C at code 16 (design notes, section 8). The
+following table gives the fitted parameters of ``signoff sim
+signoff/pentatrim.toml model --corner CORNER`` on commit b040b98, with the
+extracted core.
+
+========================  =====  ===========  ===========  ===========
+Parameter                 Unit   tt           slow_cold    fast_hot
+========================  =====  ===========  ===========  ===========
+VG0                       V      0.97718      0.97759      0.97686
+Vbe0 at 27 C              V      0.59296      0.59840      0.58962
+eta                              4.410        4.386        4.427
+n0                               0.94158      0.94159      0.94157
+TNF                       1/K    1.654e-4     1.650e-4     1.656e-4
+leak0                            5.52e-8      6.04e-8      4.99e-8
+gain (R3/R1)                     1.15096      1.15095      1.15098
+alpha at code 16                 8.9033       8.9033       8.9027
+alpha_step per code              0.040503     0.040500     0.040507
+step                      %      0.19651      0.19548      0.19717
+psr_dc                    dB     -120.4       -102.0       -75.3
+psr_band                  dB     -52.9        -53.1        -52.8
+supply pole               kHz    13.7         12.4         12.9
+Largest difference        mV     0.0955       0.0910       0.0983
+========================  =====  ===========  ===========  ===========
+
+VG0 and eta are effective values of the Vbe law at the core's current, not
+the silicon band gap. leak0 is the collector to substrate leakage of the
+units as a share of their current at 27 C, which bends dVbe above 100 C. The
+fitted step lies within 0.6% of the design step of 0.1965% at every corner.
