@@ -107,8 +107,9 @@ Signoff voids the runs of the rules bench, because the rule script reads the GDS
 last two rows stand in `signoff/pending` with reasons that start with 'tool:', and `tests/test_layout.py` holds the
 drawn core to both. Both planted faults were caught: q2_unit_on_x by LVS (24 emitters of Q1 in the schematic, 25
 in the layout) and cc_to_vss by psr_band (+2.7 dB against at most -25 dB). Both configurations end on `SIGNOFF
-OPEN`, never `SIGNOFF PASS`. The Verilog-A model and its row model_agreement came after that run, and the fault
-of the model is not built yet.
+OPEN`, never `SIGNOFF PASS`. The Verilog-A model, its row model_agreement and the fault r2_one_unit_long came after
+that run. On a copy with that fault the vref bench gives 1.0991 V at tt (-8.4%, against at most 3%), and the
+model's fitted PTAT gain falls from 8.903 to 7.395 (design notes, section 8.8).
 
 Over the 30 samples of each corner the untrimmed Vref at 27 C has a sigma of 5.3 to 5.4 mV (tt mean 1.2029 V,
 range 1.1918 to 1.2151 V), the trim procedure chose codes 7 to 21, no part was left outside the trim range, one of
@@ -120,9 +121,9 @@ logs of the same run with `python3 -m trim.summary build/signoff/pentatrim --cor
 The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy, SciPy and
 pytest, OpenVAF (`openvaf`, which compiles the behavioural model), KLayout's Python module (`klayout.db`, that of
 `$PYTHON_EXE`, which `python3` must import as well), GNU make, and `signoff`, the sign-off command of this
-machine, which runs every bench over the corners and holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-that every failed item stands in `signoff/pending`.
-`make datasheet` runs outside CI and alone needs matplotlib, which `.ci/run` does not install.
+machine, which runs every bench over the corners and holds each figure to the specification's limits. Only a
+last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item stands in
+`signoff/pending`. `make datasheet` runs outside CI and alone needs matplotlib, which `.ci/run` does not install.
 
 Set up and build:
 
@@ -151,7 +152,14 @@ reads the same layout, so every row of the reference runs on the extracted core 
 Each configuration plants a fault that its rows must catch under `signoff run`. In `signoff/core.toml`,
 `tests/faults/q2_unit_on_x.patch` lands one Q2 unit on x in the layout script, which LVS must fail. In
 `signoff/pentatrim.toml`, `tests/faults/cc_to_vss.patch` returns the amplifier's Cc to vss, which psr_band must
-fail.
+fail, and `tests/faults/r2_one_unit_long.patch` draws R2 with six unit strips instead of five, which vref_typical
+must fail and which moves the model's fitted PTAT gain alpha by -17%.
+
+`make lot` is the production lot: the trim bench over 300 mismatch samples at tt on the extracted core
+(`signoff sim signoff/pentatrim.toml trim --corner tt --samples 300`, about 70 minutes on 8 cores), then
+`python3 -m trim.lot`, which writes `doc/lot_report.rst` with the run's command, date and commit: the untrimmed
+spread, the codes, the trimmed error and temperature coefficient, the step of each part, and every part outside a
+limit or the code range, or without figures, as a miss.
 
 Some runs are too long for CI and are recorded with their commands and figures in `doc/design_notes.rst`
 (sections 6 and 7): the trim bench over 300 mismatch samples at tt (`signoff sim signoff/pentatrim.toml trim --schematic
@@ -174,5 +182,6 @@ and names the others on the plot.
 
 - `doc/design_notes.rst`: sizing figures and each design failure met, with its cause and fix.
 - `doc/datasheet.rst`: the datasheet, with its electrical characteristics, trim procedure, ratings and curves.
+- `doc/lot_report.rst`: the production lot over 300 mismatch samples, written by `make lot`.
 - `doc/design_review.rst`: the faults found in review of the plan, their fixes and the runs that cover them.
 - `signoff/pending`: every row not met and every part of the specification not built yet.
