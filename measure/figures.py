@@ -41,8 +41,12 @@ def _array(name, values, minimum, dtype):
     return array
 
 
-def _real(name, values, minimum=1):
+def real_array(name, values, minimum=1):
+    """values as a one-dimensional float array of at least minimum finite points."""
     return _array(name, values, minimum, float)
+
+
+_real = real_array
 
 
 def _complex(name, values, minimum=1):

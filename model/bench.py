@@ -2,7 +2,6 @@
 # bench.py   fit the behavioural model and compare it with the transistors
 # =============================================================================
 
-import os
 import subprocess
 import sys
 import time
@@ -13,7 +12,8 @@ import numpy as np
 from measure.figures import FigureError
 from measure.raw import RawError
 from model import fit
-from trim.bench import READ_TEMP, BenchError, Part, join_legs, nodesets, raw, run, temperature_legs
+from trim.bench import (READ_TEMP, BenchError, Part, environment, join_legs, nodesets, raw, run,
+                        temperature_legs)
 from trim.design import MID_CODE, STEP, TARGET
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -208,12 +208,7 @@ write model.raw v(vref) v(vdd)
 # -----------------------------------------------------------------------------
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"model bench: the signoff environment is incomplete ({error})")
+    folder, header, netlist, vdd = environment("model")
 
     start = time.monotonic()
     part = Part(folder, header, netlist, supply=vdd)

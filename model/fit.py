@@ -7,6 +7,8 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
+from measure import figures
+
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 KELVIN    = 273.15
@@ -29,16 +31,9 @@ class FitError(Exception):
 
 def _real(name, values, minimum):
     try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise FitError(f"{name} is not an array of numbers") from None
-    if array.ndim != 1:
-        raise FitError(f"{name} must be one-dimensional")
-    if len(array) < minimum:
-        raise FitError(f"{name} holds {len(array)} points, at least {minimum} needed")
-    if not np.all(np.isfinite(array)):
-        raise FitError(f"{name} holds NaN or infinite values")
-    return array
+        return figures.real_array(name, values, minimum)
+    except figures.FigureError as error:
+        raise FitError(str(error)) from None
 
 
 def _series(minimum, **named):

@@ -205,13 +205,17 @@ alter vsupply dc = {corner_vdd}
         return volts, temps, over_temp
 
 
-def main():
+def environment(bench):
+    """Run folder, model header, cell netlist and corner supply from signoff, or exit."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, ValueError) as error:
-        sys.exit(f"trim bench: the signoff environment is incomplete ({error})")
+        sys.exit(f"{bench} bench: the signoff environment is incomplete ({error})")
+
+
+def main():
+    folder, header, netlist, corner_vdd = environment("trim")
 
     part = Part(folder, header, netlist)
     try:
