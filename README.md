@@ -77,7 +77,7 @@ column says so as "extracted". The trim rows cover 30 mismatch samples at each o
 | Start-up to 1% of final, 10 us and 1 ms ramps | at most 100 us | 49.9 us | fast_hot, 10 us ramp | extracted | met |
 | Supply current, tt, 3.3 V, 27 C | at most 40 uA | 26.6 uA | tt | extracted | met |
 | Output noise, 1 Hz to 5 MHz (stretch) | at most 125 uVrms | 193 uVrms | fast_hot | extracted | missed |
-| Model against transistors | at most 1 mV | 0.0983 mV | fast_hot | extracted, from `signoff sim` on commit b040b98 rather than the CI run (design notes, section 8.3) | met |
+| Model against transistors, -40 to 125 C | at most 1 mV | 0.0983 mV (0.0910 to 0.0983) | fast_hot | model against the extracted core, `signoff sim` on commit b040b98 rather than the CI run (design notes, section 8.3) | met |
 
 The project adds rows of its own, from cases found in review of the plan and of the first cut, from the same run.
 
