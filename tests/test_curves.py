@@ -219,7 +219,8 @@ def test_failed_lot_runs_stop_the_lot_unless_asked(tmp_path):
 
 
 def test_layout_extent_is_the_bounding_box(tmp_path):
-    klayout_db = pytest.importorskip("klayout.db")
+    import klayout.db as klayout_db
+
     layout = klayout_db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("block")
@@ -236,7 +237,6 @@ def test_curves_import_without_matplotlib():
 
 
 def test_plot_script_stops_on_a_missing_run(tmp_path):
-    pytest.importorskip("matplotlib")
     from datasheet import plots
 
     options = ["--run", str(tmp_path / "run"), "--run-label", "run", "--lot", str(tmp_path),

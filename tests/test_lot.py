@@ -98,9 +98,10 @@ def test_clean_lot_says_so():
 
 
 def test_report_is_valid_restructuredtext():
-    docutils_core = pytest.importorskip("docutils.core")
+    import docutils.core
+
     text = lot.report(lot_parts(), [(7, "failed")], 0.3, 80, **RUN)
-    docutils_core.publish_doctree(text, settings_overrides={"halt_level": 2, "report_level": 2})
+    docutils.core.publish_doctree(text, settings_overrides={"halt_level": 2, "report_level": 2})
 
 
 def test_part_without_its_confirming_reading_fails():

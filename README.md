@@ -123,12 +123,13 @@ pytest, OpenVAF (`openvaf`, which compiles the behavioural model), KLayout's Pyt
 `$PYTHON_EXE`, which `python3` must import as well), GNU make, and `signoff`, the sign-off command of this
 machine, which runs every bench over the corners and holds each figure to the specification's limits. Only a
 last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item stands in
-`signoff/pending`. `make datasheet` runs outside CI and alone needs matplotlib, which `.ci/run` does not install.
+`signoff/pending`. `make datasheet` runs outside CI and needs matplotlib, and the tests of the plot script and of
+the lot report need matplotlib and docutils, so `.ci/run` installs both.
 
 Set up and build:
 
 ```
-python3 -m pip install numpy scipy pytest
+python3 -m pip install numpy scipy matplotlib docutils pytest
 make
 ```
 
