@@ -176,9 +176,28 @@ a limit of 0.3%.
 
 The spread of Vref at code 16 before trim, and what the trim procedure makes
 of it, is measured by the trim bench over 300 mismatch samples at tt on the
-extracted core. The figures of that run, with its command and commit, are
-given in the lot report (doc/lot_report.rst), and Figure 1 shows its
-histograms.
+extracted core (the production lot, commit 82c1bf8). The lot report
+(doc/lot_report.rst) gives the run's command and every figure. The following
+table summarises the 298 parts that gave figures.
+
+==================================  ====================================
+Figure                              Extracted core, lot of commit 82c1bf8
+==================================  ====================================
+Untrimmed Vref at code 16           mean 1.20120 V, sigma 7.46 mV
+Untrimmed range                     1.17987 to 1.22127 V
+Codes chosen                        7 to 25, none out of range
+Step of a part                      mean 0.1965%, sigma 0.0009%,
+                                    0.1943 to 0.1992%
+Trimmed error, 2.7 to 3.6 V         mean 0.051%, worst 0.099%
+Trimmed TC, -40 to 125 C            mean 12.99, sigma 6.18, worst 33.40
+                                    ppm/C, none above 50 ppm/C
+==================================  ====================================
+
+Samples 271 and 280 gave no figures, because the temperature sweep of the
+trim bench stopped on a failed operating point, and the lot report lists them
+as misses. Both trim normally (codes 9 and 16), and their decks, run again on
+the bench's present sweep, meet both rows (design notes, section 6.4).
+Figure 1 shows the histograms of the lot.
 
 .. figure:: plots/lot.png
    :width: 100%

@@ -609,6 +609,51 @@ PTAT, summed in power over the other four groups, fell from 7.2 to 3.5 mV
 sigma, led now by the amplifier (2.5 mV) and the core MOS (2.0 mV). The
 resistor groups hardly moved, as their devices were not changed.
 
+6.4 Production lot on the extracted core
+----------------------------------------
+
+The production lot ran the trim bench over 300 mismatch samples at tt on the
+extracted core with ``signoff sim signoff/pentatrim.toml trim --corner tt
+--samples 300 -j 6 --out /work/runs/lot7/run`` (commit 82c1bf8,
+2026-12-25, 85 minutes on six cores). doc/lot_report.rst is its report,
+written by ``python3 -m trim.lot``. 298 parts gave figures, and each meets
+both rows. The following table compares it with the schematic run of
+section 6.2.
+
+==================================  =====================  =====================
+Figure                              Schematic, 6.2         Extracted lot
+==================================  =====================  =====================
+Untrimmed, mV from 1.200 V          mean +1.19, s 7.48     mean +1.20, s 7.46
+Untrimmed range, mV                 -21.74 to +26.59       -20.13 to +21.27
+Codes chosen                        5 to 26                7 to 25
+Step, %                                                    mean 0.1965, s 0.0009
+Trimmed TC, ppm/C                   mean 13.19, s 7.27     mean 12.99, s 6.18
+Worst trimmed TC, ppm/C             43.60 (sample 178)     33.40 (sample 68)
+Parts above 50, 70, 80 ppm/C        0, 0, 0                0, 0, 0
+Trimmed error, %                    mean 0.049, s 0.029    mean 0.051, s 0.028
+Worst trimmed error, %              0.099 (sample 231)     0.099 (sample 10)
+Parts out of the trim range         0                      0
+==================================  =====================  =====================
+
+The step of each part is read from its readings at code 16 and at its own
+code (262 parts, the other 36 stayed at code 16). It spreads from 0.1943 to
+0.1992%, within the 0.200% of the trim_step row.
+
+Samples 271 and 280 gave no figures. Their sweeps after trim failed on "gmin
+stepping failed" in the temperature sweep (section 3.15), so the report
+lists them as misses. Their readings had trimmed them normally: sample 271
+read 1.21653 V at code 16 and took code 9, and sample 280 read 1.20106 V and
+kept code 16. Run again by hand from their recorded header and cells with
+the two-leg sweep of commit f30162f, they gave a trimmed TC of 15.38 and
+30.16 ppm/C and a trimmed error of 0.024 and 0.089%, both within the rows.
+
+The lot was started again on the two-leg sweep (commit f30162f, ``-j 7``,
+folder /work/runs/lot8/run) and stopped after 134 parts, to leave the
+machine to CI. In each of those 134 parts it gave the same code and
+untrimmed reading as the lot above, and a trimmed TC within 0.0005 ppm/C.
+The extracted lot has no part above 80 ppm/C, so the share of non-PTAT
+error needs no further cut (finding S5).
+
 7. Crossings
 ============
 

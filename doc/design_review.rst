@@ -244,7 +244,10 @@ measure and the dip recovered. The five findings below needed work.
        the amplifier pair was lengthened and its folding sinks enlarged. Over
        300 samples at tt on the schematic the trimmed TC now has a mean of
        13.2 ppm/C, a sigma of 7.3 and a worst part at 43.6 ppm/C, none above
-       50 (design notes, section 6).
+       50 (design notes, section 6). The production lot on the extracted
+       core gave a mean of 13.0, a sigma of 6.2 and a worst part at
+       33.4 ppm/C over the 298 of 300 parts that gave figures (design notes,
+       section 6.4).
      - tc_trimmed and vref_trimmed rows over 30 samples at three corners;
        the 300-sample trim run at tt and its split by block (design notes,
-       section 6)
+       section 6); the production lot, doc/lot_report.rst

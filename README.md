@@ -116,6 +116,12 @@ range 1.1918 to 1.2151 V), the trim procedure chose codes 7 to 21, no part was l
 the 90 parts needed the one-code move, and no power-up was run again. These figures are read from the trim bench's
 logs of the same run with `python3 -m trim.summary build/signoff/pentatrim --corner CORNER --samples 30`.
 
+The production lot (`doc/lot_report.rst`, trim bench over 300 mismatch samples at tt on the extracted core, commit
+82c1bf8) gives an untrimmed sigma of 7.46 mV, codes 7 to 25, a trimmed TC of 12.99 ppm/C mean and 33.40 worst, a
+trimmed error of at most 0.099%, and a step of 0.1965% mean with a sigma of 0.0009%. Two of its 300 parts gave no
+figures, because the bench's temperature sweep failed on them. Both meet the rows when run again on the present
+sweep (design notes, sections 3.15 and 6.4).
+
 ## 3. Use
 
 The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy, SciPy and
