@@ -292,6 +292,20 @@ from 25 C in the same way. Both parts then ran to the end from their
 recorded decks (trimmed TC 15.4 and 30.2 ppm/C), and the whole lot was run
 again on the new bench (section 6.4).
 
+3.16 Trimcode bench past the time-out
+-------------------------------------
+
+The CI run of commit 8f764ac failed because the trimcode bench at slow_cold
+had not finished after signoff's 30 minutes, while the lot run of section
+6.4 shared the machine. Each of its 32 operating points starts from the
+nodesets of the code 16 state and converges only by gmin stepping, about
+55 s a point at ss and -40 C on the extracted core. In the green CI run of
+commit 6f40f37, on an idle machine, the same run took 29.4 minutes, so the
+bench had no margin. The trimcode bench now has 60 minutes (minutes = 60 in
+signoff/pentatrim.toml). Every other row of that run was met, both planted
+faults were caught, and the model bench gave 0.0955, 0.0910 and 0.0983 mV at
+tt, slow_cold and fast_hot.
+
 4. Noise
 ========
 
