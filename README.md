@@ -57,7 +57,7 @@ the extracted core.
 ## 2. Results
 
 The following tables give the worst figure of each row over its corners and samples, from the CI run of commit
-27b615c (`.ci/run` in a fresh clone, 2026-12-25, 2249 s on 8 cores). Every figure of `signoff/pentatrim.toml` comes
+40fada9 (`.ci/run` in a fresh clone, 2026-12-25, 2469 s on 8 cores). Every figure of `signoff/pentatrim.toml` comes
 from the extracted core (signoff's extraction of the drawn layout, 1,795 fF of wiring capacitance) inside the whole
 reference, whose other blocks (error amplifier, trim network, start-up, output filter) are schematic; the "From"
 column says so as "extracted". The trim rows cover 30 mismatch samples at each of tt, slow_cold and fast_hot.
@@ -77,7 +77,7 @@ column says so as "extracted". The trim rows cover 30 mismatch samples at each o
 | Start-up to 1% of final, 10 us and 1 ms ramps | at most 100 us | 49.9 us | fast_hot, 10 us ramp | extracted | met |
 | Supply current, tt, 3.3 V, 27 C | at most 40 uA | 26.6 uA | tt | extracted | met |
 | Output noise, 1 Hz to 5 MHz (stretch) | at most 125 uVrms | 193 uVrms | fast_hot | extracted | missed |
-| Model against transistors, -40 to 125 C | at most 1 mV | 0.0983 mV (0.0910 to 0.0983) | fast_hot | model against the extracted core, `signoff sim` on commit b040b98 rather than the CI run (design notes, section 8.3) | met |
+| Model against transistors, -40 to 125 C | at most 1 mV | 0.0983 mV (0.0910 to 0.0983) | fast_hot | model against extracted | met |
 
 The project adds rows of its own, from cases found in review of the plan and of the first cut, from the same run.
 
@@ -105,11 +105,13 @@ The project adds rows of its own, from cases found in review of the plan and of 
 
 Signoff voids the runs of the rules bench, because the rule script reads the GDS rather than a netlist, so the
 last two rows stand in `signoff/pending` with reasons that start with 'tool:', and `tests/test_layout.py` holds the
-drawn core to both. Both planted faults were caught: q2_unit_on_x by LVS (24 emitters of Q1 in the schematic, 25
-in the layout) and cc_to_vss by psr_band (+2.7 dB against at most -25 dB). Both configurations end on `SIGNOFF
-OPEN`, never `SIGNOFF PASS`. The Verilog-A model, its row model_agreement and the fault r2_one_unit_long came after
-that run. On a copy with that fault the vref bench gives 1.0991 V at tt (-8.4%, against at most 3%), and the
-model's fitted PTAT gain falls from 8.903 to 7.395 (design notes, section 8.8).
+drawn core to both. Every planted fault was caught: q2_unit_on_x by LVS (24 emitters of Q1 in the schematic, 25
+in the layout), cc_to_vss by psr_band (+2.7 dB against at most -25 dB) and r2_one_unit_long by vref_typical (8.40%
+against at most 3%). With that fault the model's fitted PTAT gain falls from 8.903 to 7.395 (design notes, section
+8.8, a model bench run outside CI). `signoff/pentatrim.toml` ends on `SIGNOFF PASS`, and `signoff/core.toml` on
+`SIGNOFF OPEN` for the two 'tool:' rows. The model row of the first table is the model bench's at the three
+corners, and the trimmed TC is that of the two-leg temperature sweep (design notes, section 3.15), within
+0.001 ppm/C of the single sweep's in every part.
 
 Over the 30 samples of each corner the untrimmed Vref at 27 C has a sigma of 5.3 to 5.4 mV (tt mean 1.2029 V,
 range 1.1918 to 1.2151 V), the trim procedure chose codes 7 to 21, no part was left outside the trim range, one of
