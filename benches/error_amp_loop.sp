@@ -16,7 +16,7 @@ Vdd    vdd   0     dc {vdd} ac 0
 Xcore  vdd   0     gate  x  y  z  vbg  ibias  bandgap_core
 Rdiv1  x     tap   {400e3*(1 - alpha)}
 Rdiv2  tap   z     {400e3*alpha}
-Xamp   vdd   0     y  tap  out  ibias  error_amp
+Xamp   vdd   0     y  tap  out  ibias  vdd  0  error_amp
 
 * -----------------------------------------------------------------------------
 * Stability probe

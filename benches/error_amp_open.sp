@@ -21,7 +21,7 @@ Bbias  0      ibias  I = 4.33u + 4.5n*(temper - 27)
 * Amplifier and gate-line load
 * -----------------------------------------------------------------------------
 Vinp   inp    cm     dc 0 ac 1
-Xamp   vdd    0      inp  inn  out  ibias  error_amp
+Xamp   vdd    0      inp  inn  out  ibias  vdd  0  error_amp
 Cgate  out    vdd    5p
 
 * -----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ pentatrim idd: supply current after settling
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 * 400 us leaves 250 us after the 1% settling point before the current is read
 .tran 1u 400u 0 0.5u uic

@@ -15,12 +15,12 @@ pentatrim loop: phase margin with the loop broken at the gate line
 .param probe_voltage = 1
 .param probe_current = 0
 
-.subckt pentatrim_probed vdd vss vref trim4 trim3 trim2 trim1 trim0
+.subckt pentatrim_probed vdd vss vref en trim4 trim3 trim2 trim1 trim0
 Xcore    vdd vss gate x y z vbg ibias                            bandgap_core
-Xamp     vdd vss y tap amp ibias                                 error_amp
-Xtrim    vdd vss x z tap trim4 trim3 trim2 trim1 trim0           trim_network
-Xstart   vdd vss x gate                                          startup
-Xfilter  vss vbg vref                                            output_filter
+Xamp     vdd vss y tap amp ibias on off                          error_amp
+Xtrim    vdd vss x z tap trim4 trim3 trim2 trim1 trim0 off       trim_network
+Xstart   vdd vss en x gate on off fast                           startup
+Xfilter  vdd vss vbg vref off fast                               output_filter
 Vprobe   gate amp dc 0 ac {probe_voltage}
 Iprobe   vss  gate dc 0 ac {probe_current}
 .ends pentatrim_probed
@@ -28,7 +28,7 @@ Iprobe   vss  gate dc 0 ac {probe_current}
 Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim_probed
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim_probed
 
 .control
 set filetype=ascii

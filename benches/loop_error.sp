@@ -13,8 +13,8 @@ Rsupply supply vdd 2
 Vgate gate 0 dc {vdd}
 
 Xcore    vdd 0 gate x y z vbg ibias                          bandgap_core
-Xtrim    vdd 0 x z tap trim4 trim3 trim2 trim1 trim0         trim_network
-Xfilter  0 vbg vref                                          output_filter
+Xtrim    vdd 0 x z tap trim4 trim3 trim2 trim1 trim0 0       trim_network
+Xfilter  vdd 0 vbg vref 0 0                                  output_filter
 * amplifier input: the NMOS diode that sinks ibias
 XMbias   ibias ibias 0 0 sg13_hv_nmos w=2u l=8u
 

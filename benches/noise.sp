@@ -9,7 +9,7 @@ pentatrim noise: output noise from 1 Hz to 5 MHz
 Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 * -----------------------------------------------------------------------------
 * rppd check resistor

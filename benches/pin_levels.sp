@@ -13,6 +13,8 @@ pentatrim pin_levels: Vref with the pins at 0.3 and 0.7 vdd
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 XMload 0 vref 0 0 sg13_hv_nmos w=22u l=22u
+Ben drive_en 0 v = v(supply)
+Ren drive_en en 1k
 
 Btrim4 drive4 0 v = {low} * v(supply)
 Btrim3 drive3 0 v = {high} * v(supply)
@@ -25,7 +27,7 @@ Rtrim2 drive2 trim2 1k
 Rtrim1 drive1 trim1 1k
 Rtrim0 drive0 trim0 1k
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 .tran 1u 200u 0 0.5u uic
 

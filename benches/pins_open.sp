@@ -11,6 +11,8 @@ pentatrim pins_open: one trim pin open, one at mid-supply through 1 Mohm
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 XMload 0 vref 0 0 sg13_hv_nmos w=22u l=22u
+Ben drive_en 0 v = v(supply)
+Ren drive_en en 1k
 
 Bmid drive0 0 v = v(supply) / 2
 Rmid drive0 trim0 1meg
@@ -18,7 +20,7 @@ Rtrim3 0 trim3 1k
 Rtrim2 0 trim2 1k
 Rtrim1 0 trim1 1k
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 .tran 1u 250u 0 0.5u uic
 

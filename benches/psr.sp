@@ -12,7 +12,7 @@ pentatrim psr: supply rejection from DC to 1 GHz
 Vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 .control
 set filetype=ascii

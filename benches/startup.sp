@@ -17,7 +17,7 @@ pentatrim startup: settling after a supply ramp from 0 V
 Vsupply supply 0 pwl(0 0 {tramp} {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 .tran 1u {tramp + 250u} 0 0.2u uic
 

@@ -8,19 +8,19 @@ pentatrim startup_current: supply current of the start-up once released
 .include ../cells/pentatrim.spice
 .include common/pins.sp
 
-.subckt pentatrim_split vdd vss vref trim4 trim3 trim2 trim1 trim0
+.subckt pentatrim_split vdd vss vref en trim4 trim3 trim2 trim1 trim0
 Xcore    vdd vss gate x y z vbg ibias                            bandgap_core
-Xamp     vdd vss y tap gate ibias                                error_amp
-Xtrim    vdd vss x z tap trim4 trim3 trim2 trim1 trim0           trim_network
-Xstart   start vss x gate                                        startup
-Xfilter  vss vbg vref                                            output_filter
+Xamp     vdd vss y tap gate ibias on off                         error_amp
+Xtrim    vdd vss x z tap trim4 trim3 trim2 trim1 trim0 off       trim_network
+Xstart   start vss en x gate on off fast                         startup
+Xfilter  vdd vss vbg vref off fast                               output_filter
 Vstart   vdd start dc 0
 .ends pentatrim_split
 
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim_split
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim_split
 
 .tran 1u 200u 0 0.5u uic
 

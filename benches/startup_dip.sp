@@ -22,7 +22,7 @@ Vsupply supply 0 pwl(0 {settled*vdd} 10u {vdd} {tdip} {vdd} {tdip+1u} {dip}
 + {tdip+1.5u} {dip} {tdip+2.5u} {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 .control
 set filetype=ascii

@@ -20,7 +20,7 @@ pentatrim startup_off: start from the zero-current state at full supply
 Vsupply supply 0 dc {vdd}
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 .ic v(vdd)={vdd} v(supply)={vdd}
 .ic v(xdut.gate)={vdd}

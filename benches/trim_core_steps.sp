@@ -14,7 +14,7 @@ trim_network in the bandgap core, Vref of all 32 codes
 Vdd   vdd   0 {vdd}
 Vib   ibias 0 0.9
 Xcore vdd 0 gate x y z vbg ibias bandgap_core
-Xtrim vdd 0 x z tap trim4 trim3 trim2 trim1 trim0 trim_network
+Xtrim vdd 0 x z tap trim4 trim3 trim2 trim1 trim0 0 trim_network
 * The gate line draws no DC current, so Ramp leaves the gain at 1e4. It lets
 * the node set hold the gate while the amplifier output is still far off.
 Eamp  amp   0 y tap 1e4

@@ -33,7 +33,7 @@ R2 drive2 trim2 10k
 R3 drive3 trim3 10k
 R4 drive4 trim4 10k
 
-Xtrim vdd 0 top bottom tap trim4 trim3 trim2 trim1 trim0 trim_network
+Xtrim vdd 0 top bottom tap trim4 trim3 trim2 trim1 trim0 0 trim_network
 
 * -----------------------------------------------------------------------------
 * Codes 0 to 31

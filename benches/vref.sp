@@ -11,7 +11,7 @@ pentatrim vref: untrimmed output and supply current at mid code
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 .tran 1u 200u 0 0.5u uic
 

@@ -13,7 +13,7 @@ pentatrim zero_tc: temperature slope of the untrimmed part around the middle cod
 Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 * The first plain Newton attempt of each sweep fails from these nodesets and
 * only costs time, so it is skipped.

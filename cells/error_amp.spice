@@ -2,7 +2,7 @@
 * error_amp.spice   folded-cascode error amplifier, Cc to vdd
 * =============================================================================
 
-.subckt error_amp vdd vss inp inn out ibias
+.subckt error_amp vdd vss inp inn out ibias on off
 
 * -----------------------------------------------------------------------------
 * Input pair and tail

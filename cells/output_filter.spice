@@ -2,7 +2,7 @@
 * output_filter.spice   MOS-capacitor low-pass between vbg and vref
 * =============================================================================
 
-.subckt output_filter vss in out
+.subckt output_filter vdd vss in out off fast
 
 * The whole time constant (R3 + R_f)(C_f + 2 pF load) must stay within 8 us
 * at wcs passives, where R3 reaches 307 kohm. With R_f of 20 kohm and C_f of

@@ -2,7 +2,21 @@
 * startup.spice   start-up that releases once the bipolars conduct
 * =============================================================================
 
-.subckt startup vdd vss x gate
+.subckt startup vdd vss en x gate on off fast
+
+* -----------------------------------------------------------------------------
+* Enable input
+* -----------------------------------------------------------------------------
+* An open en reads high through the weak pull-up. While disabled, the gate
+* line is held at vdd, so every mirror leg and the amplifier carry no current.
+XMPE  en   vss  vdd  vdd sg13_hv_pmos w=0.3u l=100u
+XMEN1 off  en   vss  vss sg13_hv_nmos w=0.3u l=4u
+XMEP1 off  en   vdd  vdd sg13_hv_pmos w=0.6u l=4u
+XMEN2 on   off  vss  vss sg13_hv_nmos w=0.3u l=1u
+XMEP2 on   off  vdd  vdd sg13_hv_pmos w=0.6u l=1u
+XMEG  gate on   vdd  vdd sg13_hv_pmos w=1u   l=1u
+XMFN  fast on   vss  vss sg13_hv_nmos w=0.3u l=1u
+XMFP  fast on   vdd  vdd sg13_hv_pmos w=0.6u l=1u
 
 * -----------------------------------------------------------------------------
 * Conduction sensor

@@ -85,7 +85,7 @@ def test_a_group_without_devices_or_name_fails(tmp_path):
 
 
 # Kit device lines over every cell; the start-up holds 35 of them.
-DEVICE_LINES = 614
+DEVICE_LINES = 622
 
 
 @pytest.mark.parametrize("group, kept", [

@@ -50,7 +50,7 @@ def circuit(header, netlist, supply=3.3):
 .include "{netlist}"
 .include "{ROOT}/cells/pentatrim.spice"
 
-Xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim
+Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 .param supply = {supply:g}
 Vsupply supply 0 dc {{supply}} pwl(0 0 10u {{supply}})
 Rsupply supply vdd 2

@@ -1,8 +1,12 @@
 * =============================================================================
-* pins.sp   trim pins at a static code, and the vref load
+* pins.sp   enable and trim pins at static levels, and the vref load
 * =============================================================================
 * The pins are driven from logic on the same rail as the macro, so each high
 * pin follows the supply source, through 1 kohm of driver impedance.
+
+.param enable = 1
+Ben drive_en 0 v = {enable} * v(supply)
+Ren drive_en en 1k
 
 .param code = 16
 .param bit4 = {floor(code/16)}
