@@ -10,6 +10,8 @@ import numpy as np
 from . import figures
 from .figures import FigureError, NotSettled
 from .netlist import NetlistError, hv_devices
+from .noise_shares import SharesError
+from . import noise_shares
 from .raw import RawError, find_plot, read_raw, select_plot
 
 
@@ -234,6 +236,22 @@ def kind_noise(args, plots):
     return [("vn_uvrms", vn)]
 
 
+def kind_noise_shares(args, _plots):
+    try:
+        with open(args.text, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SharesError(f"{args.text}: cannot be read ({error.strerror})") from None
+    total, devices = noise_shares.parse(text)
+    lines = [("vn_total_uvrms", total * 1e6)]
+    for name, share in noise_shares.shares(noise_shares.by_block(devices, args.depth)):
+        if share >= args.least:
+            lines.append((f"share_{name.replace('.', '_')}_pct", share))
+    for name, share in noise_shares.shares(devices)[:args.devices]:
+        lines.append((f"share_{name.replace('.', '_')}_pct", share))
+    return lines
+
+
 def kind_trimcode(args, plots):
     if args.ops:
         if len(plots) != args.codes:
@@ -286,9 +304,12 @@ def build_parser():
         description="Print figures of merit from an ngspice ASCII raw file.")
     kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
 
-    def kind(name, handler, text):
+    def kind(name, handler, text, raw=True):
         sub = kinds.add_parser(name, help=text, description=text)
-        sub.add_argument("--raw", required=True, metavar="FILE")
+        if raw:
+            sub.add_argument("--raw", required=True, metavar="FILE")
+        else:
+            sub.set_defaults(raw=None)
         sub.set_defaults(handler=handler)
         return sub
 
@@ -379,6 +400,19 @@ def build_parser():
     sub.add_argument("--f-low", type=float, default=1.0)
     sub.add_argument("--f-high", type=float, default=5e6)
 
+    sub = kind("noise_shares", kind_noise_shares,
+               "share of the output noise power of each block and device",
+               raw=False)
+    sub.add_argument("--text", required=True, metavar="FILE",
+                     help="the noise2 plot printed by 'print all' after a "
+                     ".noise run with a summary")
+    sub.add_argument("--depth", type=int, default=2,
+                     help="path parts that name a block")
+    sub.add_argument("--devices", type=int, default=20,
+                     help="largest devices printed")
+    sub.add_argument("--least", type=float, default=0.01,
+                     help="smallest block share printed, percent")
+
     sub = kind("trimcode", kind_trimcode, "trim span and steps")
     plot_option(sub)
     sub.add_argument("--vector", required=True)
@@ -399,9 +433,9 @@ def main(argv=None):
     if args.kind == "trimcode" and not args.ops and args.period is None:
         parser.error("trimcode needs --period, or --ops")
     try:
-        plots = read_raw(args.raw)
+        plots = read_raw(args.raw) if args.raw is not None else None
         lines = args.handler(args, plots)
-    except (RawError, FigureError, NetlistError) as fault:
+    except (RawError, FigureError, NetlistError, SharesError) as fault:
         print(f"measure {args.kind}: {fault}", file=sys.stderr)
         return 1
     except UsageError as fault:
