@@ -177,7 +177,8 @@ def model_sweep(folder, osdi, params, vdd):
 .model pentatrim_fit pentatrim {card}
 Vsupply vdd 0 dc {vdd}
 {pins}
-Ndut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim_fit
+Ven en 0 dc {vdd}
+Ndut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim_fit
 .control
 pre_osdi {osdi}
 set filetype=ascii

@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pentatrim(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
-    inout vdd, vss, vref, trim4, trim3, trim2, trim1, trim0;
-    electrical vdd, vss, vref, trim4, trim3, trim2, trim1, trim0;
+module pentatrim(vdd, vss, vref, en, trim4, trim3, trim2, trim1, trim0);
+    inout vdd, vss, vref, en, trim4, trim3, trim2, trim1, trim0;
+    electrical vdd, vss, vref, en, trim4, trim3, trim2, trim1, trim0;
     electrical lag;
 
     // -------------------------------------------------------------------------
@@ -37,7 +37,7 @@ module pentatrim(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
     parameter real rout       = 1e3     from (0:inf);
     parameter real vswitch    = 10e-3   from (0:inf);
 
-    real temp, vt, vbe, n, leak, code, half, ptat, core, ripple;
+    real temp, vt, vbe, n, leak, code, half, ptat, core, ripple, on;
 
     analog begin
         temp = $temperature;
@@ -50,7 +50,7 @@ module pentatrim(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
         // current, with the temperature law of the kit's card
         leak = leak0 * pow(temp / t0, leak_xti) * exp(leak_ea / $vt(t0) - leak_ea / vt);
 
-        // Trim code, each pin reads 1 above half the supply
+        // Trim code and enable, each pin reads 1 above half the supply
         half = V(vdd, vss) / 2;
         code = 16 * 0.5 * (1 + tanh((V(trim4, vss) - half) / vswitch))
              +  8 * 0.5 * (1 + tanh((V(trim3, vss) - half) / vswitch))
@@ -67,7 +67,8 @@ module pentatrim(vdd, vss, vref, trim4, trim3, trim2, trim1, trim0);
         I(lag) <+ V(lag) - ripple;
         I(lag) <+ ddt(V(lag)) / (`M_TWO_PI * psr_pole);
 
-        // Output through rout
-        I(vref, vss) <+ (V(vref, vss) - core - psr_dc * ripple - psr_band * (ripple - V(lag))) / rout;
+        // Output through rout, held at vss while en is low
+        on = 0.5 * (1 + tanh((V(en, vss) - half) / vswitch));
+        I(vref, vss) <+ (V(vref, vss) - on * (core + psr_dc * ripple + psr_band * (ripple - V(lag)))) / rout;
     end
 endmodule

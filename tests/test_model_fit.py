@@ -215,7 +215,7 @@ def test_missing_or_garbled_core_data_fails():
 # Compiled model
 # -----------------------------------------------------------------------------
 
-def model_run(tmp_path, params, pins, vdd=3.3):
+def model_run(tmp_path, params, pins, vdd=3.3, enable=None):
     osdi = tmp_path / "pentatrim.osdi"
     done = subprocess.run(["openvaf", str(ROOT / "model" / "pentatrim.va"), "-o", str(osdi)],
                           capture_output=True, text=True, timeout=120)
@@ -226,8 +226,9 @@ def model_run(tmp_path, params, pins, vdd=3.3):
     (tmp_path / "run.sp").write_text(f"""* model check
 .model pentatrim_fit pentatrim {card}
 Vsupply vdd 0 dc {vdd}
+Ven en 0 dc {vdd if enable is None else enable}
 {sources}
-Ndut vdd 0 vref trim4 trim3 trim2 trim1 trim0 pentatrim_fit
+Ndut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim_fit
 .control
 pre_osdi {osdi}
 set filetype=ascii
@@ -260,6 +261,17 @@ def test_compiled_model_follows_the_equations_and_reads_the_pins(tmp_path, code,
     assert dc == pytest.approx(-9.6e-7, rel=1e-3)
     assert band == pytest.approx(2.2e-3, rel=1e-3)
     assert pole == pytest.approx(13e3, rel=0.01)
+
+
+@pytest.mark.parametrize("enable, on", [(0.0, False), (0.9, False), (2.4, True), (3.3, True)])
+def test_compiled_model_holds_vref_at_vss_while_disabled(tmp_path, enable, on):
+    params = dict(PARAMS, vdd0=3.3, psr_dc=-9.6e-7, psr_band=2.2e-3, psr_pole=13e3)
+    temps, volts, _, response = model_run(tmp_path, params, (3.3, 0, 0, 0, 0), enable=enable)
+    if on:
+        assert np.allclose(volts, fit.vref(PARAMS, temps, 16), atol=1e-7)
+    else:
+        assert np.max(np.abs(volts)) < 1e-6
+        assert np.max(np.abs(response)) < 1e-6
 
 
 # -----------------------------------------------------------------------------
