@@ -193,6 +193,18 @@ def kind_pins(args, plots):
             ("idd_ua", idd * 1e6)]
 
 
+def kind_ripple(args, plots):
+    if args.frequency <= 0:
+        raise UsageError("--frequency must be positive")
+    plot = _plot_for(args, plots, [args.vector])
+    time = _scale(plot, ("time",), "a transient")
+    shift, drift = figures.ripple_shift(time, _real_vector(plot, args.vector),
+                                        args.t_on, 1.0 / args.frequency,
+                                        settled=args.settled)
+    return [("shift_mv", shift * 1e3), ("ripple_shift_mv", abs(shift) * 1e3),
+            ("drift_mv", drift * 1e3)]
+
+
 def kind_shift(args, plots):
     values = []
     for selector in (args.first, args.second):
@@ -372,6 +384,16 @@ def build_parser():
     sub.add_argument("--supply-current", required=True)
     sub.add_argument("--from", dest="t_from", type=float, required=True)
     sub.add_argument("--to", dest="t_to", type=float, required=True)
+
+    sub = kind("ripple", kind_ripple,
+               "shift of a mean under supply ripple that starts at --on")
+    plot_option(sub)
+    sub.add_argument("--vector", required=True)
+    sub.add_argument("--on", dest="t_on", type=float, required=True)
+    sub.add_argument("--frequency", type=float, required=True)
+    sub.add_argument("--settled", type=float, default=10e-6,
+                     help="largest drift of the mean between the last two "
+                     "period groups, volts")
 
     sub = kind("shift", kind_shift,
                "change of a mean value between two transient runs")

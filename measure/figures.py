@@ -237,6 +237,44 @@ def peak_value(t, v, t_from=None):
     return float(max(edge, inside.max())) if len(inside) else edge
 
 
+def ripple_shift(t, v, t_on, period, windows=2, settled=10e-6):
+    """Shift of the mean of v under a periodic supply ripple that starts at t_on.
+
+    The reference mean is taken over the 20 us before t_on, the rippled one
+    over the last whole period group of the record, whose length is the
+    smallest number of periods that spans at least 2 us. The mean over the
+    group before it must agree within settled volts, or FigureError is raised
+    because the shift has not settled by the end of the record. Returns the
+    signed shift and the drift between the last two groups, in volts.
+    """
+    t = _real("time", t, 2)
+    v = _real("vector", v, 2)
+    _same_length("time", t, "vector", v)
+    _sorted_scale("time", t, strict=False)
+    t_on = _scalar("ripple start", t_on)
+    period = _scalar("ripple period", period)
+    settled = _scalar("settling bound", settled)
+    if period <= 0 or settled <= 0:
+        raise FigureError("ripple period and settling bound must be positive")
+    if windows < 2:
+        raise FigureError("at least two period groups are needed")
+    group = period * math.ceil(2e-6 / period - 1e-9)
+    if t_on - 20e-6 < t[0] or t_on + windows * group > t[-1] + 1e-9 * group:
+        raise FigureError(
+            f"the record {t[0]:g} to {t[-1]:g} s does not hold 20 us before "
+            f"the ripple at {t_on:g} s and {windows} groups of {group:g} s after it")
+    before = window_mean(t, v, t_on - 20e-6, t_on)
+    end = t_on + group * math.floor((t[-1] - t_on) / group + 1e-9)
+    last = window_mean(t, v, end - group, end)
+    previous = window_mean(t, v, end - 2 * group, end - group)
+    drift = last - previous
+    if abs(drift) > settled:
+        raise FigureError(
+            f"the rippled mean still moves by {drift * 1e3:.3g} mV over the last "
+            f"{group * 1e6:.3g} us, more than {settled * 1e3:.3g} mV")
+    return float(last - before), float(drift)
+
+
 # -----------------------------------------------------------------------------
 # Frequency response
 # -----------------------------------------------------------------------------
