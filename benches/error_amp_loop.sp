@@ -11,7 +11,7 @@ error_amp_loop.sp  error amplifier in the bandgap core, loop broken at the gate 
 * -----------------------------------------------------------------------------
 * Core, divider and amplifier
 * -----------------------------------------------------------------------------
-.param alpha = 0.585
+.param alpha = 0.854
 Vdd    vdd   0     dc {vdd} ac 0
 Xcore  vdd   0     gate  x  y  z  vbg  ibias  bandgap_core
 Rdiv1  x     tap   {400e3*(1 - alpha)}
@@ -31,10 +31,10 @@ Iprobe 0     gate  dc 0 ac 0
 * -----------------------------------------------------------------------------
 * There is no start-up circuit, so the operating point rests on a nodeset.
 * Newton from fixed typical values lands in the zero-current state at some
-* corners, so the control block first solves with the helper amplifier Ehelp
+* corners, so the control block first solves with the helper amplifier Bhelp
 * holding the gate line (that circuit has no zero-current state), copies the
-* solution into the ns_ values and solves again with Ehelp switched off
-* (gain 0 behind 1e15 ohm). Every figure comes from the second solution.
+* solution into the ns_ values and solves again with Bhelp switched off
+* (output 0 behind 1e15 ohm). Every figure comes from the second solution.
 .param help      = 1
 .param ns_gate   = {vdd - 1.14}
 .param ns_out    = {vdd - 1.14}
@@ -55,11 +55,11 @@ Iprobe 0     gate  dc 0 ac 0
 .param ns_fold2  = 0.68
 .param ns_stack  = 0.66
 .param ns_vcn    = 1.49
-.param ns_vcp    = {vdd - 1.92}
-.param ns_vbp    = {vdd - 0.81}
-.param ns_mirror = {vdd - 1.0}
-.param ns_load1  = {vdd - 0.79}
-.param ns_load2  = {vdd - 0.79}
+.param ns_vcp    = {vdd - 1.6}
+.param ns_vbp    = {vdd - 0.87}
+.param ns_mirror = {vdd - 1.17}
+.param ns_load1  = {vdd - 0.57}
+.param ns_load2  = {vdd - 0.57}
 
 .nodeset v(gate)={ns_gate} v(out)={ns_out} v(x)={ns_x} v(y)={ns_y}
 .nodeset v(tap)={ns_tap} v(z)={ns_z} v(vbg)={ns_vbg} v(ibias)={ns_ibias}
@@ -71,11 +71,13 @@ Iprobe 0     gate  dc 0 ac 0
 .nodeset v(xamp.mirror)={ns_mirror} v(xamp.load1)={ns_load1}
 .nodeset v(xamp.load2)={ns_load2}
 
-Ehelp  assist 0     y  tap  {1e4*help}
+* The helper's gain of 1e4 is bounded to the rails by the tanh. Unbounded,
+* its first solution at ff, -40 C, 2.7 V put the gate line at 12.6 kV.
+Bhelp  assist 0     V = {help*vdd/2}*(1 + tanh({2e4/vdd}*(v(y) - v(tap))))
 Rhelp  assist gate  {help ? 1 : 1e15}
 
 .control
-* --- first solution, gate line held by Ehelp
+* --- first solution, gate line held by Bhelp
 op
 foreach node gate out x y tap z vbg ibias
   let value = v($node)
