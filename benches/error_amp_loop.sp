@@ -104,6 +104,7 @@ echo "vbg = $&vbg"
 echo "idd_ua = $&idd_ua"
 echo "gate_below_vdd_v = $&gate_below_vdd_v"
 echo "y_minus_tap_uv = $&y_minus_tap_uv"
+.include common/amp_margins.sp
 
 * --- probe runs, voltage then current
 ac dec 20 1m 1g

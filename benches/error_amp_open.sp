@@ -9,13 +9,17 @@ error_amp_open.sp  error amplifier alone, open loop at the corner's working poin
 * -----------------------------------------------------------------------------
 * Working point of the corner
 * -----------------------------------------------------------------------------
-* Input common mode, gate-line level and ibias follow the core run with an
-* ideal amplifier. They are fitted to temperature (-40, 27 and 125 C) because
-* the deck receives only .temp and vdd.
+* Input common mode and ibias follow the core at tt with the loop closed
+* (error_amp_loop at -40, 27 and 125 C), fitted to temperature because the
+* deck receives only .temp and vdd. The gate-line target is the VSG of a
+* diode-connected copy of a mirror leg at the leg current, so it also follows
+* the process corner (within 0.02 V of the core's gate line).
 Vdd    vdd    0      dc {vdd} ac 0
-Bcm    cm     0      V = 0.575 - 1.70m*(temper - 27)
-Btgt   target 0      V = {vdd} - 1.139 + 0.73m*(temper - 27)
-Bbias  0      ibias  I = 4.33u + 4.5n*(temper - 27)
+Bcm    cm     0      V = 0.586 - 1.61m*(temper - 27)
+Bbias  0      ibias  I = 3.90u - 0.63n*(temper - 27)
+Vrep   rep    0      dc {vdd}
+Brep   target 0      I = 3.90u - 0.63n*(temper - 27)
+XMrep  target target rep rep sg13_hv_pmos w=28u l=20u ng=2
 
 * -----------------------------------------------------------------------------
 * Amplifier and gate-line load
@@ -43,34 +47,27 @@ let idd_ua = -i(vdd)*1e6
 let ibias_v = v(ibias)
 let ibias_below_vdd_v = v(vdd) - v(ibias)
 let out_v = v(out)
-let tail_vsd = v(vdd) - v(xamp.tail)
-let tail_margin_v = tail_vsd - @n.xamp.xmt.nsg13_hv_pmos[vdss]
-let sink_margin_v = v(xamp.fold2) - @n.xamp.xmn2.nsg13_hv_nmos[vdss]
-let pair_margin_v = v(xamp.tail) - v(xamp.fold2) - @n.xamp.xmp2.nsg13_hv_pmos[vdss]
-let load_margin_v = v(vdd) - v(xamp.load2) - @n.xamp.xmp4.nsg13_hv_pmos[vdss]
-let cascode_margin_v = v(xamp.load2) - v(out) - @n.xamp.xmp6.nsg13_hv_pmos[vdss]
-let branch_ua = @n.xamp.xmn4.nsg13_hv_nmos[ids]*1e6
+let gate_below_vdd_v = v(vdd) - v(out)
 let tail_ua = @n.xamp.xmt.nsg13_hv_pmos[ids]*1e6
+let branch_ua = @n.xamp.xmn4.nsg13_hv_nmos[ids]*1e6
+let cc_pf = @n.xamp.xcc.nsg13_hv_pmos[cgg]*1e12
 echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
 echo "ibias_v = $&ibias_v"
 echo "ibias_below_vdd_v = $&ibias_below_vdd_v"
 echo "out_v = $&out_v"
+echo "gate_below_vdd_v = $&gate_below_vdd_v"
 echo "tail_ua = $&tail_ua"
 echo "branch_ua = $&branch_ua"
-echo "tail_vsd_v = $&tail_vsd"
-echo "tail_margin_v = $&tail_margin_v"
-echo "sink_margin_v = $&sink_margin_v"
-echo "pair_margin_v = $&pair_margin_v"
-echo "load_margin_v = $&load_margin_v"
-echo "cascode_margin_v = $&cascode_margin_v"
+echo "cc_pf = $&cc_pf"
+.include common/amp_margins.sp
 
 * --- largest |VGS|, one entry per distinct gate-source pair
 let vgs = vector(12)
 let vgs[0] = abs(v(inp) - v(xamp.tail))
 let vgs[1] = abs(v(inn) - v(xamp.tail))
 let vgs[2] = abs(v(xamp.vbp) - v(vdd))
-let vgs[3] = abs(v(xamp.vcp) - v(xamp.vbp))
+let vgs[3] = abs(v(xamp.vcp) - v(vdd))
 let vgs[4] = abs(v(xamp.mirror) - v(vdd))
 let vgs[5] = abs(v(xamp.vcp) - v(xamp.load1))
 let vgs[6] = abs(v(xamp.vcp) - v(xamp.load2))

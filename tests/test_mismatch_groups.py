@@ -85,11 +85,11 @@ def test_a_group_without_devices_or_name_fails(tmp_path):
 
 
 # Kit device lines over every cell; the start-up holds 35 of them.
-DEVICE_LINES = 622
+DEVICE_LINES = 635
 
 
 @pytest.mark.parametrize("group, kept", [
-    ("npn", 216), ("error_amp", 18), ("core_mos", 12), ("r2_r3", 66), ("r1", 53),
+    ("npn", 216), ("error_amp", 31), ("core_mos", 12), ("r2_r3", 66), ("r1", 53),
 ])
 def test_the_project_groups_keep_their_devices(tmp_path, group, kept):
     for path in ["signoff/pentatrim.toml", *sorted(p.relative_to(ROOT).as_posix()
