@@ -29,6 +29,16 @@ Xamp   vdd    0      inp  inn  out  ibias  vdd  0  error_amp
 Cgate  out    vdd    5p
 
 * -----------------------------------------------------------------------------
+* Disabled copy
+* -----------------------------------------------------------------------------
+* A second amplifier as it sits while the part is disabled: on at vss, off at
+* vdd, no ibias, the inputs at vss with the core off and the gate line at vdd.
+* Its own supply source reads every leakage path, the gate line's included,
+* and its Cc shows the depletion value that the start-up meets.
+Voff   offdd  0      dc {vdd}
+Xoff   offdd  0      0    0    offdd  ibiasoff  0  offdd  error_amp
+
+* -----------------------------------------------------------------------------
 * Output hold
 * -----------------------------------------------------------------------------
 * inn is driven from the low-passed output error with a gain of 10, so out
@@ -48,6 +58,8 @@ let ibias_v = v(ibias)
 let ibias_below_vdd_v = v(vdd) - v(ibias)
 let out_v = v(out)
 let gate_below_vdd_v = v(vdd) - v(out)
+let off_idd_na = -i(voff)*1e9
+let cc_off_pf = @n.xoff.xcc.nsg13_hv_pmos[cgg]*1e12
 let tail_ua = @n.xamp.xmt.nsg13_hv_pmos[ids]*1e6
 let branch_ua = @n.xamp.xmn4.nsg13_hv_nmos[ids]*1e6
 let cc_pf = @n.xamp.xcc.nsg13_hv_pmos[cgg]*1e12
@@ -60,6 +72,8 @@ echo "gate_below_vdd_v = $&gate_below_vdd_v"
 echo "tail_ua = $&tail_ua"
 echo "branch_ua = $&branch_ua"
 echo "cc_pf = $&cc_pf"
+echo "cc_off_pf = $&cc_off_pf"
+echo "off_idd_na = $&off_idd_na"
 .include common/amp_margins.sp
 
 * --- largest |VGS|, one entry per distinct gate-source pair
