@@ -196,7 +196,9 @@ error_amp_loop on the extracted core gives a phase margin of 70.1, 66.6 and
 73.5 deg at tt, slow_cold and fast_hot and 64.9 to 75.3 deg at the four
 crossings (commit 4bda0aa). With the planted fault cc_to_vss applied to a
 copy of the tree, the psr bench gives +0.82, -0.11 and +2.09 dB in band at
-tt, slow_cold and fast_hot, so psr_band still catches it.
+tt, slow_cold and fast_hot, so psr_band still catches it. The model bench
+gives 0.096, 0.091 and 0.099 mV for model_agreement at the three corners
+(at most 1 mV, commit 4bda0aa).
 
 7. Design failures
 ==================
