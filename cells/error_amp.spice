@@ -29,8 +29,8 @@ XMN4  out    vcn    fold2  vss   sg13_hv_nmos w=8u   l=5u          $ matched to 
 * nodes float up to vdd and drained at only the 1.2 uA of sink excess, which
 * took 50 to 80 us. XMK1 and XMK2 clamp each folding node to one VSG above
 * vcn, and are off by 0.66 V or more in normal operation.
-XMK1  fold1  vcn    vss    vdd   sg13_hv_pmos w=1u   l=2u
-XMK2  fold2  vcn    vss    vdd   sg13_hv_pmos w=1u   l=2u
+XMK1  fold1  vcn    vss    vdd   sg13_hv_pmos w=1u   l=2u          $ small, as it drains the nodes with VSG near vdd
+XMK2  fold2  vcn    vss    vdd   sg13_hv_pmos w=1u   l=2u          $ as XMK1
 
 * -----------------------------------------------------------------------------
 * PMOS load
@@ -89,13 +89,13 @@ XCN   vss    vcn    vss    vss   sg13_hv_nmos w=10u  l=20u         $ 1 pF, vcn r
 * While disabled (on at vss, off at vdd) every bias line is held at its off
 * rail and the tail and folding nodes at vss. Each switch then has no VDS,
 * and while enabled each sits at VGS = 0.
-XMDB  vbp    on     vdd    vdd   sg13_hv_pmos w=1u   l=1u
-XMDC  vcp    on     vdd    vdd   sg13_hv_pmos w=1u   l=1u
-XMDI  ibias  off    vss    vss   sg13_hv_nmos w=1u   l=1u
-XMDN  vcn    off    vss    vss   sg13_hv_nmos w=1u   l=1u
-XMDT  tail   off    vss    vss   sg13_hv_nmos w=1u   l=1u
-XMD1  fold1  off    vss    vss   sg13_hv_nmos w=1u   l=1u
-XMD2  fold2  off    vss    vss   sg13_hv_nmos w=1u   l=1u
+XMDB  vbp    on     vdd    vdd   sg13_hv_pmos w=1u   l=1u          $ carries no current, so it is small
+XMDC  vcp    on     vdd    vdd   sg13_hv_pmos w=1u   l=1u          $ as XMDB
+XMDI  ibias  off    vss    vss   sg13_hv_nmos w=1u   l=1u          $ as XMDB
+XMDN  vcn    off    vss    vss   sg13_hv_nmos w=1u   l=1u          $ as XMDB
+XMDT  tail   off    vss    vss   sg13_hv_nmos w=1u   l=1u          $ as XMDB
+XMD1  fold1  off    vss    vss   sg13_hv_nmos w=1u   l=1u          $ as XMDB
+XMD2  fold2  off    vss    vss   sg13_hv_nmos w=1u   l=1u          $ as XMDB
 
 * -----------------------------------------------------------------------------
 * Wire loads
