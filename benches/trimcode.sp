@@ -1,28 +1,49 @@
 pentatrim trimcode: Vref at every trim code
 * =============================================================================
-* trimcode.sp   Vref at each of the 32 codes, one operating point a code
+* trimcode.sp   Vref at each of the 32 codes, one transient in Gray-code order
 * =============================================================================
-* The part is powered up at code 16 and its state becomes the nodesets; each
-* code is then an operating point, so no settling tail of a code change
-* enters the steps. The pins follow the supply as in every other bench.
+* The part powers up at code 0, and the pins then step through the Gray code,
+* one pin at a time, holding each code for 100 us. measure trimcode reads Vref
+* at the end of each hold, reads the code from the select lines and sorts the
+* readings by it. After the largest change (code 15 to 16, every select line
+* switching) Vref settles within 0.1 uV in 70 us at tt.
 .include ../cells/pentatrim.spice
-.include common/pins.sp
-.include common/state.sp
+
+.param hold  = 100u
+.param start = 150u
+.param edge  = 1u
 
 Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
 Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
+* -----------------------------------------------------------------------------
+* Pins
+* -----------------------------------------------------------------------------
+* The levels, driver impedance and load of common/pins.sp. Bit k of the Gray
+* code of hold number i is high for i from 2^k to 3*2^k - 1, and every 2^(k+2)
+* holds after, so each pin is a pulse source.
+Ben    drive_en 0 v = v(supply)
+Vtrim4 drive4   0 pulse(0 {vdd} {start + 16*hold} {edge} {edge} {32*hold - edge} {64*hold})
+Vtrim3 drive3   0 pulse(0 {vdd} {start + 8*hold}  {edge} {edge} {16*hold - edge} {32*hold})
+Vtrim2 drive2   0 pulse(0 {vdd} {start + 4*hold}  {edge} {edge} {8*hold - edge}  {16*hold})
+Vtrim1 drive1   0 pulse(0 {vdd} {start + 2*hold}  {edge} {edge} {4*hold - edge}  {8*hold})
+Vtrim0 drive0   0 pulse(0 {vdd} {start + hold}    {edge} {edge} {2*hold - edge}  {4*hold})
+Ren    drive_en en    1k
+Rtrim4 drive4   trim4 1k
+Rtrim3 drive3   trim3 1k
+Rtrim2 drive2   trim2 1k
+Rtrim1 drive1   trim1 1k
+Rtrim0 drive0   trim0 1k
+
+XMload 0 vref 0 0 sg13_hv_nmos w=22u l=22u
+
+.option klu
+
 .control
 set filetype=ascii
-set appendwrite
-.include common/settle.sp
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $code
-  reset
-  op
-  write trimcode.raw v(vref)
-end
+tran 1u 3.35m 0 2u uic
+write trimcode.raw v(vref) v(vdd) v(xdut.xtrim.sel0) v(xdut.xtrim.sel1) v(xdut.xtrim.sel2) v(xdut.xtrim.sel3) v(xdut.xtrim.sel4)
 .endc
 .end

@@ -18,6 +18,11 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 RAMPS = ("1e-05", "0.001")
 TRIM_SETTING = "temp_27_vdd_3.3"
 
+# hold timing of benches/trimcode.sp and its post command
+TRIM_SELECT = "xdut.xtrim.sel"
+TRIM_START = 150e-6
+TRIM_HOLD = 100e-6
+
 # the loop bench's post command reads the same probe
 LOOP_NODE = "v(xdut.gate)"
 LOOP_PROBE = "i(v.xdut.vprobe)"
@@ -186,18 +191,20 @@ def startup(run, corner, ramp):
 def trim_transfer(run, corner):
     """Vref at each of the 32 codes, 27 C and 3.3 V (trimcode bench)."""
     folder = bench_folder(run, "trimcode", f"{corner}_{TRIM_SETTING}")
-    plots = _raw(folder, "trimcode.raw")
-    if len(plots) != CODES:
-        raise CurveError(f"{folder / 'trimcode.raw'}: {len(plots)} plots, one for each "
-                         f"of {CODES} codes needed")
-    values = []
-    for plot in plots:
-        vector = np.real(plot.vector("v(vref)"))
-        if len(vector) != 1:
-            raise CurveError(f"{plot.path}: plot {plot.index + 1} holds {len(vector)} "
-                             "points, an operating point has one")
-        values.append(float(vector[0]))
-    return Curve(corner, np.arange(CODES), np.array(values), netlist_kind(folder),
+    selects = [f"v({TRIM_SELECT}{bit})" for bit in range(CODES.bit_length() - 1)]
+    plot = find_plot(_raw(folder, "trimcode.raw"), ["v(vref)", "v(vdd)", *selects])
+    time = _scale(plot, "time")
+    try:
+        codes, values, _ = figures.hold_readings(
+            time, np.real(plot.vector("v(vref)")), [np.real(plot.vector(name)) for name in selects],
+            np.real(plot.vector("v(vdd)")), TRIM_START, TRIM_HOLD, CODES)
+    except figures.FigureError as error:
+        raise CurveError(f"{folder / 'trimcode.raw'}: {error}") from None
+    if sorted(codes) != list(range(CODES)):
+        raise CurveError(f"{folder / 'trimcode.raw'}: the holds read codes {codes}, not each of "
+                         f"0 to {CODES - 1} once")
+    order = np.argsort(codes)
+    return Curve(corner, np.arange(CODES), np.array(values)[order], netlist_kind(folder),
                  post_figures(folder, ("span_pct", "step_max_pct", "step_min_pct")))
 
 

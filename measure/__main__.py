@@ -253,45 +253,25 @@ def kind_noise_shares(args, _plots):
 
 
 def kind_trimcode(args, plots):
-    if args.ops:
-        if len(plots) != args.codes:
-            raise FigureError(
-                f"{len(plots)} plots in the raw file, one for each of "
-                f"{args.codes} codes needed")
-        values = []
-        for plot in plots:
-            vector = _real_vector(plot, args.vector)
-            if len(vector) != 1:
-                raise FigureError(
-                    f"plot {plot.index + 1} holds {len(vector)} points, "
-                    "an operating point has one")
-            values.append(vector[0])
-        span, step_max, step_min = figures.trim_steps(
-            range(args.codes), values, args.mid_code, count=args.codes)
-        return [("span_pct", span), ("step_max_pct", step_max),
-                ("step_min_pct", step_min)]
-    if args.period is None or args.period <= 0:
+    if args.period <= 0:
         raise UsageError("--period must be positive")
     if args.codes < 2:
         raise UsageError("--codes must be at least 2")
-    plot = _plot_for(args, plots, [args.vector])
+    selects = [f"v({args.select}{bit})" for bit in range(args.bits)]
+    plot = _plot_for(args, plots, [args.vector, args.supply] + selects)
     time = _scale(plot, ("time",), "a transient")
-    vref = _real_vector(plot, args.vector)
-
-    # the stop time may fall a rounding error short of codes*period
-    end = args.codes * args.period
-    if args.start + end > time[-1] and args.start + end - time[-1] < 1e-6 * args.period:
-        end = time[-1] - args.start
-    values = []
-    for code in range(args.codes):
-        stop = min((code + 1) * args.period, end)
-        values.append(figures.window_mean(
-            time, vref, args.start + (code + 0.8) * args.period,
-            args.start + stop))
+    codes, values, margin = figures.hold_readings(
+        time, _real_vector(plot, args.vector),
+        [_real_vector(plot, name) for name in selects],
+        _real_vector(plot, args.supply), args.start, args.period, args.codes)
+    if margin < args.min_margin:
+        raise FigureError(
+            f"a select line sits {100 - margin:.1f}% of the supply from its "
+            f"rail in a hold, more than {100 - args.min_margin:g}%")
     span, step_max, step_min = figures.trim_steps(
-        range(args.codes), values, args.mid_code, count=args.codes)
+        codes, values, args.mid_code, count=args.codes)
     return [("span_pct", span), ("step_max_pct", step_max),
-            ("step_min_pct", step_min)]
+            ("step_min_pct", step_min), ("select_margin_pct", margin)]
 
 
 # -----------------------------------------------------------------------------
@@ -413,25 +393,28 @@ def build_parser():
     sub.add_argument("--least", type=float, default=0.01,
                      help="smallest block share printed, percent")
 
-    sub = kind("trimcode", kind_trimcode, "trim span and steps")
+    sub = kind("trimcode", kind_trimcode,
+               "trim span and steps from a transient that holds each code")
     plot_option(sub)
     sub.add_argument("--vector", required=True)
-    sub.add_argument("--period", type=float,
-                     help="time each code is held in one transient")
-    sub.add_argument("--ops", action="store_true",
-                     help="one operating-point plot for each code, in order")
+    sub.add_argument("--select", required=True, metavar="PREFIX",
+                     help="select line of bit N is the node PREFIX + N")
+    sub.add_argument("--bits", type=int, default=5)
+    sub.add_argument("--supply", required=True)
+    sub.add_argument("--period", type=float, required=True,
+                     help="time each code is held")
     sub.add_argument("--start", type=float, default=0.0,
-                     help="time at which code 0 begins")
+                     help="time at which the first hold begins")
     sub.add_argument("--codes", type=int, default=32)
     sub.add_argument("--mid-code", type=int, default=16)
+    sub.add_argument("--min-margin", type=float, default=90.0,
+                     help="weakest select margin accepted, percent")
     return parser
 
 
 def main(argv=None):
     parser = build_parser()
     args = parser.parse_args(argv)
-    if args.kind == "trimcode" and not args.ops and args.period is None:
-        parser.error("trimcode needs --period, or --ops")
     try:
         plots = read_raw(args.raw) if args.raw is not None else None
         lines = args.handler(args, plots)

@@ -422,6 +422,39 @@ def integrated_noise_uvrms(freq, density, f_low=1, f_high=5e6):
     return float(math.sqrt(np.trapezoid(band_power, band_freq)) * 1e6)
 
 
+def hold_readings(time, vref, selects, vdd, start, period, count, fraction=0.8):
+    """Vref and the code of each hold of a transient that steps the code.
+
+    Hold i runs from start + i*period. Its reading is the mean of vref over
+    the part of the hold after fraction of it has passed, and its code is read
+    by code_read from the means of the select lines (LSB first) and of vdd over
+    the same window. Returns (codes, values, margin), margin being the weakest
+    select margin of any hold in percent.
+    """
+    start = _scalar("start", start)
+    period = _scalar("period", period)
+    fraction = _scalar("fraction", fraction)
+    if period <= 0:
+        raise FigureError(f"hold period {period:g} s is not positive")
+    if not 0 <= fraction < 1:
+        raise FigureError(f"window start {fraction:g} is not a share of the hold")
+    if int(count) != count or count < 1:
+        raise FigureError(f"hold count {count} is not a positive whole number")
+    if len(selects) == 0:
+        raise FigureError("no select line given")
+
+    codes, values, margins = [], [], []
+    for hold in range(int(count)):
+        t_from = start + (hold + fraction) * period
+        t_to = start + (hold + 1) * period
+        levels = [window_mean(time, line, t_from, t_to) for line in selects]
+        code, margin = code_read(levels, window_mean(time, vdd, t_from, t_to))
+        codes.append(code)
+        margins.append(margin)
+        values.append(window_mean(time, vref, t_from, t_to))
+    return codes, values, min(margins)
+
+
 def trim_steps(codes, vref, mid_code=16, count=32):
     """Trim span and extreme steps in percent of the mid-code value.
 

@@ -57,6 +57,43 @@ def raw_text(plots):
     return "".join(chunks)
 
 
+def code_transient(levels, order, period=10e-6, start=0.0, vdd=3.3, spikes=0.05,
+                   stuck=None):
+    """A transient that holds the codes of order in turn, Vref at levels[code].
+
+    Each hold opens with a spike of Vref that settles by half the hold, as a
+    code change does; stuck=(hold, bit, level) holds one select line there.
+    """
+    time, vref, lines = [], [], [[] for _ in range(5)]
+    before, held = 0.0, [0.0] * 5
+    for hold, code in enumerate(order):
+        begin = start + hold * period
+        selected = [vdd * ((code >> bit) & 1) for bit in range(5)]
+        if stuck and stuck[0] == hold:
+            selected[stuck[1]] = stuck[2]
+        for share, value, levels_now in ((0.0, before, held), (0.01, levels[code] + spikes, selected),
+                                         (0.5, levels[code], selected)):
+            time.append(begin + share * period)
+            vref.append(value)
+            for bit in range(5):
+                lines[bit].append(levels_now[bit])
+        before, held = levels[code], selected
+    time.append(start + len(order) * period)
+    vref.append(before)
+    for bit in range(5):
+        lines[bit].append(held[bit])
+    if start > 0:
+        time.insert(0, 0.0)
+        vref.insert(0, 0.0)
+        for bit in range(5):
+            lines[bit].insert(0, 0.0)
+    vectors = [("time", "time", np.array(time)), ("v(vref)", "voltage", np.array(vref)),
+               ("v(vdd)", "voltage", np.full(len(time), vdd))]
+    vectors += [(f"v(xdut.xtrim.sel{bit})", "voltage", np.array(lines[bit]))
+                for bit in range(5)]
+    return [{"plotname": "Transient Analysis", "vectors": vectors}]
+
+
 @pytest.fixture
 def write_raw(tmp_path):
     def write(plots, name="bench.raw"):

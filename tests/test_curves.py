@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, raw_text
+from conftest import ROOT, code_transient, raw_text
 from datasheet import curves
 from datasheet.curves import EXTRACTED, SCHEMATIC, CurveError
 from measure.raw import RawError
@@ -156,20 +156,21 @@ def test_startup_gives_vref_and_supply(tmp_path):
     assert line.figures["settle_us"] == 40.2
 
 
-def test_trim_transfer_needs_one_point_for_each_code(tmp_path):
-    plots = [{"plotname": "Operating Point",
-              "vectors": [("v(drive4)", "voltage", np.zeros(1)),
-                          ("v(vref)", "voltage", np.array([1.16 + 0.0024 * code]))]}
-             for code in range(32)]
-    bench(tmp_path, "trimcode", "tt_temp_27_vdd_3.3", {"trimcode.raw": plots},
-          post="span_pct = 6.2\nstep_max_pct = 0.2\nstep_min_pct = 0.2\n")
+def test_trim_transfer_sorts_the_holds_by_code(tmp_path):
+    levels = 1.16 + 0.0024 * np.arange(32)
+    gray = [index ^ (index >> 1) for index in range(32)]
+    plots = code_transient(levels, gray, period=curves.TRIM_HOLD, start=curves.TRIM_START)
+    post = "span_pct = 6.2\nstep_max_pct = 0.2\nstep_min_pct = 0.2\n"
+    bench(tmp_path, "trimcode", "tt_temp_27_vdd_3.3", {"trimcode.raw": plots}, post=post)
     line = curves.trim_transfer(tmp_path, "tt")
     assert list(line.x) == list(range(32))
-    assert line.y[31] - line.y[0] == pytest.approx(31 * 0.0024)
+    assert line.y == pytest.approx(levels)
 
-    bench(tmp_path, "trimcode", "slow_cold_temp_27_vdd_3.3", {"trimcode.raw": plots[:31]},
-          post="span_pct = 6.2\nstep_max_pct = 0.2\nstep_min_pct = 0.2\n")
-    with pytest.raises(CurveError, match="31 plots"):
+    # a select line stuck low reads code 0 twice
+    plots = code_transient(levels, gray, period=curves.TRIM_HOLD, start=curves.TRIM_START,
+                           stuck=(3, 1, 0.0))
+    bench(tmp_path, "trimcode", "slow_cold_temp_27_vdd_3.3", {"trimcode.raw": plots}, post=post)
+    with pytest.raises(CurveError, match="not each of 0 to 31 once"):
         curves.trim_transfer(tmp_path, "slow_cold")
 
 

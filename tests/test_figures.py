@@ -10,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, code_transient
 from measure import figures
 from measure.__main__ import main
 from measure.figures import FigureError, NotSettled
@@ -723,58 +723,91 @@ def test_cli_noise(capsys):
     assert printed["vn_uvrms"] == pytest.approx(6.372, rel=0.01)
 
 
-def test_cli_trimcode(capsys, write_raw):
-    period = 10e-6
+GRAY = [index ^ (index >> 1) for index in range(32)]
+TRIMCODE = ["--vector", "v(vref)", "--select", "xdut.xtrim.sel", "--supply", "v(vdd)"]
+
+
+def trim_levels():
+    """Steps of 2.28 mV, one of -0.6 mV (8 to 9) and one of 3.1 mV (24 to 25) with its neighbours 1.94 mV."""
     levels = 1.2 * (1 + (np.arange(32) - 16) * 0.0019)
-    levels[9] = levels[8] - 0.0006
-    time = np.concatenate(
-        [[k * period, (k + 0.05) * period, (k + 0.5) * period,
-          (k + 0.99) * period] for k in range(32)] + [[32 * period]])
-    vref = np.concatenate(
-        [[levels[k - 1] if k else 0.0, levels[k] + 0.05, levels[k] + 0.001,
-          levels[k]] for k in range(32)] + [[levels[31]]])
-    # the code settles inside the first 80% of its interval and is flat after
-    vref[2::4] = levels
-    path = write_raw([{"plotname": "Transient Analysis", "vectors": [
-        ("time", "time", time), ("v(xdut.vref)", "voltage", vref)]}])
-    code, _, _, printed = run(capsys, "trimcode", "--raw", path, "--vector",
-                              "v(xdut.vref)", "--period", period, "--codes",
-                              32)
+    levels[9:] -= 0.00288
+    levels[25:] += 0.00082
+    levels[26:] -= 0.00034
+    return levels
+
+
+@pytest.mark.parametrize("order", [GRAY, list(range(32)), GRAY[::-1]])
+def test_cli_trimcode_sorts_the_holds_by_the_code_read(capsys, write_raw, order):
+    levels = trim_levels()
+    path = write_raw(code_transient(levels, order))
+    code, _, _, printed = run(capsys, "trimcode", "--raw", path, *TRIMCODE,
+                              "--period", 10e-6)
     assert code == 0
     middle = levels[16]
-    assert printed["span_pct"] == pytest.approx(
-        (levels[31] - levels[0]) / middle * 100, rel=1e-6)
-    assert printed["step_max_pct"] == pytest.approx(
-        (levels[10] - levels[9]) / middle * 100, rel=1e-6)
-    assert printed["step_min_pct"] == pytest.approx(-0.0006 / middle * 100,
-                                                    rel=1e-6)
+    assert printed["span_pct"] == pytest.approx((levels[31] - levels[0]) / middle * 100, rel=1e-6)
+    assert printed["step_max_pct"] == pytest.approx(0.0031 / middle * 100, rel=1e-6)
+    assert printed["step_min_pct"] == pytest.approx(-0.0006 / middle * 100, rel=1e-6)
+    assert printed["select_margin_pct"] == pytest.approx(100.0)
+
+
+def test_cli_trimcode_picks_the_largest_step_wherever_it_lies(capsys, write_raw):
+    levels = 1.2 * (1 + (np.arange(32) - 16) * 0.0019)
+    levels[3] += 0.0002
+    levels[28:] += 0.0004
+    path = write_raw(code_transient(levels, GRAY))
+    _, _, _, printed = run(capsys, "trimcode", "--raw", path, *TRIMCODE, "--period", 10e-6)
+    step = 1.2 * 0.0019
+    assert printed["step_max_pct"] == pytest.approx((step + 0.0004) / levels[16] * 100, rel=1e-6)
+    assert printed["step_min_pct"] == pytest.approx((step - 0.0002) / levels[16] * 100, rel=1e-6)
+
+    # the same steps the other way round
+    levels = 1.2 * (1 + (np.arange(32) - 16) * 0.0019)
+    levels[3:] += 0.0004
+    levels[28] -= 0.0002
+    path = write_raw(code_transient(levels, GRAY), name="swapped.raw")
+    _, _, _, printed = run(capsys, "trimcode", "--raw", path, *TRIMCODE, "--period", 10e-6)
+    assert printed["step_max_pct"] == pytest.approx((step + 0.0004) / levels[16] * 100, rel=1e-6)
+    assert printed["step_min_pct"] == pytest.approx((step - 0.0002) / levels[16] * 100, rel=1e-6)
 
 
 def test_cli_trimcode_with_a_start_offset(capsys, write_raw):
-    period, start = 10e-6, 150e-6
-    levels = 1.2 * (1 + (np.arange(32) - 16) * 0.0019)
-    levels[20] = levels[19] + 0.003
-    time = np.concatenate(
-        [[0.0, start * 0.99]]
-        + [[start + k * period, start + (k + 0.5) * period,
-            start + (k + 0.99999) * period] for k in range(32)]
-        + [[start + 32 * period]])
-    vref = np.concatenate(
-        [[0.0, 0.5]] + [[levels[k], levels[k], levels[k]] for k in range(32)]
-        + [[levels[31]]])
-    path = write_raw([{"plotname": "Transient Analysis", "vectors": [
-        ("time", "time", time), ("v(vref)", "voltage", vref)]}])
-    code, _, _, printed = run(capsys, "trimcode", "--raw", path, "--vector",
-                              "v(vref)", "--period", period, "--start", start)
+    levels = trim_levels()
+    path = write_raw(code_transient(levels, GRAY, start=150e-6))
+    code, _, _, printed = run(capsys, "trimcode", "--raw", path, *TRIMCODE,
+                              "--period", 10e-6, "--start", 150e-6)
     assert code == 0
-    assert printed["step_max_pct"] == pytest.approx(
-        0.003 / levels[16] * 100, rel=1e-4)
+    assert printed["step_max_pct"] == pytest.approx(0.0031 / levels[16] * 100, rel=1e-6)
 
-    # read without the offset, the windows fall on the wrong codes
-    code, _, _, shifted = run(capsys, "trimcode", "--raw", path, "--vector",
-                              "v(vref)", "--period", period)
-    assert code != 0 or shifted["step_max_pct"] != pytest.approx(
-        printed["step_max_pct"], rel=1e-3)
+    # read without the offset, the windows fall across the code changes
+    code, _, _, shifted = run(capsys, "trimcode", "--raw", path, *TRIMCODE, "--period", 10e-6)
+    assert code != 0 or shifted["step_max_pct"] != pytest.approx(printed["step_max_pct"], rel=1e-3)
+
+
+@pytest.mark.parametrize("stuck, message", [
+    ((7, 2, 1.65), "select line sits 50.0% of the supply from its rail"),
+    ((7, 2, 0.0), "missing \\[4\\], repeated \\[0\\]"),
+])
+def test_cli_trimcode_fails_on_a_select_line_that_misreads(capsys, write_raw, stuck, message):
+    path = write_raw(code_transient(trim_levels(), GRAY, stuck=stuck))
+    code, _, err, _ = run(capsys, "trimcode", "--raw", path, *TRIMCODE, "--period", 10e-6)
+    assert code == 1
+    assert re.search(message, err)
+
+
+def test_cli_trimcode_fails_on_a_short_or_incomplete_run(capsys, write_raw):
+    plots = code_transient(trim_levels(), GRAY)
+    path = write_raw(plots)
+    code, _, err, _ = run(capsys, "trimcode", "--raw", path, *TRIMCODE, "--period", 10e-6,
+                          "--start", 5e-6)
+    assert code == 1
+    assert "lies outside the data" in err
+
+    plots[0]["vectors"] = [vector for vector in plots[0]["vectors"]
+                           if vector[0] != "v(xdut.xtrim.sel4)"]
+    path = write_raw(plots, name="no_select.raw")
+    code, _, err, _ = run(capsys, "trimcode", "--raw", path, *TRIMCODE, "--period", 10e-6)
+    assert code == 1
+    assert "v(xdut.xtrim.sel4)" in err
 
 
 def test_cli_stress_from_an_operating_point(capsys):
@@ -1057,29 +1090,6 @@ def test_cli_shift_between_two_runs(capsys, write_raw):
     code, _, _, _ = run(capsys, "shift", "--raw", path, "--vector", "v(vref)",
                         "--from", 150e-6, "--to", 200e-6)
     assert code == 1
-
-
-def test_cli_trimcode_from_operating_points(capsys, write_raw):
-    levels = 1.2 * (1 + (np.arange(32) - 16) * 0.00197)
-    levels[5] += 0.0004
-    plots = [{"plotname": "Operating Point", "vectors": [
-        ("v(vref)", "voltage", np.array([level]))]} for level in levels]
-    path = write_raw(plots)
-    code, _, _, printed = run(capsys, "trimcode", "--raw", path, "--vector",
-                              "v(vref)", "--ops")
-    assert code == 0
-    middle = levels[16]
-    assert printed["step_max_pct"] == pytest.approx(
-        (levels[5] - levels[4]) / middle * 100, rel=1e-6)
-    assert printed["step_min_pct"] == pytest.approx(
-        (levels[6] - levels[5]) / middle * 100, rel=1e-6)
-
-    # one plot short of the codes
-    path = write_raw(plots[:31])
-    code, _, err, _ = run(capsys, "trimcode", "--raw", path, "--vector",
-                          "v(vref)", "--ops")
-    assert code == 1
-    assert "31 plots" in err
 
 
 # -----------------------------------------------------------------------------
