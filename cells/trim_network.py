@@ -36,16 +36,22 @@ R1_UNITS, R2_UNITS, R3_UNITS = 53, 5, 61
 # Design values
 # -----------------------------------------------------------------------------
 
-RDIV = 400e3
+# The tap's source resistance, alpha*(1 - alpha)*Rdiv, is seen by the
+# amplifier with its noise gain. Rdiv also passes dV/Rdiv of Q1's current to
+# Q2, so dVbe falls and the taps move up as Rdiv falls: 1.200 V needs alpha
+# 0.86 at 400 kohm, 0.91 at 200 kohm and lies out of reach (alpha above 1)
+# at 100 kohm.
+RDIV = 200e3
 # The whole reference steps 0.28% more than these equations predict (trimcode
 # bench, typical, 27 C, this network), so the equations aim that much lower.
 SIMULATED_STEP_RATIO = 1.0028
-# Zero temperature slope of the whole reference at typical, -40 to 125 C, read
-# from the trim bench's sweeps at codes 12 to 22 (schematic). It sits at code
-# 15.5, so codes 15 and 16 straddle it.
-ZERO_TC_ALPHA = 0.8523
+# Zero temperature slope of the whole reference at typical, -40 to 125 C
+# (zero_tc bench, schematic), so codes 15 and 16 straddle it.
+ZERO_TC_ALPHA = 0.9065
 
-SEGMENT_WIDTH = 4e-6
+# Segments as long as an end unit, so the heads take the same share of every
+# resistor and the step does not follow the sheet corner.
+SEGMENT_WIDTH = 8e-6
 END_WIDTH, END_LENGTH = 1e-6, 19.4e-6
 
 
@@ -72,11 +78,17 @@ def mismatch_pct(width, length):
 # Core equations at 27 C
 # -----------------------------------------------------------------------------
 
+def q1_per_dv(alpha):
+    return alpha / R2 - (1 - alpha) / R1 - 1 / RDIV
+
+
+def delta_vbe(alpha):
+    return N_FACTOR * VT * math.log(8 * q1_per_dv(alpha) / (alpha / R2 + 1 / RDIV))
+
+
 def vref(alpha):
-    ic2_per_dv = alpha / R2 + 1 / RDIV
-    ic1_per_dv = alpha / R2 - (1 - alpha) / R1 - 1 / RDIV
-    dv = N_FACTOR * VT * math.log(8 * ic1_per_dv / ic2_per_dv)
-    vx = VBE_REF + N_FACTOR * VT * math.log(ic1_per_dv * dv / Q1_UNITS / I_REF)
+    dv = delta_vbe(alpha)
+    vx = VBE_REF + N_FACTOR * VT * math.log(q1_per_dv(alpha) * dv / Q1_UNITS / I_REF)
     return R3 / R1 * (vx + dv * (alpha * R1 / R2 - (1 - alpha)))
 
 
@@ -99,7 +111,7 @@ def tap_alphas():
 # -----------------------------------------------------------------------------
 
 def end_string(prefix, low, high, ohms):
-    count = round(ohms / UNIT)
+    count = max(1, round(ohms / UNIT))
     length = length_for(END_WIDTH, ohms / count)
     nodes = [low, *[f"{prefix.lower()}{index}" for index in range(1, count)], high]
     return [(f"X{prefix}{index + 1}", nodes[index], nodes[index + 1], END_WIDTH, length)
@@ -154,7 +166,7 @@ def switch_tree():
         lines.append(f"* level {bit}, trim{bit}")
         for index, node in enumerate(nodes):
             gate = f"sel{bit}" if index % 2 else f"sel{bit}_b"
-            lines.append(mos(f"XMS{bit}_{index}", outputs[index // 2], gate, node, "sg13_hv_nmos", "0.3u", "0.45u"))
+            lines.append(mos(f"XMS{bit}_{index}", outputs[index // 2], gate, node, "sg13_hv_nmos", "2u", "0.45u"))
         nodes = outputs
     return lines
 
@@ -206,7 +218,7 @@ def netlist():
 
     lines += rule("Divider, bottom (node z) to top (node x)")
     lines += [
-        f"* Rdiv = {RDIV / 1e3:.0f} kohm. Its current dV/Rdiv (125 nA at 27 C) is part of the",
+        f"* Rdiv = {RDIV / 1e3:.0f} kohm. Its current dV/Rdiv ({delta_vbe(ZERO_TC_ALPHA) / RDIV * 1e9:.0f} nA at 27 C) is part of the",
         "* core equations that place the taps.",
         "* The end strings use the core's 1u-wide unit, stretched so that a whole",
         "* number of units gives the end resistance exactly.",
@@ -227,9 +239,11 @@ def netlist():
     lines += rule("Switch tree")
     lines += [
         "* The tap drives a MOS gate and no switch carries DC current, so Ron drops",
-        "* out. Minimum size keeps the gate charge, and with it the coupling from",
-        "* the driver rail into the divider, small. Off switches sit at VGS -0.36 V",
-        "* or below, so only junction leakage is left.",
+        "* out of Vref but not out of the noise: the five on switches are in series",
+        "* with the divider's source resistance. 2u/0.45u gives 0.83 to 0.99 kohm at",
+        "* tt, slow_cold and fast_hot and 1.5 kohm at ss, 125 C, 2.7 V (the tap near",
+        "* 0.4 to 0.8 V, the gates at vdrv). Off switches sit at VGS -0.36 V or",
+        "* below, so only junction leakage is left.",
     ]
     lines += switch_tree()
 
@@ -245,8 +259,8 @@ def netlist():
         mos("XMBIAS4", "pbias", "pbias", "vdd", "sg13_hv_pmos", "0.6u", "12u"),
         "",
         "* Quiet rail for the switch drivers. The on switches couple their gates",
-        "* into the divider, about 15 fF over the tree, which left the reference at",
-        "* -8 dB of supply rejection near 3 MHz with the drivers on vdd. The long",
+        "* into the divider. With 0.3u switches on vdd (about 15 fF over the tree)",
+        "* the reference gave -8 dB of supply rejection near 3 MHz. The long",
         "* PMOS (about 2 Mohm in triode) and 2 pF filter vdrv near 45 kHz. A slower",
         "* rail would not do, because a code change draws the gate charge from vdrv",
         "* and the gates, rising again as it recovers, push current into the",

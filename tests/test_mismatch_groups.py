@@ -84,8 +84,9 @@ def test_a_group_without_devices_or_name_fails(tmp_path):
         mismatch_groups.write_group("q3", root=tmp_path)
 
 
-# Kit device lines over every cell; the start-up holds 35 of them.
-DEVICE_LINES = 622
+# Kit device lines over every cell; the start-up holds 35 of them and the trim
+# network 170.
+DEVICE_LINES = 586
 
 
 @pytest.mark.parametrize("group, kept", [
