@@ -44,8 +44,8 @@ def test_the_bench_fails_without_the_signoff_environment(tmp_path):
 
 class FakePlot:
     def __init__(self, volts):
-        self.scale = np.linspace(0, 200e-6, 401)
-        self.vectors = {"v(vref)": np.full(401, volts), "v(xdut.gate)": np.full(401, 2.2)}
+        self.scale = np.linspace(0, bench.POWER_UP, 321)
+        self.vectors = {"v(vref)": np.full(321, volts), "v(xdut.gate)": np.full(321, 2.2)}
 
     def __getitem__(self, name):
         return self.vectors[name]
@@ -79,7 +79,7 @@ def test_a_stalled_power_up_is_run_again_at_the_default_trtol(tmp_path, monkeypa
     part = bench.Part(tmp_path, "header.spice", "cells.spice")
     assert part.read(16) == pytest.approx(1.1984)
     assert list(decks) == ["read1_code16", "read1_code16_retry"] and part.retries == 1
-    assert ".option trtol=7\n.tran 1u 200u 0 0.5u uic" in decks["read1_code16_retry"]
+    assert ".option trtol=7\n.tran 1u 160u 0 0.5u uic" in decks["read1_code16_retry"]
     assert "write read1_code16_retry_state.raw all" in decks["read1_code16_retry"]
     assert part.states[16, 27] == {"vref": pytest.approx(1.1984), "xdut.gate": pytest.approx(2.2)}
 

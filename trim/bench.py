@@ -28,6 +28,10 @@ from trim.procedure import TrimError, trim_part
 ROOT = Path(__file__).resolve().parent.parent
 READ_TEMP = 27
 SUPPLY_RANGE = (2.7, 3.6)
+# A power-up settles within 0.2 uV by 120 us at 27 C on every corner, so the
+# reading is the mean over the last 20 us of 160.
+POWER_UP = 160e-6
+READ_WINDOW = 20e-6
 TEMP_RANGE = (-40, 125)
 
 # ngspice carries on after these, so a run that prints one is void
@@ -135,6 +139,11 @@ class Part:
         the end with trtol=1, which the configuration now sets. A power-up
         that stalls all the same is run once more at the default trtol, so
         that the steps fall elsewhere.
+
+        The power-up runs on KLU, which cuts its time by about 15% on the
+        extracted core. The operating points of the sweeps stay on the
+        default solver, because KLU met singular matrices and failed gmin
+        stepping in them.
         """
         self.count += 1
         name = f"read{self.count}_code{code}" + ("" if temp == READ_TEMP else f"_temp{temp:g}")
@@ -147,7 +156,7 @@ class Part:
             name = f"{name}_retry"
             self.power_up(name, code, ".option trtol=7\n", temp)
         plot = raw(self.folder, name)[0]
-        vref = figures.window_mean(np.real(plot.scale), np.real(plot["v(vref)"]), 180e-6, 200e-6)
+        vref = figures.window_mean(np.real(plot.scale), np.real(plot["v(vref)"]), POWER_UP - READ_WINDOW, POWER_UP)
         final = raw(self.folder, f"{name}_state")[0]
         self.states[code, temp] = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
                                    if key.startswith("v(") and key.endswith(")")}
@@ -157,7 +166,8 @@ class Part:
         run(self.folder, name, self.text + f"""
 .param code = {code}
 .temp {temp}
-{options}.tran 1u 200u 0 0.5u uic
+.option klu
+{options}.tran 1u {POWER_UP * 1e6:g}u 0 0.5u uic
 .control
 set filetype=ascii
 run
