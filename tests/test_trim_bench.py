@@ -95,3 +95,120 @@ def test_other_faults_and_a_second_stall_fail(tmp_path, monkeypatch, faults, mes
     with pytest.raises(bench.BenchError, match=message):
         part.read(16)
     assert len(decks) == len(faults)
+
+
+# -----------------------------------------------------------------------------
+# Supply levels and the temperature sweep
+# -----------------------------------------------------------------------------
+
+def supply_transient(vref_at, settle=8e-6, kick=5e-4):
+    """Supply and Vref of a power-up reading followed by the supply holds.
+
+    Vref follows vref_at(supply) after each step, with a kick that decays
+    with the time constant settle, as a step of the supply gives.
+    """
+    points = [[float(word[:-1]) * 1e-6 if word.endswith("u") else float(word) for word in pair]
+              for pair in zip(*[iter(bench.supply_steps_pwl().split())] * 2)]
+    times = np.array([time for time, _ in points])
+    levels = np.array([volts for _, volts in points])
+    time = np.union1d(np.linspace(0, times[-1], 20001), times)
+    supply = np.interp(time, times, levels)
+    vref = np.array([vref_at(volts) for volts in supply])
+    for index in range(len(bench.SUPPLIES)):
+        start = bench.POWER_UP + index * bench.SUPPLY_HOLD
+        after = time > start
+        vref[after] += kick * np.exp(-(time[after] - start) / settle) * (time[after] < start + bench.SUPPLY_HOLD)
+    return time, vref, supply
+
+
+def test_the_supply_holds_follow_the_reading_window():
+    words = bench.supply_steps_pwl().split()
+    assert words[:6] == ["0u", "0", "10u", "3.3", "160u", "3.3"]
+    assert words[6:10] == ["161u", "2.7", "250u", "2.7"]
+    assert words[-4:] == ["701u", "3.6", "790u", "3.6"]
+
+
+def test_supply_levels_read_each_hold_once_settled():
+    def line(volts):
+        return 1.2 + 1e-4 * (volts - 3.3) - 4e-4 * (volts - 3.3) ** 2
+    time, vref, supply = supply_transient(line)
+    levels, values = bench.supply_levels(time, vref, supply)
+    assert list(levels) == list(bench.SUPPLIES)
+    assert values == pytest.approx([line(volts) for volts in bench.SUPPLIES], abs=1e-7)
+    assert values.argmax() == 5 and values.argmin() == 0
+
+
+def test_supply_levels_fail_when_the_supply_misses_a_level():
+    time, vref, supply = supply_transient(lambda volts: 1.2)
+    supply[time > bench.POWER_UP + 3.5 * bench.SUPPLY_HOLD] += 0.01
+    with pytest.raises(bench.BenchError, match="at the end of the 3.15 V hold"):
+        bench.supply_levels(time, vref, supply)
+
+
+class SweepPlot:
+    def __init__(self, scale, vectors):
+        self.scale, self.vectors = scale, vectors
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def fake_part(monkeypatch, tmp_path, over_temp):
+    """A part whose readings hold 1.2 V at every supply level and whose temperature sweep gives over_temp."""
+    decks = {}
+    time, vref, supply = supply_transient(lambda volts: 1.2)
+
+    def raw(folder, name):
+        if name == "sweeps":
+            temps = np.arange(125.0, -40.5, -11.0)
+            return [SweepPlot(temps, {"v(vref)": over_temp(temps)})]
+        if name.endswith("_state"):
+            return [SweepPlot(time[-2:], {"v(vref)": vref[-2:], "v(xdut.gate)": np.full(2, 2.2)})]
+        return [SweepPlot(time, {"v(vref)": vref, "v(supply)": supply})]
+
+    monkeypatch.setattr(bench, "run", lambda folder, name, text: decks.setdefault(name, text))
+    monkeypatch.setattr(bench, "raw", raw)
+    return bench.Part(tmp_path, "header.spice", "cells.spice", supply_steps=True), decks
+
+
+def test_readings_after_the_first_carry_the_supply_holds(tmp_path, monkeypatch):
+    part, decks = fake_part(monkeypatch, tmp_path, lambda temps: 1.2 + 0 * temps)
+    part.read(16)
+    part.read(15)
+    assert "alter @vsupply[pwl]" not in decks["read1_code16"]
+    assert "alter @vsupply[pwl] = [ 0u 0 10u 3.3 160u 3.3 161u 2.7" in decks["read2_code15"]
+    assert ".tran 1u 790u 0 0.5u uic" in decks["read2_code15"]
+    assert list(part.supply_sweeps) == [15]
+
+
+def test_the_temperature_sweep_starts_from_a_power_up_at_125_c(tmp_path, monkeypatch):
+    part, decks = fake_part(monkeypatch, tmp_path, lambda temps: 1.2 + 1e-7 * (temps - 40) ** 2)
+    part.read(16)
+    part.read(15)
+    volts, temps, over_temp = part.sweeps(15, 3.6)
+    assert ".param supply = 3.6" in decks["hot"] and ".temp 125" in decks["hot"]
+    assert ".param supply = 3.3" in decks["read2_code15"]
+    assert ".nodeset v(xdut.gate)=2.2" in decks["sweeps"]
+    assert "dc temp 125 -45.5 -11" in decks["sweeps"]
+    assert temps[0] == -40 and temps[-1] == 125 and len(temps) == 16
+    assert over_temp[0] == pytest.approx(1.2 + 1e-7 * 80 ** 2)
+    assert volts == pytest.approx(np.full(7, 1.2))
+
+
+def test_a_part_without_a_supply_reading_at_its_code_gets_one(tmp_path, monkeypatch):
+    part, decks = fake_part(monkeypatch, tmp_path, lambda temps: 1.2 + 0 * temps)
+    part.read(16)
+    part.sweeps(16, 3.3)
+    assert "alter @vsupply[pwl]" in decks["read2_code16_supply"]
+
+
+@pytest.mark.parametrize("over_temp, message", [
+    (lambda temps: 1.2 + 2e-3 + 0 * temps, "one of them left the state"),
+    (lambda temps: np.where(temps > 100, 0.7, 1.2), "more than 5% in the temperature sweep"),
+])
+def test_a_temperature_sweep_in_another_state_fails(tmp_path, monkeypatch, over_temp, message):
+    part, _ = fake_part(monkeypatch, tmp_path, over_temp)
+    part.read(16)
+    part.read(16)
+    with pytest.raises(bench.BenchError, match=message):
+        part.sweeps(16, 3.3)

@@ -6,10 +6,10 @@
 Run by signoff once for each corner and mismatch sample, with the corner's
 models in $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST. Each reading
 powers the part up at its code in a transient, as the tester does. Trimmed,
-the part is swept over the supply at 27 C and over temperature at the
-corner's supply, from operating points that start at the final reading's
-state. Every ngspice run of a part uses the same circuit text, so each draws
-the same mismatch sample.
+the part is read over the supply at 27 C in the same transients, and swept
+over temperature at the corner's supply from a power-up at 125 C. Every
+ngspice run of a part lists the same devices in the same order, so each
+draws the same mismatch sample.
 """
 
 import os
@@ -27,11 +27,20 @@ from trim.procedure import TrimError, trim_part
 
 ROOT = Path(__file__).resolve().parent.parent
 READ_TEMP = 27
-SUPPLY_RANGE = (2.7, 3.6)
 # A power-up settles within 0.2 uV by 120 us at 27 C on every corner, so the
 # reading is the mean over the last 20 us of 160.
 POWER_UP = 160e-6
 READ_WINDOW = 20e-6
+# After a supply step of 0.15 V (0.6 V for the first) Vref settles within
+# 0.12 uV in 80 to 90 us, so each level is held for 90 us and read over the
+# last 10 us.
+SUPPLIES = (2.7, 2.85, 3.0, 3.15, 3.3, 3.45, 3.6)
+SUPPLY_HOLD = 90e-6
+SUPPLY_WINDOW = 10e-6
+# Vref at 27 C from the temperature sweep and from the supply levels differ
+# by the 1 C between 26 and 27 C and the supply rejection, well under a
+# millivolt, in the same state.
+STATE_MATCH = 1e-3
 TEMP_RANGE = (-40, 125)
 
 # ngspice carries on after these, so a run that prints one is void
@@ -122,9 +131,18 @@ def join_legs(hot, cold, vector):
 # -----------------------------------------------------------------------------
 
 class Part:
-    def __init__(self, folder, header, netlist, supply=3.3):
-        self.folder, self.text = folder, circuit(header, netlist, supply)
-        self.states, self.count, self.retries = {}, 0, 0
+    """One part under trim, with the same circuit text in every deck.
+
+    supply_steps=True makes every reading after the first go on from its
+    reading window through the supply levels of the supply sweep, because the
+    second reading is the final one in most parts.
+    """
+
+    def __init__(self, folder, header, netlist, supply=3.3, supply_steps=False):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.text = circuit(header, netlist, supply)
+        self.supply_steps = supply_steps
+        self.states, self.supply_sweeps, self.count, self.retries = {}, {}, 0, 0
 
     def read(self, code, temp=READ_TEMP):
         """One reading at 27 C and the part's supply (3.3 V), after a power-up at this code.
@@ -146,32 +164,40 @@ class Part:
         stepping in them.
         """
         self.count += 1
+        steps = self.supply_steps and temp == READ_TEMP and self.count > 1
         name = f"read{self.count}_code{code}" + ("" if temp == READ_TEMP else f"_temp{temp:g}")
         try:
-            self.power_up(name, code, temp=temp)
+            self.power_up(name, code, temp=temp, steps=steps)
         except BenchError as error:
             if "timestep too small" not in str(error).lower():
                 raise
             self.retries += 1
             name = f"{name}_retry"
-            self.power_up(name, code, ".option trtol=7\n", temp)
+            self.power_up(name, code, ".option trtol=7\n", temp, steps)
         plot = raw(self.folder, name)[0]
-        vref = figures.window_mean(np.real(plot.scale), np.real(plot["v(vref)"]), POWER_UP - READ_WINDOW, POWER_UP)
+        time, volts = np.real(plot.scale), np.real(plot["v(vref)"])
+        vref = figures.window_mean(time, volts, POWER_UP - READ_WINDOW, POWER_UP)
+        if steps:
+            self.supply_sweeps[code] = supply_levels(time, volts, np.real(plot["v(supply)"]))
         final = raw(self.folder, f"{name}_state")[0]
         self.states[code, temp] = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
                                    if key.startswith("v(") and key.endswith(")")}
         return vref
 
-    def power_up(self, name, code, options="", temp=READ_TEMP):
-        run(self.folder, name, self.text + f"""
+    def power_up(self, name, code, options="", temp=READ_TEMP, steps=False, text=None):
+        stop, alter = POWER_UP, ""
+        if steps:
+            stop += len(SUPPLIES) * SUPPLY_HOLD
+            alter = f"alter @vsupply[pwl] = [ {supply_steps_pwl()} ]\n"
+        run(self.folder, name, (text or self.text) + f"""
 .param code = {code}
 .temp {temp}
 .option klu
-{options}.tran 1u {POWER_UP * 1e6:g}u 0 0.5u uic
+{options}.tran 1u {stop * 1e6:g}u 0 0.5u uic
 .control
 set filetype=ascii
-run
-write {name}.raw v(vref)
+{alter}run
+write {name}.raw v(vref) v(supply)
 linearize
 write {name}_state.raw all
 .endc""")
@@ -179,40 +205,78 @@ write {name}_state.raw all
     def sweeps(self, code, corner_vdd):
         """Trimmed Vref over the supply at 27 C, and over temperature at the corner's supply.
 
-        The operating points skip ngspice's first plain Newton attempt
-        (noopiter), which fails here after its full count of iterations and
-        triples the run time before gmin stepping converges. The temperature
-        steps of 11 C read the box of a curve with 1.4 mV of bow within about
-        10 uV, from 26 C up and from 26 C down (temperature_legs).
+        The supply levels come from the reading at the code. The temperature
+        sweep runs from 125 C down to -40 C in one DC sweep, from the nodesets
+        of a power-up at 125 C and the corner's supply, so that its one
+        operating point starts from the state it must reach. The operating
+        point skips ngspice's first plain Newton attempt (noopiter), which
+        fails here after its full count of iterations. Steps of 11 C read the
+        box of a curve with 1.4 mV of bow within about 10 uV.
         """
-        step = 0.15
-        run(self.folder, "sweeps", self.text + nodesets(self.states[code, READ_TEMP]) + f"""
+        supply = self.supply_sweeps.get(code)
+        if supply is None:
+            self.count += 1
+            name = f"read{self.count}_code{code}_supply"
+            self.power_up(name, code, steps=True)
+            plot = raw(self.folder, name)[0]
+            supply = supply_levels(np.real(plot.scale), np.real(plot["v(vref)"]), np.real(plot["v(supply)"]))
+        volts = supply[1]
+
+        hot = circuit(self.header, self.netlist, corner_vdd)
+        self.power_up("hot", code, temp=TEMP_RANGE[1], text=hot)
+        final = raw(self.folder, "hot_state")[0]
+        state = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
+                 if key.startswith("v(") and key.endswith(")")}
+        step = 11
+        run(self.folder, "sweeps", hot + nodesets(state) + f"""
 .param code = {code}
-.temp {READ_TEMP}
+.temp {TEMP_RANGE[1]}
 .option noopiter
 .control
 set filetype=ascii
-set appendwrite
-dc vsupply {SUPPLY_RANGE[0]} {SUPPLY_RANGE[1] + step / 2} {step}
+dc temp {TEMP_RANGE[1]} {TEMP_RANGE[0] - step / 2} {-step}
 write sweeps.raw v(vref)
-alter vsupply dc = {corner_vdd}
-{temperature_legs(READ_TEMP - 1, 11, "sweeps", "v(vref)")}
 .endc""")
         plots = raw(self.folder, "sweeps")
-        if len(plots) != 3:
-            raise BenchError(f"the sweeps wrote {len(plots)} plots, not the supply sweep and two temperature legs")
-        supply, hot, cold = plots
-        volts = np.real(supply["v(vref)"])
-        sweep = np.real(supply.scale)
-        if sweep.min() > SUPPLY_RANGE[0] + 1e-9 or sweep.max() < SUPPLY_RANGE[1] - 1e-9:
-            raise BenchError(f"the supply sweep covers {sweep.min():g} to {sweep.max():g} V only")
-        temps, over_temp = join_legs(hot, cold, "v(vref)")
+        if len(plots) != 1:
+            raise BenchError(f"the temperature sweep wrote {len(plots)} plots, not one")
+        temps, over_temp = np.real(plots[0].scale)[::-1], np.real(plots[0]["v(vref)"])[::-1]
+        if temps[0] > TEMP_RANGE[0] + 1e-6 or temps[-1] < TEMP_RANGE[1] - 1e-6:
+            raise BenchError(f"the temperature sweep covers {temps[0]:g} to {temps[-1]:g} C only")
+
         # a sweep that jumped to another state would still give numbers
         for values, what in ((volts, "supply"), (over_temp, "temperature")):
             if np.any(np.abs(values / TARGET - 1) > 0.05):
                 raise BenchError(f"Vref leaves 1.2 V by more than 5% in the {what} sweep "
                                  f"({values.min():.4f} to {values.max():.4f} V)")
+        near_read = np.interp(READ_TEMP, temps, over_temp)
+        at_corner = np.interp(corner_vdd, *supply)
+        if abs(near_read - at_corner) > STATE_MATCH:
+            raise BenchError(f"the temperature sweep gives {near_read:.6f} V at {READ_TEMP} C and the supply "
+                             f"levels {at_corner:.6f} V at {corner_vdd:g} V, so one of them left the state")
         return volts, temps, over_temp
+
+
+def supply_steps_pwl():
+    """PWL points of the supply: the power-up to 3.3 V, then a hold at each level of SUPPLIES."""
+    points = [(0, 0), (10e-6, 3.3), (POWER_UP, 3.3)]
+    for index, level in enumerate(SUPPLIES):
+        start = POWER_UP + index * SUPPLY_HOLD
+        points += [(start + 1e-6, level), (start + SUPPLY_HOLD, level)]
+    return " ".join(f"{time * 1e6:g}u {volts:g}" for time, volts in points)
+
+
+def supply_levels(time, vref, supply):
+    """(supplies, Vref) from the holds that follow the reading window, each read over its last 10 us."""
+    levels, values = [], []
+    for index, level in enumerate(SUPPLIES):
+        end = POWER_UP + (index + 1) * SUPPLY_HOLD
+        held = figures.window_mean(time, supply, end - SUPPLY_WINDOW, end)
+        if abs(held - level) > 1e-3:
+            raise BenchError(f"the supply sits at {held:.4f} V at the end of the {level:g} V hold")
+        levels.append(level)
+        values.append(figures.window_mean(time, vref, end - SUPPLY_WINDOW, end))
+    return np.array(levels), np.array(values)
 
 
 def environment(bench):
@@ -227,7 +291,7 @@ def environment(bench):
 def main():
     folder, header, netlist, corner_vdd = environment("trim")
 
-    part = Part(folder, header, netlist)
+    part = Part(folder, header, netlist, supply_steps=True)
     try:
         result = trim_part(part.read)
         supply, temps, over_temp = part.sweeps(result.code, corner_vdd)
