@@ -181,7 +181,8 @@ def input_stage(bit, pull_up):
         f"* trim{bit}, pulled {'up' if pull_up else 'down'}",
         pull,
         mos(f"XMIN{bit}", inverted, pin, "vss", "sg13_hv_nmos", "0.3u", "10u"),
-        mos(f"XMIP{bit}", inverted, pin, "vdd", "sg13_hv_pmos", "1u", "10u"),
+        mos(f"XMIP{bit}", inverted, pin, "vin", "sg13_hv_pmos", "1u", "10u"),
+        mos(f"XMIO{bit}", inverted, "off", "vss", "sg13_hv_nmos", "0.3u", "1u"),
         mos(f"XMTN{bit}", true, inverted, "vss", "sg13_hv_nmos", "0.3u", "10u"),
         mos(f"XMTP{bit}", true, inverted, "vdrv", "sg13_hv_pmos", "0.5u", "1u"),
         mos(f"XMCN{bit}", bar, true, "vss", "sg13_hv_nmos", "0.3u", "10u"),
@@ -198,7 +199,7 @@ def wire_loads():
         fanout = CODES >> bit
         loads += [(f"sel{bit}", fanout // 2 + 3), (f"sel{bit}_b", fanout // 2 + 3)]
         loads += [(f"in{bit}_b", 3), (f"trim{bit}", 5)]
-    loads += [("nbias", 10), ("pbias", 4), ("vdrv", 20)]
+    loads += [("nbias", 10), ("pbias", 4), ("vdrv", 20), ("vin", 10)]
     return [f"XCW{index:<3} {net:<7} vss cparasitic c={value}f" for index, (net, value) in enumerate(loads, start=1)]
 
 
@@ -240,9 +241,9 @@ def netlist():
     lines += [
         "* The tap drives a MOS gate and no switch carries DC current, so Ron drops",
         "* out of Vref but not out of the noise: the five on switches are in series",
-        "* with the divider's source resistance. 2u/0.45u gives 0.83 to 0.99 kohm at",
-        "* tt, slow_cold and fast_hot and 1.5 kohm at ss, 125 C, 2.7 V (the tap near",
-        "* 0.4 to 0.8 V, the gates at vdrv). Off switches sit at VGS -0.36 V or",
+        "* with the divider's source resistance. 2u/0.45u gives 0.86 to 0.99 kohm at",
+        "* tt, slow_cold and fast_hot and up to 1.5 kohm at ss, 125 C, 2.7 V (the tap",
+        "* near 0.4 to 0.8 V, the gates at vdrv). Off switches sit at VGS -0.36 V or",
         "* below, so only junction leakage is left.",
     ]
     lines += switch_tree()
@@ -278,6 +279,13 @@ def netlist():
         "* Both switch phases come from the quiet drivers, never from the pin,",
         "* because a legal low of 0.3 vdd would partly turn a switch on. Open pins",
         "* rest at code 16.",
+        "",
+        "* While the part is disabled the pulls are cut, so an open pin floats and",
+        "* its inverter would draw about 3 uA. XMVIN cuts the inverters' supply",
+        "* then, and XMIO holds each in_b low, so every driver rests with its",
+        "* select line high and draws nothing. XMVIN is wide so that its drop at",
+        "* the crossover current of a pin at mid-supply stays a few millivolts.",
+        mos("XMVIN", "vin", "off", "vdd", "sg13_hv_pmos", "2u", "1u"),
     ]
     for bit in reversed(range(5)):
         lines += input_stage(bit, pull_up=(bit == 4)) + [""]

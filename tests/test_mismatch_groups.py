@@ -85,8 +85,8 @@ def test_a_group_without_devices_or_name_fails(tmp_path):
 
 
 # Kit device lines over every cell; the start-up holds 35 of them and the trim
-# network 170.
-DEVICE_LINES = 586
+# network 176.
+DEVICE_LINES = 592
 
 
 @pytest.mark.parametrize("group, kept", [
