@@ -11,8 +11,8 @@ trim_network taps, all 32 codes in one transient
 * -----------------------------------------------------------------------------
 * top and bottom sit at the typical x and z of the core. Each pin is a pulse
 * source behind 10 kohm, so code k is held from k*period to (k+1)*period.
-* Each code is held for 50 us, as in the trim procedure, so the recovery of
-* the filtered driver rail after a code change is part of the reading.
+* Each code is held for 50 us, so the recovery of the filtered driver rail
+* after a code change is part of the reading.
 .param period = 50u
 .param edge   = 100n
 .param vtop   = 0.60
