@@ -27,6 +27,7 @@ from trim.procedure import TrimError, trim_part
 
 ROOT = Path(__file__).resolve().parent.parent
 READ_TEMP = 27
+READ_SUPPLY = 3.3
 # A power-up settles within 0.2 uV by 120 us at 27 C on every corner, so the
 # reading is the mean over the last 20 us of 160.
 POWER_UP = 160e-6
@@ -57,7 +58,7 @@ class BenchError(Exception):
 # Decks
 # -----------------------------------------------------------------------------
 
-def circuit(header, netlist, supply=3.3):
+def circuit(header, netlist, supply=READ_SUPPLY):
     return f"""* pentatrim part under trim
 .include "{header}"
 .include "{netlist}"
@@ -131,14 +132,14 @@ def join_legs(hot, cold, vector):
 # -----------------------------------------------------------------------------
 
 class Part:
-    """One part under trim, with the same circuit text in every deck.
+    """One part under trim, whose decks list the same devices in the same order.
 
     supply_steps=True makes every reading after the first go on from its
     reading window through the supply levels of the supply sweep, because the
     second reading is the final one in most parts.
     """
 
-    def __init__(self, folder, header, netlist, supply=3.3, supply_steps=False):
+    def __init__(self, folder, header, netlist, supply=READ_SUPPLY, supply_steps=False):
         self.folder, self.header, self.netlist = folder, header, netlist
         self.text = circuit(header, netlist, supply)
         self.supply_steps = supply_steps
@@ -179,9 +180,7 @@ class Part:
         vref = figures.window_mean(time, volts, POWER_UP - READ_WINDOW, POWER_UP)
         if steps:
             self.supply_sweeps[code] = supply_levels(time, volts, np.real(plot["v(supply)"]))
-        final = raw(self.folder, f"{name}_state")[0]
-        self.states[code, temp] = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
-                                   if key.startswith("v(") and key.endswith(")")}
+        self.states[code, temp] = final_state(self.folder, name)
         return vref
 
     def power_up(self, name, code, options="", temp=READ_TEMP, steps=False, text=None):
@@ -224,11 +223,8 @@ write {name}_state.raw all
 
         hot = circuit(self.header, self.netlist, corner_vdd)
         self.power_up("hot", code, temp=TEMP_RANGE[1], text=hot)
-        final = raw(self.folder, "hot_state")[0]
-        state = {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
-                 if key.startswith("v(") and key.endswith(")")}
         step = 11
-        run(self.folder, "sweeps", hot + nodesets(state) + f"""
+        run(self.folder, "sweeps", hot + nodesets(final_state(self.folder, "hot")) + f"""
 .param code = {code}
 .temp {TEMP_RANGE[1]}
 .option noopiter
@@ -257,9 +253,16 @@ write sweeps.raw v(vref)
         return volts, temps, over_temp
 
 
+def final_state(folder, name):
+    """Node voltages at the end of a power-up, from its _state raw file."""
+    final = raw(folder, f"{name}_state")[0]
+    return {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
+            if key.startswith("v(") and key.endswith(")")}
+
+
 def supply_steps_pwl():
     """PWL points of the supply: the power-up to 3.3 V, then a hold at each level of SUPPLIES."""
-    points = [(0, 0), (10e-6, 3.3), (POWER_UP, 3.3)]
+    points = [(0, 0), (10e-6, READ_SUPPLY), (POWER_UP, READ_SUPPLY)]
     for index, level in enumerate(SUPPLIES):
         start = POWER_UP + index * SUPPLY_HOLD
         points += [(start + 1e-6, level), (start + SUPPLY_HOLD, level)]
