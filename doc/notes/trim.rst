@@ -151,6 +151,11 @@ pins_open select margin          99.1%      98.0%      86.9%
 pins_open idd_ua                 28.03      25.01      30.73      40
 ===============================  =========  =========  =========  ===========
 
+At the four crossings (commit 6867468, extracted) psr_band_db lies between
+-42.7 dB (ss, -40 C, 3.6 V) and -46.5 dB (ss, 125 C, 2.7 V), psr_dc_db at or
+below -87.9 dB, and pins_open reads code 16 or 17 with a select margin of at
+least 81.4% and at most 30.6 uA.
+
 The supply rejection in band was -51.6 dB at worst in the CI run of commit
 40fada9. Its worst point now lies near 25 kHz at every corner, just below the
 40 kHz pole of vdrv's filter, where the ripple on vdrv reaches the switch
