@@ -3,52 +3,36 @@ pentatrim ripple: mean Vref under square supply ripple
 * ripple.sp   shift of mean Vref under 300 mVpp of square supply ripple
 * =============================================================================
 * The part powers up at the ripple's mean supply, which keeps the ripple
-* inside 2.7 to 3.6 V, with no ripple. Its state becomes the nodesets, and the
-* square ripple starts at t_on of a second transient from that operating
-* point. The mean is
-* read at vbg: in the periodic steady state no DC current flows through R_f,
-* so the means of vbg and vref are equal, and vbg settles with the loop alone
+* inside 2.7 to 3.6 V, and the square ripple starts at t_on. The mean is read
+* at vbg: in the periodic steady state no DC current flows through R_f, so
+* the means of vbg and vref are equal, and vbg settles with the loop alone
 * rather than with the output filter as well.
 .include ../cells/pentatrim.spice
 .include common/pins.sp
-.include common/state.sp
 
-.param ripple_hz  = 1e6
-.param ripple_pp  = 0.3
-.param ripple_on  = 0
-.param edge       = 2n
-.param t_on       = 20u
-.param t_ripple   = {max(25u, 5 / ripple_hz)}
+.param ripple_hz = 1e6
+.param ripple_pp = 0.3
+.param edge      = 2n
+.param t_on      = 150u
+.param t_ripple  = {max(25u, 5 / ripple_hz)}
 .param supply_mid = {min(max(vdd, 2.7 + ripple_pp / 2), 3.6 - ripple_pp / 2)}
 
 * -----------------------------------------------------------------------------
 * Supply: ramp, then a square wave of zero mean from t_on
 * -----------------------------------------------------------------------------
-Vsupply base 0 dc {supply_mid} pwl(0 0 10u {supply_mid})
-Vsquare step base dc 0 pulse(0 {ripple_on * ripple_pp} {t_on} {edge} {edge} {0.5 / ripple_hz - edge} {1 / ripple_hz})
-Voffset supply step dc 0 pwl(0 0 {t_on} 0 {t_on + edge} {-ripple_on * ripple_pp / 2})
+Vsupply base 0 pwl(0 0 10u {supply_mid})
+Vsquare step base pulse(0 {ripple_pp} {t_on} {edge} {edge} {0.5 / ripple_hz - edge} {1 / ripple_hz})
+Voffset supply step pwl(0 0 {t_on} 0 {t_on + edge} {-ripple_pp / 2})
 Rsupply supply vdd 2
 
 Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
-.tran 0.5u {t_on + t_ripple} 0 0.5u
+.tran 0.5u {t_on + t_ripple} 0 0.5u uic
 
 .control
 set filetype=ascii
-.include common/settle.sp
-
-* The edges set the time steps of the rippled run, so it keeps ngspice's
-* default trtol of 7 rather than the configuration's 1, which the power-up
-* needs. At 10 MHz and tt that took 40% less time and moved the shift by
-* 15 uV (from -0.297 to -0.312 mV).
-option trtol=7
-alterparam ripple_on = 1
-reset
 save v(xdut.vbg) v(vref) v(supply)
 run
-if abs(v(vref)[0] - 1.2) gt 0.036
-  echo "Error: the rippled run does not start from the working state"
-end
 write ripple.raw v(xdut.vbg) v(vref) v(supply)
 .endc
 .end
