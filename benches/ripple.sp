@@ -14,7 +14,7 @@ pentatrim ripple: mean Vref under square supply ripple
 .param ripple_pp = 0.3
 .param edge      = 2n
 .param t_on      = 150u
-.param t_ripple  = {max(25u, 5 / ripple_hz)}
+.param t_ripple  = {max(25u, 10 / ripple_hz)}
 .param supply_mid = {min(max(vdd, 2.7 + ripple_pp / 2), 3.6 - ripple_pp / 2)}
 
 * -----------------------------------------------------------------------------
