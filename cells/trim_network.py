@@ -293,6 +293,18 @@ def netlist():
         lines += input_stage(bit, pull_up=(bit == 4)) + [""]
     lines.pop()
 
+    lines += rule("Divider end decoupling")
+    lines += [
+        "* Square supply ripple reaches x and z through the legs' drain junctions,",
+        "* the amplifier pair and the divider, and the bipolars rectify it, so",
+        "* mean Vref moved by -0.97 mV under 300 mVpp at 10 MHz at slow_cold.",
+        "* 2.5 to 3.6 pF on each end keeps both Vbe nodes quiet. The PMOS gates sit",
+        "* in accumulation over an n-well on vss, because x and z lie below the",
+        "* NMOS threshold at 125 C.",
+        mos("XMCX", "vss", "top", "vss", "sg13_hv_pmos", "60u", "20u", bulk="vss"),
+        mos("XMCZ", "vss", "bottom", "vss", "sg13_hv_pmos", "60u", "20u", bulk="vss"),
+    ]
+
     lines += rule("Wire loads")
     lines += ["* 2 fF a tap, tree nodes growing with their span, select lines by fanout"]
     lines += wire_loads()
