@@ -628,7 +628,7 @@ resistor groups hardly moved, as their devices were not changed.
 
 The production lot ran the trim bench over 300 mismatch samples at tt on the
 extracted core with ``signoff sim signoff/pentatrim.toml trim --corner tt
---samples 300 -j 6 --out /work/runs/lot7/run`` (commit 82c1bf8,
+--samples 300 -j 6 --out RUN`` (commit 82c1bf8,
 2026-12-25, 85 minutes on six cores). doc/lot_report.rst is its report,
 written by ``python3 -m trim.lot``. 298 parts gave figures, and each meets
 both rows. The following table compares it with the schematic run of
@@ -661,8 +661,7 @@ kept code 16. Run again by hand from their recorded header and cells with
 the two-leg sweep of commit f30162f, they gave a trimmed TC of 15.38 and
 30.16 ppm/C and a trimmed error of 0.024 and 0.089%, both within the rows.
 
-The lot was started again on the two-leg sweep (commit f30162f, ``-j 7``,
-folder /work/runs/lot8/run) and stopped after 134 parts, to leave the
+The lot was started again on the two-leg sweep (commit f30162f, ``-j 7``) and stopped after 134 parts, to leave the
 machine to CI. In each of those 134 parts it gave the same code and
 untrimmed reading as the lot above, and a trimmed TC within 0.0005 ppm/C.
 The extracted lot has no part above 80 ppm/C, so the share of non-PTAT
@@ -854,8 +853,7 @@ than 5% in any block simulation.
 -------------
 
 The following table gives the figures and fitted parameters of ``signoff sim
-signoff/pentatrim.toml model --corner CORNER -j 1 --out
-/work/runs/model/CORNER`` on commit b040b98, with the extracted core and the
+signoff/pentatrim.toml model --corner CORNER -j 1`` on commit b040b98, with the extracted core and the
 other blocks' schematics. The run time is the bench's own, on one core.
 
 ========================  ===========  ===========  ===========
@@ -894,7 +892,7 @@ tt-schematic, commit b040b98).
 
 Every run of the model bench that gave a figure is listed in the following
 table. Each was ``signoff sim signoff/pentatrim.toml model --corner CORNER -j
-1 --out /work/runs/model/RUN``, with ``--schematic`` where the core column
+1 --out RUN``, with ``--schematic`` where the core column
 says schematic, while a mismatch run held six other cores.
 
 ===============  ====================================  ==========  ==========  =========
@@ -989,3 +987,76 @@ the step by 5.5%. The model still follows the faulty transistors within
 0.1 mV, because it is fitted to them, so the fault shows in the fitted
 figures and in Vref, never in model_agreement.
 
+
+9. Supply ripple at large signal
+================================
+
+The psr rows are small-signal. The project row ripple_shift bounds the shift
+of mean Vref under 300 mVpp of square ripple with 2 ns edges at 100 kHz,
+1 MHz and 10 MHz to 0.6 mV at every corner. The ripple bench powers the part
+up at the ripple's mean supply and ripples it from 150 us, and ``measure
+ripple`` compares the mean of vbg over the last whole periods with its mean
+before the ripple.
+
+9.1 Rectifying node
+-------------------
+
+The following table gives the ripple bench before the fix (``signoff sim
+signoff/pentatrim.toml ripple --corner CORNER --at ripple_hz=F``, extracted
+core, commit 79dc401).
+
+==========  ==========  ============
+Corner      Frequency   Shift
+==========  ==========  ============
+tt          10 MHz      -0.588 mV
+slow_cold   10 MHz      -0.966 mV
+fast_hot    10 MHz      -0.325 mV
+slow_cold   1 MHz       -0.312 mV
+==========  ==========  ============
+
+The design bench ripple_nodes prints the mean shift of vbg, x, y, z and the
+tap under the same ripple (``signoff sim signoff/pentatrim.toml
+ripple_nodes --corner slow_cold``, 10 MHz). The loop held the tap on y within
+a few microvolts, so the amplifier does not rectify. x fell by 0.15 mV and z
+by half as much, so x - z, the PTAT voltage across the divider, fell by about
+0.08 mV and reached vbg with the gain near R3/R2 of about 12. The figures of
+commit be41133, before the fix, and of commit 8fa8428, after it, are given in
+the following table.
+
+==================  ==============  ==============
+Mean shift          Commit be41133  Commit 8fa8428
+==================  ==============  ==============
+vbg                 -0.969 mV       -0.036 mV
+x                   -0.1535 mV      -0.0108 mV
+y                   -0.1458 mV      -0.0102 mV
+z                   -0.0782 mV      -0.0078 mV
+tap                 -0.1445 mV      -0.0087 mV
+x - z               -0.0753 mV      -0.0030 mV
+==================  ==============  ==============
+
+Both Vbe nodes carry the ripple as a square of about 4 mVpp with spikes at
+the edges. It enters through the drain junctions of the cascodes, whose
+n-well is on vdd, and through the amplifier's tail, which the pair's gate
+capacitance couples into y and the tap, and from the tap through the
+divider into x. Q1 and Q2 turn a current ripple into a mean Vbe that falls
+by about VT times half the square of its relative size. Q1 saw about four
+times the ripple of Q2, whose node is fed through R2, so dVbe fell.
+
+9.2 Fix
+-------
+
+Trial runs of the ripple bench at slow_cold and 10 MHz on copies of the
+cells told the paths apart. 5 pF on the amplifier's tail cut the ripple on y
+and the tap by eight but left x as it was, and halved the shift to -0.48 mV.
+It would also delay the tail at start-up, which once made Vref overshoot to
+1.6 V. 5 pF from x to vss alone turned the shift to +0.32 mV, because z then
+rippled more than x. 5 pF on both x and z brought it to +0.016 mV, and 10 pF
+on both to +0.046 mV.
+
+The divider ends now carry XMCX and XMCZ in trim_network, each a 60u/20u hv
+PMOS gate on the node over an n-well on vss, in accumulation at the Vbe
+levels. An NMOS gate would not be inverted at 0.45 V near 125 C. The design
+bench end_cap gives 2.46 to 3.60 pF for one device from 0.4 to 0.8 V at the
+three corners. The loop bench gave 73.4 deg of phase margin at slow_cold and
+the startup bench 32.3 us (10 us ramp) at slow_cold with the devices, on a
+copy of the cells with the same two devices in the top cell.
