@@ -11,6 +11,7 @@ import numpy as np
 
 from measure import figures
 from measure.raw import find_plot, read_raw, select_plot
+from trim import bench as trim_bench
 from trim import summary
 from trim.design import CODES
 
@@ -219,16 +220,15 @@ def noise_density(run, corner):
 
 
 def trimmed_temperature(run, corner):
-    """Vref over temperature of every trimmed part of a corner, in sample order (trim bench)."""
+    """Vref from -40 to 125 C of every trimmed part of a corner, in sample order (trim bench)."""
     curves = []
     for part in summary.read_run(run, corner):
         folder = bench_folder(run, "trim", f"{corner}_sample_{part.sample}")
-        plots = [plot for plot in _raw(folder, "sweeps.raw") if plot.scale_name == "temp-sweep"]
-        if len(plots) != 1:
-            raise CurveError(f"{folder / 'sweeps.raw'}: {len(plots)} temperature sweeps, one needed")
-        plot = plots[0]
-        curves.append(Curve(f"sample {part.sample}", np.real(plot.scale),
-                            np.real(plot.vector("v(vref)")), netlist_kind(folder),
+        try:
+            temps, volts = trim_bench.sweep_curve(_raw(folder, "sweeps.raw"), where=str(folder / "sweeps.raw"))
+        except trim_bench.BenchError as error:
+            raise CurveError(str(error)) from None
+        curves.append(Curve(f"sample {part.sample}", temps, volts, netlist_kind(folder),
                             {"tc_ppm": part.tc_ppm, "code": part.code}))
     return curves
 

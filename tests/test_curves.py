@@ -12,6 +12,7 @@ from conftest import ROOT, code_transient, raw_text
 from datasheet import curves
 from datasheet.curves import EXTRACTED, SCHEMATIC, CurveError
 from measure.raw import RawError
+from trim import bench as trim_bench
 from trim.summary import SummaryError
 
 EXTRACTED_CELLS = "* The cells of bench psr\n* bandgap_core, extracted by Magic\n.subckt bandgap_core\n"
@@ -174,24 +175,46 @@ def test_trim_transfer_sorts_the_holds_by_code(tmp_path):
         curves.trim_transfer(tmp_path, "slow_cold")
 
 
+def trim_sweep(root, sample, tc1):
+    """A trim run folder whose sweeps.raw comes from the bench's own sweep lines on a resistor.
+
+    1 mA through 1 kohm of first-order coefficient tc1 gives 1 + tc1 (T - 27) volts.
+    """
+    folder = bench(root, "trim", f"tt_sample_{sample}")
+    trim_bench.run(folder, "sweeps", f"""* resistor over temperature
+I1 0 vref 1m
+R1 vref 0 1k tc1={tc1:g}
+.control
+set filetype=ascii
+{trim_bench.temperature_sweep()}
+.endc""")
+    (folder / "command.log").write_text(PART.format(tc=1e6 * abs(tc1)))
+    return folder
+
+
 def test_trimmed_parts_over_temperature(tmp_path):
-    temps = np.arange(125.0, -41.0, -11.0)
-    for sample, tc in ((2, 12.5), (1, 9.8)):
-        sweeps = [{"plotname": "DC transfer characteristic",
-                   "vectors": [("v(v-sweep)", "voltage", np.linspace(2.7, 3.6, 7)),
-                               ("v(vref)", "voltage", np.full(7, 1.2))]},
-                  {"plotname": "DC transfer characteristic",
-                   "vectors": [("temp-sweep", "voltage", temps),
-                               ("v(vref)", "voltage", 1.2 + sample * 1e-3 + 0 * temps)]}]
-        folder = bench(tmp_path, "trim", f"tt_sample_{sample}", {"sweeps.raw": sweeps})
-        (folder / "command.log").write_text(PART.format(tc=tc))
+    trim_sweep(tmp_path, 2, -5e-4)
+    trim_sweep(tmp_path, 1, 1e-3)
     lines = curves.trimmed_temperature(tmp_path, "tt")
     assert [line.label for line in lines] == ["sample 1", "sample 2"]
-    assert lines[1].x[0] == 125.0 and lines[1].y[0] == pytest.approx(1.202)
-    assert lines[0].figures == {"tc_ppm": 9.8, "code": 14}
+    for line, tc1 in zip(lines, (1e-3, -5e-4)):
+        assert line.x == pytest.approx(np.arange(-40.0, 126.0, 11.0))
+        assert line.y == pytest.approx(1 + tc1 * (line.x - 27), abs=1e-9)
+    assert lines[0].y[-1] == pytest.approx(1.098) and lines[1].y[0] == pytest.approx(1.0335)
+    assert lines[0].figures == {"tc_ppm": 1000.0, "code": 14}
 
     (tmp_path / "spec" / "trim" / "tt_sample_2" / "sweeps.raw").unlink()
     with pytest.raises(RawError, match="no such raw file"):
+        curves.trimmed_temperature(tmp_path, "tt")
+
+
+def test_a_sweep_file_without_a_temperature_sweep_fails(tmp_path):
+    folder = trim_sweep(tmp_path, 1, 1e-3)
+    time = np.linspace(0, 1e-6, 3)
+    (folder / "sweeps.raw").write_text(raw_text([{"plotname": "Transient Analysis",
+                                                  "vectors": [("time", "time", time),
+                                                              ("v(vref)", "voltage", time)]}]))
+    with pytest.raises(CurveError, match="no temperature sweep"):
         curves.trimmed_temperature(tmp_path, "tt")
 
 

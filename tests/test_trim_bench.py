@@ -146,8 +146,8 @@ def test_supply_levels_fail_when_the_supply_misses_a_level():
 
 
 class SweepPlot:
-    def __init__(self, scale, vectors):
-        self.scale, self.vectors = scale, vectors
+    def __init__(self, scale, vectors, scale_name="time"):
+        self.scale, self.vectors, self.scale_name = scale, vectors, scale_name
 
     def __getitem__(self, name):
         return self.vectors[name]
@@ -161,7 +161,7 @@ def fake_part(monkeypatch, tmp_path, over_temp):
     def raw(folder, name):
         if name == "sweeps":
             temps = np.arange(125.0, -40.5, -11.0)
-            return [SweepPlot(temps, {"v(vref)": over_temp(temps)})]
+            return [SweepPlot(temps, {"v(vref)": over_temp(temps)}, "temp-sweep")]
         if name.endswith("_state"):
             return [SweepPlot(time[-2:], {"v(vref)": vref[-2:], "v(xdut.gate)": np.full(2, 2.2)})]
         return [SweepPlot(time, {"v(vref)": vref, "v(supply)": supply})]
@@ -212,3 +212,53 @@ def test_a_temperature_sweep_in_another_state_fails(tmp_path, monkeypatch, over_
     part.read(16)
     with pytest.raises(bench.BenchError, match=message):
         part.sweeps(16, 3.3)
+
+
+# -----------------------------------------------------------------------------
+# Temperature sweep file
+# -----------------------------------------------------------------------------
+
+def temperature_plot(temps, volts):
+    return SweepPlot(np.array(temps, dtype=float), {"v(vref)": np.array(volts, dtype=float)}, "temp-sweep")
+
+
+def test_the_sweep_is_read_from_cold_to_hot():
+    temps = np.arange(125.0, -40.5, -11.0)
+    got_temps, volts = bench.sweep_curve([temperature_plot(temps, 1.2 + 1e-5 * temps)])
+    assert got_temps[0] == -40 and got_temps[-1] == 125 and len(got_temps) == 16
+    assert volts == pytest.approx(1.2 + 1e-5 * got_temps)
+
+
+@pytest.mark.parametrize("hot_first", [True, False])
+def test_two_legs_are_joined_at_their_shared_start(hot_first):
+    hot = temperature_plot(np.arange(26.0, 126.0, 11.0), 1.2 + 2e-5 * np.arange(26.0, 126.0, 11.0))
+    cold = temperature_plot(np.arange(26.0, -41.0, -11.0), 1.2 + 2e-5 * np.arange(26.0, -41.0, -11.0))
+    legs = [hot, cold] if hot_first else [cold, hot]
+    temps, volts = bench.sweep_curve([SweepPlot(np.zeros(2), {}, "v-sweep")] + legs)
+    assert temps == pytest.approx(np.arange(-40.0, 126.0, 11.0))
+    assert volts == pytest.approx(1.2 + 2e-5 * temps)
+
+
+@pytest.mark.parametrize("plots, message", [
+    ([], "no temperature sweep"),
+    ([temperature_plot(np.arange(125.0, -7.5, -11.0), np.full(13, 1.2))], "covers -7 to 125 C only"),
+    ([temperature_plot([26, 125], [1.2, 1.2]), temperature_plot([26, -40], [1.202, 1.2])], "mV apart"),
+    ([temperature_plot([125, -40], [1.2, np.nan])], "no finite curve"),
+])
+def test_a_garbled_sweep_fails(plots, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.sweep_curve(plots)
+
+
+def test_the_legs_that_ngspice_writes_are_all_read(tmp_path):
+    bench.run(tmp_path, "legs", f"""* resistor over temperature
+I1 0 vref 1m
+R1 vref 0 1k tc1=1e-3
+.control
+set filetype=ascii
+set appendwrite
+{bench.temperature_legs(26, bench.SWEEP_STEP, "legs", "v(vref)")}
+.endc""")
+    temps, volts = bench.sweep_curve(bench.raw(tmp_path, "legs"))
+    assert temps == pytest.approx(np.arange(-40.0, 126.0, 11.0))
+    assert volts == pytest.approx(1 + 1e-3 * (temps - 27), abs=1e-9)

@@ -43,6 +43,8 @@ SUPPLY_WINDOW = 10e-6
 # millivolt, in the same state.
 STATE_MATCH = 1e-3
 TEMP_RANGE = (-40, 125)
+# Steps of 11 C read the box of a curve with 1.4 mV of bow within about 10 uV.
+SWEEP_STEP = 11
 
 # ngspice carries on after these, so a run that prints one is void
 FAULTS = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|singular matrix|"
@@ -101,6 +103,42 @@ def raw(folder, name):
         return read_raw(folder / f"{name}.raw")
     except RawError as error:
         raise BenchError(str(error)) from None
+
+
+def temperature_sweep(name="sweeps", vectors="v(vref)"):
+    """Control lines of the trimmed part's sweep, from 125 C down to -40 C in SWEEP_STEP."""
+    return (f"dc temp {TEMP_RANGE[1]} {TEMP_RANGE[0] - SWEEP_STEP / 2} {-SWEEP_STEP}\n"
+            f"write {name}.raw {vectors}")
+
+
+def sweep_curve(plots, vector="v(vref)", where="sweeps.raw"):
+    """Temperatures from cold to hot and the vector over them, from every temperature plot in plots.
+
+    A file of several legs is joined; a temperature that two legs share must
+    read the same state there.
+    """
+    legs = [plot for plot in plots if plot.scale_name == "temp-sweep"]
+    if not legs:
+        raise BenchError(f"{where}: no temperature sweep")
+    temps = np.concatenate([np.real(plot.scale) for plot in legs])
+    try:
+        values = np.concatenate([np.real(plot[vector]) for plot in legs])
+    except RawError as error:
+        raise BenchError(str(error)) from None
+    if len(temps) < 2 or not np.all(np.isfinite(temps)) or not np.all(np.isfinite(values)):
+        raise BenchError(f"{where}: the temperature sweep holds no finite curve")
+
+    order = np.argsort(temps, kind="stable")
+    temps, values = temps[order], values[order]
+    repeated = np.diff(temps) < 1e-6
+    if np.any(np.abs(np.diff(values)[repeated]) > STATE_MATCH):
+        raise BenchError(f"{where}: two legs read {vector} more than {STATE_MATCH * 1e3:g} mV apart "
+                         "at one temperature")
+    keep = np.concatenate([[True], ~repeated])
+    temps, values = temps[keep], values[keep]
+    if temps[0] > TEMP_RANGE[0] + 1e-6 or temps[-1] < TEMP_RANGE[1] - 1e-6:
+        raise BenchError(f"{where}: the temperature sweep covers {temps[0]:g} to {temps[-1]:g} C only")
+    return temps, values
 
 
 def temperature_legs(start, step, name, vectors):
@@ -209,8 +247,7 @@ write {name}_state.raw all
         of a power-up at 125 C and the corner's supply, so that its one
         operating point starts from the state it must reach. The operating
         point skips ngspice's first plain Newton attempt (noopiter), which
-        fails here after its full count of iterations. Steps of 11 C read the
-        box of a curve with 1.4 mV of bow within about 10 uV.
+        fails here after its full count of iterations.
         """
         supply = self.supply_sweeps.get(code)
         if supply is None:
@@ -223,22 +260,15 @@ write {name}_state.raw all
 
         hot = circuit(self.header, self.netlist, corner_vdd)
         self.power_up("hot", code, temp=TEMP_RANGE[1], text=hot)
-        step = 11
         run(self.folder, "sweeps", hot + nodesets(final_state(self.folder, "hot")) + f"""
 .param code = {code}
 .temp {TEMP_RANGE[1]}
 .option noopiter
 .control
 set filetype=ascii
-dc temp {TEMP_RANGE[1]} {TEMP_RANGE[0] - step / 2} {-step}
-write sweeps.raw v(vref)
+{temperature_sweep()}
 .endc""")
-        plots = raw(self.folder, "sweeps")
-        if len(plots) != 1:
-            raise BenchError(f"the temperature sweep wrote {len(plots)} plots, not one")
-        temps, over_temp = np.real(plots[0].scale)[::-1], np.real(plots[0]["v(vref)"])[::-1]
-        if temps[0] > TEMP_RANGE[0] + 1e-6 or temps[-1] < TEMP_RANGE[1] - 1e-6:
-            raise BenchError(f"the temperature sweep covers {temps[0]:g} to {temps[-1]:g} C only")
+        temps, over_temp = sweep_curve(raw(self.folder, "sweeps"), where=str(self.folder / "sweeps.raw"))
 
         # a sweep that jumped to another state would still give numbers
         for values, what in ((volts, "supply"), (over_temp, "temperature")):
