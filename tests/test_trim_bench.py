@@ -10,6 +10,7 @@ import pytest
 
 from conftest import ROOT
 from trim import bench
+from trim.design import STEP
 
 
 def test_nodesets_leave_out_what_a_code_change_moves():
@@ -262,3 +263,33 @@ set appendwrite
     temps, volts = bench.sweep_curve(bench.raw(tmp_path, "legs"))
     assert temps == pytest.approx(np.arange(-40.0, 126.0, 11.0))
     assert volts == pytest.approx(1 + 1e-3 * (temps - 27), abs=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Figures of one part
+# -----------------------------------------------------------------------------
+
+def run_main(monkeypatch, tmp_path, capsys, vref_at_16):
+    """The bench's figures for a part whose Vref at code 16 is vref_at_16 and whose step is the design's."""
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "3.3")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench.Part, "read", lambda part, code, temp=27: vref_at_16 * (1 + STEP * (code - 16)))
+    temps = np.arange(-40.0, 126.0, 11.0)
+    monkeypatch.setattr(bench.Part, "sweeps",
+                        lambda part, code, vdd: (np.full(7, 1.2), temps, 1.2 + 1e-7 * (temps - 40) ** 2))
+    bench.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("vref_at_16, code, out_of_range", [
+    (1.2, "16", "0"),
+    (1.2 * (1 - STEP * 14.9), "31", "0"),
+    (1.2 * (1 - STEP * 16.6), "31", "1"),
+    (1.2 * (1 + STEP * 16.6), "0", "0"),
+    (1.2 * (1 + STEP * 18), "0", "1"),
+])
+def test_a_part_past_either_end_of_the_range_prints_out_of_range(monkeypatch, tmp_path, capsys,
+                                                                  vref_at_16, code, out_of_range):
+    printed = run_main(monkeypatch, tmp_path, capsys, vref_at_16)
+    assert printed["code"] == code and printed["out_of_range"] == out_of_range
