@@ -107,14 +107,16 @@ signoff: layout
 # -----------------------------------------------------------------------------
 # RUN is a folder of signoff run signoff/pentatrim.toml and LOT one of
 # signoff sim ... trim --samples N --out LOT; each label names the run and its
-# commit on the plots. A lot run with failed parts stops the plots unless
-# LOT_FAILED=1, which draws the parts that ran and names the others.
+# commit on the plots. LOT defaults to RUN, whose tt samples then stand for the
+# lot, so that a CI run's folder alone draws every plot; make lot writes
+# build/lot. A lot run with failed parts stops the plots unless LOT_FAILED=1,
+# which draws the parts that ran and names the others.
 
 COMMIT       := $(shell git rev-parse --short HEAD 2>/dev/null)
 RUN          ?= build/signoff/pentatrim
 RUN_LABEL    ?= run of commit $(COMMIT)
-LOT          ?= build/lot
-LOT_LABEL    ?= lot run of commit $(COMMIT)
+LOT          ?= $(RUN)
+LOT_LABEL    ?= $(RUN_LABEL)
 LOT_SAMPLES  ?=
 LOT_FAILED   ?=
 LAYOUT_LABEL ?= layout/bandgap_core.py of commit $(COMMIT)
