@@ -64,6 +64,8 @@ def fake_ngspice(monkeypatch, faults):
 
     monkeypatch.setattr(bench, "run", run)
     monkeypatch.setattr(bench, "raw", lambda folder, name: [FakePlot(1.1984 if "retry" in name else 1.2016)])
+    monkeypatch.setattr(bench, "last_point", lambda path: (
+        ["time", "v(vref)", "v(xdut.gate)"], [bench.POWER_UP, 1.1984 if "retry" in path.name else 1.2016, 2.2]))
     return decks
 
 
@@ -154,6 +156,19 @@ class SweepPlot:
         return self.vectors[name]
 
 
+CELLS = """* cells
+.subckt block a b
+R1 a b 1k
+Cw0 a b 1.0075e-14
+C1 a
++ b 2p
+XC2 a b cap_cmim w=20u l=20u
+M1 a b 0 0 sg13_hv_nmos w=1u
++ l=1u
+.ends block
+"""
+
+
 def fake_part(monkeypatch, tmp_path, over_temp):
     """A part whose readings hold 1.2 V at every supply level and whose temperature sweep gives over_temp."""
     decks = {}
@@ -163,13 +178,15 @@ def fake_part(monkeypatch, tmp_path, over_temp):
         if name == "sweeps":
             temps = np.arange(125.0, -40.5, -11.0)
             return [SweepPlot(temps, {"v(vref)": over_temp(temps)}, "temp-sweep")]
-        if name.endswith("_state"):
-            return [SweepPlot(time[-2:], {"v(vref)": vref[-2:], "v(xdut.gate)": np.full(2, 2.2)})]
         return [SweepPlot(time, {"v(vref)": vref, "v(supply)": supply})]
 
     monkeypatch.setattr(bench, "run", lambda folder, name, text: decks.setdefault(name, text))
     monkeypatch.setattr(bench, "raw", raw)
-    return bench.Part(tmp_path, "header.spice", "cells.spice", supply_steps=True), decks
+    monkeypatch.setattr(bench, "last_point", lambda path: (["time", "v(vref)", "v(xdut.gate)"],
+                                                           [time[-1], vref[-1], 2.2]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    return bench.Part(tmp_path, "header.spice", str(netlist), supply_steps=True), decks
 
 
 def test_readings_after_the_first_carry_the_supply_holds(tmp_path, monkeypatch):
@@ -190,6 +207,8 @@ def test_the_temperature_sweep_starts_from_a_power_up_at_125_c(tmp_path, monkeyp
     assert ".param supply = 3.6" in decks["hot"] and ".temp 125" in decks["hot"]
     assert ".param supply = 3.3" in decks["read2_code15"]
     assert ".nodeset v(xdut.gate)=2.2" in decks["sweeps"]
+    assert f'.include "{tmp_path / "cells_dc.spice"}"' in decks["sweeps"]
+    assert f'.include "{tmp_path / "cells.spice"}"' in decks["hot"]
     assert "dc temp 125 -45.5 -11" in decks["sweeps"]
     assert temps[0] == -40 and temps[-1] == 125 and len(temps) == 16
     assert over_temp[0] == pytest.approx(1.2 + 1e-7 * 80 ** 2)
@@ -293,3 +312,58 @@ def test_a_part_past_either_end_of_the_range_prints_out_of_range(monkeypatch, tm
                                                                   vref_at_16, code, out_of_range):
     printed = run_main(monkeypatch, tmp_path, capsys, vref_at_16)
     assert printed["code"] == code and printed["out_of_range"] == out_of_range
+
+
+# -----------------------------------------------------------------------------
+# Final state and the netlist of the DC sweep
+# -----------------------------------------------------------------------------
+
+def test_the_netlist_of_the_sweep_drops_every_capacitor_and_nothing_else(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    path = bench.dc_netlist(tmp_path / "cells.spice", tmp_path)
+    assert (tmp_path / "cells_dc.spice").read_text().splitlines() == [
+        "* cells", ".subckt block a b", "R1 a b 1k", "XC2 a b cap_cmim w=20u l=20u",
+        "M1 a b 0 0 sg13_hv_nmos w=1u", "+ l=1u", ".ends block"]
+    assert path == str(tmp_path / "cells_dc.spice")
+
+
+def write_state(folder, name):
+    bench.run(folder, name, f"""* divider after a step
+V1 a 0 pwl(0 0 1u 3)
+R1 a b 1k
+R2 b 0 2k
+C1 b 0 1n
+.tran 0.1u 20u
+.control
+set filetype=ascii
+run
+linearize
+write {name}_state.raw all
+.endc""")
+
+
+def test_the_final_state_is_the_last_point_of_every_node(tmp_path):
+    write_state(tmp_path, "divider")
+    state = bench.final_state(tmp_path, "divider")
+    full = bench.raw(tmp_path, "divider_state")[0]
+    assert state == {key[2:-1]: pytest.approx(float(values[-1]), abs=0)
+                     for key, values in full.vectors.items() if key.startswith("v(")}
+    assert state["b"] == pytest.approx(2.0, abs=1e-6) and state["a"] == pytest.approx(3.0)
+    assert len(full.scale) == 201
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text[:text.rindex("\n", 0, len(text) - 2)] + "\n", "is not followed by"),
+    (lambda text: text.replace("No. Points: 201", "No. Points: 202"), "is not followed by"),
+    (lambda text: text[:-30] + "garbage\n", "not followed by|not a number"),
+    (lambda text: text.replace("Values:", "Binary:"), "not one plot of ASCII values"),
+    (lambda text: text + text, "not one plot"),
+])
+def test_a_garbled_final_state_fails(tmp_path, damage, message):
+    write_state(tmp_path, "divider")
+    path = tmp_path / "divider_state.raw"
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(bench.BenchError, match=message):
+        bench.final_state(tmp_path, "divider")
+    with pytest.raises(bench.BenchError, match="cannot be read"):
+        bench.final_state(tmp_path, "none")

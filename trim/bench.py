@@ -247,7 +247,8 @@ write {name}_state.raw all
         of a power-up at 125 C and the corner's supply, so that its one
         operating point starts from the state it must reach. The operating
         point skips ngspice's first plain Newton attempt (noopiter), which
-        fails here after its full count of iterations.
+        fails here after its full count of iterations. The sweep runs on the
+        netlist without capacitors (dc_netlist).
         """
         supply = self.supply_sweeps.get(code)
         if supply is None:
@@ -260,7 +261,8 @@ write {name}_state.raw all
 
         hot = circuit(self.header, self.netlist, corner_vdd)
         self.power_up("hot", code, temp=TEMP_RANGE[1], text=hot)
-        run(self.folder, "sweeps", hot + nodesets(final_state(self.folder, "hot")) + f"""
+        swept = circuit(self.header, dc_netlist(self.netlist, self.folder), corner_vdd)
+        run(self.folder, "sweeps", swept + nodesets(final_state(self.folder, "hot")) + f"""
 .param code = {code}
 .temp {TEMP_RANGE[1]}
 .option noopiter
@@ -284,10 +286,71 @@ set filetype=ascii
 
 
 def final_state(folder, name):
-    """Node voltages at the end of a power-up, from its _state raw file."""
-    final = raw(folder, f"{name}_state")[0]
-    return {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
-            if key.startswith("v(") and key.endswith(")")}
+    """Node voltages at the end of a power-up, from its _state raw file.
+
+    The file holds every node at every microsecond (16 MB for a reading,
+    82 MB with the supply holds), and parsing all of it took 5 s a part, so
+    only the header and the last point are read.
+    """
+    path = Path(folder) / f"{name}_state.raw"
+    try:
+        names, values = last_point(path)
+    except OSError as error:
+        raise BenchError(f"{path}: cannot be read ({error.strerror})") from None
+    return {key[2:-1]: value for key, value in zip(names, values) if key.startswith("v(") and key.endswith(")")}
+
+
+def last_point(path):
+    """Vector names and values of the last point of a real ASCII raw file of one plot."""
+    data = Path(path).read_bytes()
+    header, marker, values = data.partition(b"\nValues:\n")
+    if not marker or data.count(b"Plotname:") != 1:
+        raise BenchError(f"{path}: not one plot of ASCII values")
+    header = header.decode("ascii", errors="replace")
+    fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: no variable or point count in the header") from None
+    if "complex" in fields.get("Flags", ""):
+        raise BenchError(f"{path}: complex values, no node voltages")
+    names = [line.split()[1].lower() for line in header.split("Variables:\n", 1)[-1].splitlines() if line.strip()]
+    if len(names) != count:
+        raise BenchError(f"{path}: {len(names)} variables listed, {count} counted")
+
+    # each value line is at most a tab, an index and one number
+    tail = values[-(count + 2) * 48:].decode("ascii", errors="replace")
+    lines = [line for line in tail.splitlines() if line.strip()]
+    start = next((row for row in range(len(lines) - 1, -1, -1)
+                  if len(lines[row].split()) == 2 and lines[row].split()[0] == str(points - 1)), None)
+    if start is None or len(lines) - start != count:
+        raise BenchError(f"{path}: the last point {points - 1} is not followed by {count} values")
+    try:
+        return names, [float(lines[start].split()[1])] + [float(line) for line in lines[start + 1:]]
+    except ValueError:
+        raise BenchError(f"{path}: the last point holds a value that is not a number") from None
+
+
+def dc_netlist(netlist, folder):
+    """A copy of the cell netlist without capacitors, for the DC sweep.
+
+    A capacitor carries no current at DC, but the 1,647 wiring capacitors of
+    the extracted core fill the matrix, and the sweep takes 25 s without them
+    against 40 s with them (slow_cold, nominal part).
+    """
+    kept, dropping = [], False
+    for line in Path(netlist).read_text().splitlines():
+        stripped = line.lstrip()
+        if stripped.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = stripped[:1] in ("c", "C")
+        if not dropping:
+            kept.append(line)
+    path = Path(folder) / "cells_dc.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return str(path)
 
 
 def supply_steps_pwl():
