@@ -222,6 +222,17 @@ def test_a_part_without_a_supply_reading_at_its_code_gets_one(tmp_path, monkeypa
     assert "alter @vsupply[pwl]" in decks["read2_code16_supply"]
 
 
+def test_a_part_that_keeps_no_states_writes_one_for_the_sweep_alone(tmp_path, monkeypatch):
+    part, decks = fake_part(monkeypatch, tmp_path, lambda temps: 1.2 + 0 * temps)
+    part.keep_states = False
+    part.read(16)
+    part.read(15)
+    part.sweeps(15, 3.3)
+    assert [name for name, text in decks.items() if "_state.raw" in text] == ["hot"]
+    assert part.states == {}
+    assert ".nodeset v(xdut.gate)=2.2" in decks["sweeps"]
+
+
 @pytest.mark.parametrize("over_temp, message", [
     (lambda temps: 1.2 + 2e-3 + 0 * temps, "one of them left the state"),
     (lambda temps: np.where(temps > 100, 0.7, 1.2), "more than 5% in the temperature sweep"),

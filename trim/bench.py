@@ -174,13 +174,14 @@ class Part:
 
     supply_steps=True makes every reading after the first go on from its
     reading window through the supply levels of the supply sweep, because the
-    second reading is the final one in most parts.
+    second reading is the final one in most parts. keep_states=False writes
+    no state file of a reading (82 MB with the supply holds) and keeps none.
     """
 
-    def __init__(self, folder, header, netlist, supply=READ_SUPPLY, supply_steps=False):
+    def __init__(self, folder, header, netlist, supply=READ_SUPPLY, supply_steps=False, keep_states=True):
         self.folder, self.header, self.netlist = folder, header, netlist
         self.text = circuit(header, netlist, supply)
-        self.supply_steps = supply_steps
+        self.supply_steps, self.keep_states = supply_steps, keep_states
         self.states, self.supply_sweeps, self.count, self.retries = {}, {}, 0, 0
 
     def read(self, code, temp=READ_TEMP):
@@ -206,26 +207,28 @@ class Part:
         steps = self.supply_steps and temp == READ_TEMP and self.count > 1
         name = f"read{self.count}_code{code}" + ("" if temp == READ_TEMP else f"_temp{temp:g}")
         try:
-            self.power_up(name, code, temp=temp, steps=steps)
+            self.power_up(name, code, temp=temp, steps=steps, state=self.keep_states)
         except BenchError as error:
             if "timestep too small" not in str(error).lower():
                 raise
             self.retries += 1
             name = f"{name}_retry"
-            self.power_up(name, code, ".option trtol=7\n", temp, steps)
+            self.power_up(name, code, ".option trtol=7\n", temp, steps, state=self.keep_states)
         plot = raw(self.folder, name)[0]
         time, volts = np.real(plot.scale), np.real(plot["v(vref)"])
         vref = figures.window_mean(time, volts, POWER_UP - READ_WINDOW, POWER_UP)
         if steps:
             self.supply_sweeps[code] = supply_levels(time, volts, np.real(plot["v(supply)"]))
-        self.states[code, temp] = final_state(self.folder, name)
+        if self.keep_states:
+            self.states[code, temp] = final_state(self.folder, name)
         return vref
 
-    def power_up(self, name, code, options="", temp=READ_TEMP, steps=False, text=None):
+    def power_up(self, name, code, options="", temp=READ_TEMP, steps=False, text=None, state=True):
         stop, alter = POWER_UP, ""
         if steps:
             stop += len(SUPPLIES) * SUPPLY_HOLD
             alter = f"alter @vsupply[pwl] = [ {supply_steps_pwl()} ]\n"
+        keep = f"\nlinearize\nwrite {name}_state.raw all" if state else ""
         run(self.folder, name, (text or self.text) + f"""
 .param code = {code}
 .temp {temp}
@@ -234,9 +237,7 @@ class Part:
 .control
 set filetype=ascii
 {alter}run
-write {name}.raw v(vref) v(supply)
-linearize
-write {name}_state.raw all
+write {name}.raw v(vref) v(supply){keep}
 .endc""")
 
     def sweeps(self, code, corner_vdd):
@@ -254,7 +255,7 @@ write {name}_state.raw all
         if supply is None:
             self.count += 1
             name = f"read{self.count}_code{code}_supply"
-            self.power_up(name, code, steps=True)
+            self.power_up(name, code, steps=True, state=self.keep_states)
             plot = raw(self.folder, name)[0]
             supply = supply_levels(np.real(plot.scale), np.real(plot["v(vref)"]), np.real(plot["v(supply)"]))
         volts = supply[1]
@@ -387,7 +388,7 @@ def environment(bench):
 def main():
     folder, header, netlist, corner_vdd = environment("trim")
 
-    part = Part(folder, header, netlist, supply_steps=True)
+    part = Part(folder, header, netlist, supply_steps=True, keep_states=False)
     try:
         result = trim_part(part.read)
         supply, temps, over_temp = part.sweeps(result.code, corner_vdd)
