@@ -88,17 +88,22 @@ pytest:
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
+# The second line of times is the CPU time of every simulation so far, which
+# must stay under 200 minutes for a 2-core machine to finish CI in 120.
 signoff: layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
 		$(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
 		cat build/signoff-$$(basename $$config .toml).log; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 		[ $$code -eq 0 ] || status=1; \
 	done; \
+	echo "== CPU time of this shell and of the signoff runs, user and system"; times; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
