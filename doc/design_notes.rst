@@ -306,6 +306,106 @@ signoff/pentatrim.toml). Every other row of that run was met, both planted
 faults were caught, and the model bench gave 0.0955, 0.0910 and 0.0983 mV at
 tt, slow_cold and fast_hot.
 
+3.17 Cost of sign-off
+---------------------
+
+CI must finish within 25 minutes on 8 cores, and the benches of both
+configurations must sum to at most 200 CPU-minutes, so that a 2-core machine
+finishes within 120 minutes. Each bench below was timed alone with
+``/usr/bin/time signoff sim signoff/pentatrim.toml BENCH --corner NAME -j 1``
+on the extracted core, on a machine that three other jobs of the same kind
+shared. Each such run includes about 4 s of signoff's extraction of the core,
+which a whole run does once.
+
+The following table gives the measured run of each bench at one corner and
+the runs that a whole CI makes of it, with the planted faults (psr three times
+more, vref once more) and core_vref of signoff/core.toml. Times at the other
+corners are taken equal to the measured one unless a second figure is given.
+The trim figure is the nominal part after the changes below.
+
+================  ====  ==========================================  =========
+Bench             Runs  Measured, one run                           CPU-min
+================  ====  ==========================================  =========
+trim              90    72 s tt, 77 s slow_cold, 79 s fast_hot       114
+startup_dip       6     1315 s slow_cold, 226 s fast_hot (2 dips)    31
+ripple            9     10 MHz: 416 s fast_hot, 434 s tt, 426 s      26
+                        slow_cold; 1 MHz: 74 s slow_cold, 58 s
+                        fast_hot; 100 kHz: 24 s fast_hot
+model             3     255 s tt, 184 s slow_cold, 227 s fast_hot    11
+loop              3     125 s slow_cold                              6
+psr               6     59 s fast_hot                                6
+startup_off       3     106 s fast_hot                               5
+startup           6     27 s (10 us) and 75 s (1 ms) slow_cold,      5
+                        65 s (1 ms) fast_hot
+noise             3     87 s fast_hot                                4
+trimcode          3     81 s slow_cold                               4
+vref              7     19 s slow_cold                               2
+pin_levels        3     35 s slow_cold                               2
+startup_current   3     19 s slow_cold                               1
+pins_open         3     17 s fast_hot                                1
+idd               1     24 s slow_cold                               0.4
+Sum                                                                  218
+================  ====  ==========================================  =========
+
+The sum is 218 CPU-minutes against 200, before DRC, LVS and extraction, and
+it was about 254 with the trim bench as it was. On 8 cores it is at least
+27 minutes, and the startup_dip run at slow_cold alone takes 22 minutes.
+That run spends 89 s in gmin stepping for the operating point before the
+dip, after ngspice reports that a temperature limiting function received
+NaN, and most of the rest in the 150 us transient at steps of 0.1 us. The
+three 10 MHz ripple runs take 21 of the ripple bench's 26 minutes.
+
+The trim bench is the largest cost, because signoff runs it for 30 mismatch
+samples at each of the three corners. The following table gives the time of
+each step of the nominal part at slow_cold
+(``signoff sim signoff/pentatrim.toml trim --corner slow_cold --samples 0 -j 1``,
+extracted core), from the files that each step writes.
+
+=====================================  ==========  ==========
+Step                                   Before      After
+=====================================  ==========  ==========
+Reading at code 16, with the setup     18.9 s      16.8 s
+Reading at the code, supply holds      25.4 s      22.2 s
+Power-up at 125 C                      21.3 s      11.0 s
+Temperature sweep                      39.8 s      27.1 s
+Whole part                             105.5 s     77.2 s
+=====================================  ==========  ==========
+
+Two causes were found. The bench parsed the whole state file of every
+reading to keep its last point, 5.4 s for the 82 MB file of the reading with
+the supply holds, and only the power-up at 125 C needs its state. The bench
+now writes no state file for its readings, and final_state reads the header
+and the last point alone (0.2 s for that file). Of the sweep's 40 s, 18 s
+went to the operating point at 125 C, which converges only by gmin stepping,
+and the rest to the 15 further temperatures. The sweep now runs on a copy of
+the cell netlist without capacitors (trim.bench.dc_netlist), because a
+capacitor carries no current at DC, while the 1,647 wiring capacitors of the
+extracted core filled the matrix.
+
+The bench's figures were compared on mismatch samples 1 and 2 at fast_hot
+(``signoff sim signoff/pentatrim.toml trim --corner fast_hot --samples 2 -j 1``,
+extracted core). Codes, readings and trimmed errors are equal, the trimmed TC
+moved by at most 1e-5 ppm/C (6.524541 to 6.524535 and 21.28838 to
+21.2884 ppm/C), and no point of either sweep moved by more than 0.01 uV. The
+two parts took 192 s before and 155 s after. The nominal part at slow_cold
+keeps its code 14 and its trimmed error of 0.07486742%, and its TC moves from
+8.610714 to 8.612991 ppm/C, because one point of its sweep converged 1.3 uV
+away, within the solver's tolerance. The nominal part now takes 72, 77 and
+79 s at tt, slow_cold and fast_hot.
+
+Three other changes were tried on the nominal part at slow_cold and left out.
+
+* KLU in the sweep took 24 s against 40 s, with the same curve within
+  0.23 uV. At fast_hot, sample 2 (``--samples 2``) reported a singular matrix
+  at an rppd node during gmin stepping, which voids the run, so the sweep
+  stays on the default solver.
+* Nodesets on every node, the trim network's nodes among them, let neither
+  the plain Newton iteration nor gmin or source stepping converge at 125 C,
+  and the operating point ended in the zero-current state after 118 s.
+* A largest time step of 1 or 2 us in place of 0.5 us did not shorten a
+  reading (11.4, 11.7 and 11.7 s), because the step follows the power-up's
+  own dynamics.
+
 4. Noise
 ========
 
