@@ -210,6 +210,7 @@ def test_the_temperature_sweep_starts_from_a_power_up_at_125_c(tmp_path, monkeyp
     assert f'.include "{tmp_path / "cells_dc.spice"}"' in decks["sweeps"]
     assert f'.include "{tmp_path / "cells.spice"}"' in decks["hot"]
     assert "dc temp 125 -45.5 -11" in decks["sweeps"]
+    assert bench.temperature_sweep() in decks["sweeps"]
     assert temps[0] == -40 and temps[-1] == 125 and len(temps) == 16
     assert over_temp[0] == pytest.approx(1.2 + 1e-7 * 80 ** 2)
     assert volts == pytest.approx(np.full(7, 1.2))
