@@ -313,30 +313,32 @@ CI must finish within 25 minutes on 8 cores, and the benches of both
 configurations must sum to at most 200 CPU-minutes, so that a 2-core machine
 finishes within 120 minutes. Each bench below was timed alone with
 ``/usr/bin/time signoff sim signoff/pentatrim.toml BENCH --corner NAME -j 1``
-on the extracted core, on a machine that three other jobs of the same kind
-shared. Each such run includes about 4 s of signoff's extraction of the core,
+(with ``--at`` for one value of a row's list) on the extracted core, on a
+machine that three other jobs of the same kind shared. Each such run includes about 4 s of signoff's extraction of the core,
 which a whole run does once.
 
 The following table gives the measured run of each bench at one corner and
 the runs that a whole CI makes of it, with the planted faults (psr three times
 more, vref once more) and core_vref of signoff/core.toml. Times at the other
-corners are taken equal to the measured one unless a second figure is given.
+corners are taken equal to a measured one of the same bench and setting.
 The trim figure is the nominal part after the changes below.
 
 ================  ====  ==========================================  =========
 Bench             Runs  Measured, one run                           CPU-min
 ================  ====  ==========================================  =========
 trim              90    72 s tt, 77 s slow_cold, 79 s fast_hot       114
-startup_dip       6     1315 s slow_cold, 226 s fast_hot (2 dips)    31
-ripple            9     10 MHz: 416 s fast_hot, 434 s tt, 426 s      26
-                        slow_cold; 1 MHz: 74 s slow_cold, 58 s
+startup_dip       6     284 s tt, 1315 s slow_cold, 226 s fast_hot   30
+                        (both dips)
+ripple            9     10 MHz: 434 s tt, 426 s slow_cold, 416 s     26
+                        fast_hot; 1 MHz: 74 s slow_cold, 58 s
                         fast_hot; 100 kHz: 24 s fast_hot
+psr               6     68 s tt, 243 s slow_cold, 59 s fast_hot      12
 model             3     255 s tt, 184 s slow_cold, 227 s fast_hot    11
 loop              3     125 s slow_cold                              6
-psr               6     59 s fast_hot                                6
 startup_off       3     106 s fast_hot                               5
-startup           6     27 s (10 us) and 75 s (1 ms) slow_cold,      5
-                        65 s (1 ms) fast_hot
+startup           6     81 s (1 ms) tt, 27 s (10 us) and 75 s        5
+                        (1 ms) slow_cold, 27 s (10 us) and 65 s
+                        (1 ms) fast_hot
 noise             3     87 s fast_hot                                4
 trimcode          3     81 s slow_cold                               4
 vref              7     19 s slow_cold                               2
@@ -344,16 +346,18 @@ pin_levels        3     35 s slow_cold                               2
 startup_current   3     19 s slow_cold                               1
 pins_open         3     17 s fast_hot                                1
 idd               1     24 s slow_cold                               0.4
-Sum                                                                  218
+Sum                                                                  225
 ================  ====  ==========================================  =========
 
-The sum is 218 CPU-minutes against 200, before DRC, LVS and extraction, and
-it was about 254 with the trim bench as it was. On 8 cores it is at least
-27 minutes, and the startup_dip run at slow_cold alone takes 22 minutes.
-That run spends 89 s in gmin stepping for the operating point before the
-dip, after ngspice reports that a temperature limiting function received
-NaN, and most of the rest in the 150 us transient at steps of 0.1 us. The
-three 10 MHz ripple runs take 21 of the ripple bench's 26 minutes.
+The sum is 225 CPU-minutes against 200, before DRC, LVS and extraction, and
+it was about 261 with the trim bench as it was. On 8 cores it is at least
+28 minutes, and the startup_dip run at slow_cold alone takes 22 minutes.
+Its run with the dip to 1.5 V (the run's deck at slow_cold, run again by
+ngspice with its output time-stamped) spends about 20 s in the power-up, 89 s in
+gmin stepping for the operating point before the dip, after ngspice reports
+that a temperature limiting function received NaN, and 500 s in the 150 us
+transient at steps of 0.1 us (2,076 points). The three 10 MHz ripple runs
+take 21 of the ripple bench's 26 minutes.
 
 The trim bench is the largest cost, because signoff runs it for 30 mismatch
 samples at each of the three corners. The following table gives the time of
