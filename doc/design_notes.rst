@@ -356,8 +356,12 @@ Its run with the dip to 1.5 V (the run's deck at slow_cold, run again by
 ngspice with its output time-stamped) spends about 20 s in the power-up, 89 s in
 gmin stepping for the operating point before the dip, after ngspice reports
 that a temperature limiting function received NaN, and 500 s in the 150 us
-transient at steps of 0.1 us (2,076 points). The three 10 MHz ripple runs
-take 21 of the ripple bench's 26 minutes.
+transient at steps of 0.1 us (2,076 points). A copy of that deck in which
+the part powers up and dips in one transient from rest (uic, the dip at
+170 us, 320 us at steps of 0.1 us, 4,476 points), run by ngspice outside
+signoff, took 55 s. It settled 26.6 us after the supply's return against
+26.8 us, read the same way from both waveforms, to the same final Vref within
+1 uV. The three 10 MHz ripple runs take 21 of the ripple bench's 26 minutes.
 
 The trim bench is the largest cost, because signoff runs it for 30 mismatch
 samples at each of the three corners. The following table gives the time of
