@@ -313,8 +313,9 @@ CI must finish within 25 minutes on 8 cores, and the benches of both
 configurations must sum to at most 200 CPU-minutes, so that a 2-core machine
 finishes within 120 minutes. Each bench below was timed alone with
 ``/usr/bin/time signoff sim signoff/pentatrim.toml BENCH --corner NAME -j 1``
-(with ``--at`` for one value of a row's list) on the extracted core, on a
-machine that three other jobs of the same kind shared. Each such run includes about 4 s of signoff's extraction of the core,
+(with ``--at`` for one value of a row's list) on the extracted core with the
+cells and benches of commit 79dc401, on a machine that three other jobs of
+the same kind shared. Each such run includes about 4 s of signoff's extraction of the core,
 which a whole run does once.
 
 The following table gives the measured run of each bench at one corner and
