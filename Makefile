@@ -88,17 +88,22 @@ pytest:
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
+# The second line of times is the CPU time of every simulation so far, which
+# must stay under 200 minutes for a 2-core machine to finish CI in 120.
 signoff: layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		start=$$(date +%s); \
 		$(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
 		cat build/signoff-$$(basename $$config .toml).log; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 		case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 		[ $$code -eq 0 ] || status=1; \
 	done; \
+	echo "== CPU time of this shell and of the signoff runs, user and system"; times; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -107,14 +112,16 @@ signoff: layout
 # -----------------------------------------------------------------------------
 # RUN is a folder of signoff run signoff/pentatrim.toml and LOT one of
 # signoff sim ... trim --samples N --out LOT; each label names the run and its
-# commit on the plots. A lot run with failed parts stops the plots unless
-# LOT_FAILED=1, which draws the parts that ran and names the others.
+# commit on the plots. LOT defaults to RUN, whose tt samples then stand for the
+# lot, so that a CI run's folder alone draws every plot; make lot writes
+# build/lot. A lot run with failed parts stops the plots unless LOT_FAILED=1,
+# which draws the parts that ran and names the others.
 
 COMMIT       := $(shell git rev-parse --short HEAD 2>/dev/null)
 RUN          ?= build/signoff/pentatrim
 RUN_LABEL    ?= run of commit $(COMMIT)
-LOT          ?= build/lot
-LOT_LABEL    ?= lot run of commit $(COMMIT)
+LOT          ?= $(RUN)
+LOT_LABEL    ?= $(RUN_LABEL)
 LOT_SAMPLES  ?=
 LOT_FAILED   ?=
 LAYOUT_LABEL ?= layout/bandgap_core.py of commit $(COMMIT)

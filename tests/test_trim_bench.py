@@ -10,6 +10,7 @@ import pytest
 
 from conftest import ROOT
 from trim import bench
+from trim.design import STEP
 
 
 def test_nodesets_leave_out_what_a_code_change_moves():
@@ -63,6 +64,8 @@ def fake_ngspice(monkeypatch, faults):
 
     monkeypatch.setattr(bench, "run", run)
     monkeypatch.setattr(bench, "raw", lambda folder, name: [FakePlot(1.1984 if "retry" in name else 1.2016)])
+    monkeypatch.setattr(bench, "last_point", lambda path: (
+        ["time", "v(vref)", "v(xdut.gate)"], [bench.POWER_UP, 1.1984 if "retry" in path.name else 1.2016, 2.2]))
     return decks
 
 
@@ -146,11 +149,24 @@ def test_supply_levels_fail_when_the_supply_misses_a_level():
 
 
 class SweepPlot:
-    def __init__(self, scale, vectors):
-        self.scale, self.vectors = scale, vectors
+    def __init__(self, scale, vectors, scale_name="time"):
+        self.scale, self.vectors, self.scale_name = scale, vectors, scale_name
 
     def __getitem__(self, name):
         return self.vectors[name]
+
+
+CELLS = """* cells
+.subckt block a b
+R1 a b 1k
+Cw0 a b 1.0075e-14
+C1 a
++ b 2p
+XC2 a b cap_cmim w=20u l=20u
+M1 a b 0 0 sg13_hv_nmos w=1u
++ l=1u
+.ends block
+"""
 
 
 def fake_part(monkeypatch, tmp_path, over_temp):
@@ -161,14 +177,16 @@ def fake_part(monkeypatch, tmp_path, over_temp):
     def raw(folder, name):
         if name == "sweeps":
             temps = np.arange(125.0, -40.5, -11.0)
-            return [SweepPlot(temps, {"v(vref)": over_temp(temps)})]
-        if name.endswith("_state"):
-            return [SweepPlot(time[-2:], {"v(vref)": vref[-2:], "v(xdut.gate)": np.full(2, 2.2)})]
+            return [SweepPlot(temps, {"v(vref)": over_temp(temps)}, "temp-sweep")]
         return [SweepPlot(time, {"v(vref)": vref, "v(supply)": supply})]
 
     monkeypatch.setattr(bench, "run", lambda folder, name, text: decks.setdefault(name, text))
     monkeypatch.setattr(bench, "raw", raw)
-    return bench.Part(tmp_path, "header.spice", "cells.spice", supply_steps=True), decks
+    monkeypatch.setattr(bench, "last_point", lambda path: (["time", "v(vref)", "v(xdut.gate)"],
+                                                           [time[-1], vref[-1], 2.2]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    return bench.Part(tmp_path, "header.spice", str(netlist), supply_steps=True), decks
 
 
 def test_readings_after_the_first_carry_the_supply_holds(tmp_path, monkeypatch):
@@ -189,7 +207,10 @@ def test_the_temperature_sweep_starts_from_a_power_up_at_125_c(tmp_path, monkeyp
     assert ".param supply = 3.6" in decks["hot"] and ".temp 125" in decks["hot"]
     assert ".param supply = 3.3" in decks["read2_code15"]
     assert ".nodeset v(xdut.gate)=2.2" in decks["sweeps"]
+    assert f'.include "{tmp_path / "cells_dc.spice"}"' in decks["sweeps"]
+    assert f'.include "{tmp_path / "cells.spice"}"' in decks["hot"]
     assert "dc temp 125 -45.5 -11" in decks["sweeps"]
+    assert bench.temperature_sweep() in decks["sweeps"]
     assert temps[0] == -40 and temps[-1] == 125 and len(temps) == 16
     assert over_temp[0] == pytest.approx(1.2 + 1e-7 * 80 ** 2)
     assert volts == pytest.approx(np.full(7, 1.2))
@@ -202,6 +223,17 @@ def test_a_part_without_a_supply_reading_at_its_code_gets_one(tmp_path, monkeypa
     assert "alter @vsupply[pwl]" in decks["read2_code16_supply"]
 
 
+def test_a_part_that_keeps_no_states_writes_one_for_the_sweep_alone(tmp_path, monkeypatch):
+    part, decks = fake_part(monkeypatch, tmp_path, lambda temps: 1.2 + 0 * temps)
+    part.keep_states = False
+    part.read(16)
+    part.read(15)
+    part.sweeps(15, 3.3)
+    assert [name for name, text in decks.items() if "_state.raw" in text] == ["hot"]
+    assert part.states == {}
+    assert ".nodeset v(xdut.gate)=2.2" in decks["sweeps"]
+
+
 @pytest.mark.parametrize("over_temp, message", [
     (lambda temps: 1.2 + 2e-3 + 0 * temps, "one of them left the state"),
     (lambda temps: np.where(temps > 100, 0.7, 1.2), "more than 5% in the temperature sweep"),
@@ -212,3 +244,138 @@ def test_a_temperature_sweep_in_another_state_fails(tmp_path, monkeypatch, over_
     part.read(16)
     with pytest.raises(bench.BenchError, match=message):
         part.sweeps(16, 3.3)
+
+
+# -----------------------------------------------------------------------------
+# Temperature sweep file
+# -----------------------------------------------------------------------------
+
+def temperature_plot(temps, volts):
+    return SweepPlot(np.array(temps, dtype=float), {"v(vref)": np.array(volts, dtype=float)}, "temp-sweep")
+
+
+def test_the_sweep_is_read_from_cold_to_hot():
+    temps = np.arange(125.0, -40.5, -11.0)
+    got_temps, volts = bench.sweep_curve([temperature_plot(temps, 1.2 + 1e-5 * temps)])
+    assert got_temps[0] == -40 and got_temps[-1] == 125 and len(got_temps) == 16
+    assert volts == pytest.approx(1.2 + 1e-5 * got_temps)
+
+
+@pytest.mark.parametrize("hot_first", [True, False])
+def test_two_legs_are_joined_at_their_shared_start(hot_first):
+    hot = temperature_plot(np.arange(26.0, 126.0, 11.0), 1.2 + 2e-5 * np.arange(26.0, 126.0, 11.0))
+    cold = temperature_plot(np.arange(26.0, -41.0, -11.0), 1.2 + 2e-5 * np.arange(26.0, -41.0, -11.0))
+    legs = [hot, cold] if hot_first else [cold, hot]
+    temps, volts = bench.sweep_curve([SweepPlot(np.zeros(2), {}, "v-sweep")] + legs)
+    assert temps == pytest.approx(np.arange(-40.0, 126.0, 11.0))
+    assert volts == pytest.approx(1.2 + 2e-5 * temps)
+
+
+@pytest.mark.parametrize("plots, message", [
+    ([], "no temperature sweep"),
+    ([temperature_plot(np.arange(125.0, -7.5, -11.0), np.full(13, 1.2))], "covers -7 to 125 C only"),
+    ([temperature_plot([26, 125], [1.2, 1.2]), temperature_plot([26, -40], [1.202, 1.2])], "mV apart"),
+    ([temperature_plot([125, -40], [1.2, np.nan])], "no finite curve"),
+])
+def test_a_garbled_sweep_fails(plots, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.sweep_curve(plots)
+
+
+def test_the_legs_that_ngspice_writes_are_all_read(tmp_path):
+    bench.run(tmp_path, "legs", f"""* resistor over temperature
+I1 0 vref 1m
+R1 vref 0 1k tc1=1e-3
+.control
+set filetype=ascii
+set appendwrite
+{bench.temperature_legs(26, bench.SWEEP_STEP, "legs", "v(vref)")}
+.endc""")
+    temps, volts = bench.sweep_curve(bench.raw(tmp_path, "legs"))
+    assert temps == pytest.approx(np.arange(-40.0, 126.0, 11.0))
+    assert volts == pytest.approx(1 + 1e-3 * (temps - 27), abs=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Figures of one part
+# -----------------------------------------------------------------------------
+
+def run_main(monkeypatch, tmp_path, capsys, vref_at_16):
+    """The bench's figures for a part whose Vref at code 16 is vref_at_16 and whose step is the design's."""
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "3.3")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench.Part, "read", lambda part, code, temp=27: vref_at_16 * (1 + STEP * (code - 16)))
+    temps = np.arange(-40.0, 126.0, 11.0)
+    monkeypatch.setattr(bench.Part, "sweeps",
+                        lambda part, code, vdd: (np.full(7, 1.2), temps, 1.2 + 1e-7 * (temps - 40) ** 2))
+    bench.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("vref_at_16, code, out_of_range", [
+    (1.2, "16", "0"),
+    (1.2 * (1 - STEP * 14.9), "31", "0"),
+    (1.2 * (1 - STEP * 16.6), "31", "1"),
+    (1.2 * (1 + STEP * 16.6), "0", "0"),
+    (1.2 * (1 + STEP * 18), "0", "1"),
+])
+def test_a_part_past_either_end_of_the_range_prints_out_of_range(monkeypatch, tmp_path, capsys,
+                                                                  vref_at_16, code, out_of_range):
+    printed = run_main(monkeypatch, tmp_path, capsys, vref_at_16)
+    assert printed["code"] == code and printed["out_of_range"] == out_of_range
+
+
+# -----------------------------------------------------------------------------
+# Final state and the netlist of the DC sweep
+# -----------------------------------------------------------------------------
+
+def test_the_netlist_of_the_sweep_drops_every_capacitor_and_nothing_else(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    path = bench.dc_netlist(tmp_path / "cells.spice", tmp_path)
+    assert (tmp_path / "cells_dc.spice").read_text().splitlines() == [
+        "* cells", ".subckt block a b", "R1 a b 1k", "XC2 a b cap_cmim w=20u l=20u",
+        "M1 a b 0 0 sg13_hv_nmos w=1u", "+ l=1u", ".ends block"]
+    assert path == str(tmp_path / "cells_dc.spice")
+
+
+def write_state(folder, name):
+    bench.run(folder, name, f"""* divider after a step
+V1 a 0 pwl(0 0 1u 3)
+R1 a b 1k
+R2 b 0 2k
+C1 b 0 1n
+.tran 0.1u 20u
+.control
+set filetype=ascii
+run
+linearize
+write {name}_state.raw all
+.endc""")
+
+
+def test_the_final_state_is_the_last_point_of_every_node(tmp_path):
+    write_state(tmp_path, "divider")
+    state = bench.final_state(tmp_path, "divider")
+    full = bench.raw(tmp_path, "divider_state")[0]
+    assert state == {key[2:-1]: pytest.approx(float(values[-1]), abs=0)
+                     for key, values in full.vectors.items() if key.startswith("v(")}
+    assert state["b"] == pytest.approx(2.0, abs=1e-6) and state["a"] == pytest.approx(3.0)
+    assert len(full.scale) == 201
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text[:text.rindex("\n", 0, len(text) - 2)] + "\n", "is not followed by"),
+    (lambda text: text.replace("No. Points: 201", "No. Points: 202"), "is not followed by"),
+    (lambda text: text[:-30] + "garbage\n", "not followed by|not a number"),
+    (lambda text: text.replace("Values:", "Binary:"), "not one plot of ASCII values"),
+    (lambda text: text + text, "not one plot"),
+])
+def test_a_garbled_final_state_fails(tmp_path, damage, message):
+    write_state(tmp_path, "divider")
+    path = tmp_path / "divider_state.raw"
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(bench.BenchError, match=message):
+        bench.final_state(tmp_path, "divider")
+    with pytest.raises(bench.BenchError, match="cannot be read"):
+        bench.final_state(tmp_path, "none")

@@ -43,6 +43,8 @@ SUPPLY_WINDOW = 10e-6
 # millivolt, in the same state.
 STATE_MATCH = 1e-3
 TEMP_RANGE = (-40, 125)
+# Steps of 11 C read the box of a curve with 1.4 mV of bow within about 10 uV.
+SWEEP_STEP = 11
 
 # ngspice carries on after these, so a run that prints one is void
 FAULTS = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|singular matrix|"
@@ -103,6 +105,42 @@ def raw(folder, name):
         raise BenchError(str(error)) from None
 
 
+def temperature_sweep(name="sweeps", vectors="v(vref)"):
+    """Control lines of the trimmed part's sweep, from 125 C down to -40 C in SWEEP_STEP."""
+    return (f"dc temp {TEMP_RANGE[1]} {TEMP_RANGE[0] - SWEEP_STEP / 2} {-SWEEP_STEP}\n"
+            f"write {name}.raw {vectors}")
+
+
+def sweep_curve(plots, vector="v(vref)", where="sweeps.raw"):
+    """Temperatures from cold to hot and the vector over them, from every temperature plot in plots.
+
+    A file of several legs is joined; a temperature that two legs share must
+    read the same state there.
+    """
+    legs = [plot for plot in plots if plot.scale_name == "temp-sweep"]
+    if not legs:
+        raise BenchError(f"{where}: no temperature sweep")
+    temps = np.concatenate([np.real(plot.scale) for plot in legs])
+    try:
+        values = np.concatenate([np.real(plot[vector]) for plot in legs])
+    except RawError as error:
+        raise BenchError(str(error)) from None
+    if len(temps) < 2 or not np.all(np.isfinite(temps)) or not np.all(np.isfinite(values)):
+        raise BenchError(f"{where}: the temperature sweep holds no finite curve")
+
+    order = np.argsort(temps, kind="stable")
+    temps, values = temps[order], values[order]
+    repeated = np.diff(temps) < 1e-6
+    if np.any(np.abs(np.diff(values)[repeated]) > STATE_MATCH):
+        raise BenchError(f"{where}: two legs read {vector} more than {STATE_MATCH * 1e3:g} mV apart "
+                         "at one temperature")
+    keep = np.concatenate([[True], ~repeated])
+    temps, values = temps[keep], values[keep]
+    if temps[0] > TEMP_RANGE[0] + 1e-6 or temps[-1] < TEMP_RANGE[1] - 1e-6:
+        raise BenchError(f"{where}: the temperature sweep covers {temps[0]:g} to {temps[-1]:g} C only")
+    return temps, values
+
+
 def temperature_legs(start, step, name, vectors):
     """Control lines that sweep from start up to the hot end, then from start down to the cold end.
 
@@ -136,13 +174,14 @@ class Part:
 
     supply_steps=True makes every reading after the first go on from its
     reading window through the supply levels of the supply sweep, because the
-    second reading is the final one in most parts.
+    second reading is the final one in most parts. keep_states=False writes
+    no state file of a reading (82 MB with the supply holds) and keeps none.
     """
 
-    def __init__(self, folder, header, netlist, supply=READ_SUPPLY, supply_steps=False):
+    def __init__(self, folder, header, netlist, supply=READ_SUPPLY, supply_steps=False, keep_states=True):
         self.folder, self.header, self.netlist = folder, header, netlist
         self.text = circuit(header, netlist, supply)
-        self.supply_steps = supply_steps
+        self.supply_steps, self.keep_states = supply_steps, keep_states
         self.states, self.supply_sweeps, self.count, self.retries = {}, {}, 0, 0
 
     def read(self, code, temp=READ_TEMP):
@@ -168,26 +207,28 @@ class Part:
         steps = self.supply_steps and temp == READ_TEMP and self.count > 1
         name = f"read{self.count}_code{code}" + ("" if temp == READ_TEMP else f"_temp{temp:g}")
         try:
-            self.power_up(name, code, temp=temp, steps=steps)
+            self.power_up(name, code, temp=temp, steps=steps, state=self.keep_states)
         except BenchError as error:
             if "timestep too small" not in str(error).lower():
                 raise
             self.retries += 1
             name = f"{name}_retry"
-            self.power_up(name, code, ".option trtol=7\n", temp, steps)
+            self.power_up(name, code, ".option trtol=7\n", temp, steps, state=self.keep_states)
         plot = raw(self.folder, name)[0]
         time, volts = np.real(plot.scale), np.real(plot["v(vref)"])
         vref = figures.window_mean(time, volts, POWER_UP - READ_WINDOW, POWER_UP)
         if steps:
             self.supply_sweeps[code] = supply_levels(time, volts, np.real(plot["v(supply)"]))
-        self.states[code, temp] = final_state(self.folder, name)
+        if self.keep_states:
+            self.states[code, temp] = final_state(self.folder, name)
         return vref
 
-    def power_up(self, name, code, options="", temp=READ_TEMP, steps=False, text=None):
+    def power_up(self, name, code, options="", temp=READ_TEMP, steps=False, text=None, state=True):
         stop, alter = POWER_UP, ""
         if steps:
             stop += len(SUPPLIES) * SUPPLY_HOLD
             alter = f"alter @vsupply[pwl] = [ {supply_steps_pwl()} ]\n"
+        keep = f"\nlinearize\nwrite {name}_state.raw all" if state else ""
         run(self.folder, name, (text or self.text) + f"""
 .param code = {code}
 .temp {temp}
@@ -196,9 +237,7 @@ class Part:
 .control
 set filetype=ascii
 {alter}run
-write {name}.raw v(vref) v(supply)
-linearize
-write {name}_state.raw all
+write {name}.raw v(vref) v(supply){keep}
 .endc""")
 
     def sweeps(self, code, corner_vdd):
@@ -209,36 +248,30 @@ write {name}_state.raw all
         of a power-up at 125 C and the corner's supply, so that its one
         operating point starts from the state it must reach. The operating
         point skips ngspice's first plain Newton attempt (noopiter), which
-        fails here after its full count of iterations. Steps of 11 C read the
-        box of a curve with 1.4 mV of bow within about 10 uV.
+        fails here after its full count of iterations. The sweep runs on the
+        netlist without capacitors (dc_netlist).
         """
         supply = self.supply_sweeps.get(code)
         if supply is None:
             self.count += 1
             name = f"read{self.count}_code{code}_supply"
-            self.power_up(name, code, steps=True)
+            self.power_up(name, code, steps=True, state=self.keep_states)
             plot = raw(self.folder, name)[0]
             supply = supply_levels(np.real(plot.scale), np.real(plot["v(vref)"]), np.real(plot["v(supply)"]))
         volts = supply[1]
 
         hot = circuit(self.header, self.netlist, corner_vdd)
         self.power_up("hot", code, temp=TEMP_RANGE[1], text=hot)
-        step = 11
-        run(self.folder, "sweeps", hot + nodesets(final_state(self.folder, "hot")) + f"""
+        swept = circuit(self.header, dc_netlist(self.netlist, self.folder), corner_vdd)
+        run(self.folder, "sweeps", swept + nodesets(final_state(self.folder, "hot")) + f"""
 .param code = {code}
 .temp {TEMP_RANGE[1]}
 .option noopiter
 .control
 set filetype=ascii
-dc temp {TEMP_RANGE[1]} {TEMP_RANGE[0] - step / 2} {-step}
-write sweeps.raw v(vref)
+{temperature_sweep()}
 .endc""")
-        plots = raw(self.folder, "sweeps")
-        if len(plots) != 1:
-            raise BenchError(f"the temperature sweep wrote {len(plots)} plots, not one")
-        temps, over_temp = np.real(plots[0].scale)[::-1], np.real(plots[0]["v(vref)"])[::-1]
-        if temps[0] > TEMP_RANGE[0] + 1e-6 or temps[-1] < TEMP_RANGE[1] - 1e-6:
-            raise BenchError(f"the temperature sweep covers {temps[0]:g} to {temps[-1]:g} C only")
+        temps, over_temp = sweep_curve(raw(self.folder, "sweeps"), where=str(self.folder / "sweeps.raw"))
 
         # a sweep that jumped to another state would still give numbers
         for values, what in ((volts, "supply"), (over_temp, "temperature")):
@@ -254,10 +287,71 @@ write sweeps.raw v(vref)
 
 
 def final_state(folder, name):
-    """Node voltages at the end of a power-up, from its _state raw file."""
-    final = raw(folder, f"{name}_state")[0]
-    return {key[2:-1]: float(np.real(values[-1])) for key, values in final.vectors.items()
-            if key.startswith("v(") and key.endswith(")")}
+    """Node voltages at the end of a power-up, from its _state raw file.
+
+    The file holds every node at every microsecond (16 MB for a reading,
+    82 MB with the supply holds), and parsing all of it took 5 s a part, so
+    only the header and the last point are read.
+    """
+    path = Path(folder) / f"{name}_state.raw"
+    try:
+        names, values = last_point(path)
+    except OSError as error:
+        raise BenchError(f"{path}: cannot be read ({error.strerror})") from None
+    return {key[2:-1]: value for key, value in zip(names, values) if key.startswith("v(") and key.endswith(")")}
+
+
+def last_point(path):
+    """Vector names and values of the last point of a real ASCII raw file of one plot."""
+    data = Path(path).read_bytes()
+    header, marker, values = data.partition(b"\nValues:\n")
+    if not marker or data.count(b"Plotname:") != 1:
+        raise BenchError(f"{path}: not one plot of ASCII values")
+    header = header.decode("ascii", errors="replace")
+    fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: no variable or point count in the header") from None
+    if "complex" in fields.get("Flags", ""):
+        raise BenchError(f"{path}: complex values, no node voltages")
+    names = [line.split()[1].lower() for line in header.split("Variables:\n", 1)[-1].splitlines() if line.strip()]
+    if len(names) != count:
+        raise BenchError(f"{path}: {len(names)} variables listed, {count} counted")
+
+    # each value line is at most a tab, an index and one number
+    tail = values[-(count + 2) * 48:].decode("ascii", errors="replace")
+    lines = [line for line in tail.splitlines() if line.strip()]
+    start = next((row for row in range(len(lines) - 1, -1, -1)
+                  if len(lines[row].split()) == 2 and lines[row].split()[0] == str(points - 1)), None)
+    if start is None or len(lines) - start != count:
+        raise BenchError(f"{path}: the last point {points - 1} is not followed by {count} values")
+    try:
+        return names, [float(lines[start].split()[1])] + [float(line) for line in lines[start + 1:]]
+    except ValueError:
+        raise BenchError(f"{path}: the last point holds a value that is not a number") from None
+
+
+def dc_netlist(netlist, folder):
+    """A copy of the cell netlist without capacitors, for the DC sweep.
+
+    A capacitor carries no current at DC, but the 1,647 wiring capacitors of
+    the extracted core fill the matrix, and the sweep takes 25 s without them
+    against 40 s with them (slow_cold, nominal part).
+    """
+    kept, dropping = [], False
+    for line in Path(netlist).read_text().splitlines():
+        stripped = line.lstrip()
+        if stripped.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = stripped[:1] in ("c", "C")
+        if not dropping:
+            kept.append(line)
+    path = Path(folder) / "cells_dc.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return str(path)
 
 
 def supply_steps_pwl():
@@ -294,7 +388,7 @@ def environment(bench):
 def main():
     folder, header, netlist, corner_vdd = environment("trim")
 
-    part = Part(folder, header, netlist, supply_steps=True)
+    part = Part(folder, header, netlist, supply_steps=True, keep_states=False)
     try:
         result = trim_part(part.read)
         supply, temps, over_temp = part.sweeps(result.code, corner_vdd)
