@@ -301,8 +301,9 @@ had not finished after signoff's 30 minutes, while the lot run of section
 nodesets of the code 16 state and converges only by gmin stepping, about
 55 s a point at ss and -40 C on the extracted core. In the green CI run of
 commit 6f40f37, on an idle machine, the same run took 29.4 minutes, so the
-bench had no margin. The trimcode bench now has 60 minutes (minutes = 60 in
-signoff/pentatrim.toml). Every other row of that run was met, both planted
+bench had no margin. The trimcode bench now reads the 32 codes from one
+transient that steps the pins through the Gray code, 73 to 78 s at every
+corner (doc/notes/trim.rst, section 3), and keeps signoff's default time-out. Every other row of that run was met, both planted
 faults were caught, and the model bench gave 0.0955, 0.0910 and 0.0983 mV at
 tt, slow_cold and fast_hot.
 
