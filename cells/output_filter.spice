@@ -27,4 +27,14 @@ XMC4  vss out vss vss sg13_hv_nmos w=30u l=30u
 XCW1  in  vss cparasitic c=10f
 XCW2  out vss cparasitic c=30f
 
+* -----------------------------------------------------------------------------
+* Discharge
+* -----------------------------------------------------------------------------
+* While disabled XMV1 and XMV2 hold out at vss. While enabled XMVH holds
+* their middle node at vdd, so XMV1 sits at -1.2 V of VGS and its leakage
+* stays far below a nA at 125 C, where 1 nA moves Vref by about 0.3 mV.
+XMV1  out    off  middle vss sg13_hv_nmos w=1u   l=1u
+XMV2  middle off  vss    vss sg13_hv_nmos w=1u   l=1u
+XMVH  middle off  vdd    vdd sg13_hv_pmos w=0.3u l=1u
+
 .ends output_filter

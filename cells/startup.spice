@@ -7,9 +7,26 @@
 * -----------------------------------------------------------------------------
 * Enable input
 * -----------------------------------------------------------------------------
-* An open en reads high through the weak pull-up. While disabled, the gate
-* line is held at vdd, so every mirror leg and the amplifier carry no current.
-XMPE  en   vss  vdd  vdd sg13_hv_pmos w=0.3u l=100u
+* An open en reads high. The pull-up takes no bias, because every bias branch
+* is cut while disabled and an open en would then never rise. It is two
+* diodes in series, each two 0.3u/100u PMOS with their gates on the lower
+* drain, about 12 nA at tt into an en held low and nothing once en is up.
+* Devices with their gates on vss would need 3000u of channel for 10 nA, and
+* the inner nodes of such a stack jump to -4.6 V during a fast supply ramp.
+XMPE1 pull1  pull2  vdd    vdd sg13_hv_pmos w=0.3u l=100u
+XMPE2 pull2  pull2  pull1  vdd sg13_hv_pmos w=0.3u l=100u
+XMPE3 pull3  en     pull2  vdd sg13_hv_pmos w=0.3u l=100u
+XMPE4 en     en     pull3  vdd sg13_hv_pmos w=0.3u l=100u
+
+* The pull-up is too weak to follow a supply ramp. XCE lifts an open en
+* with the supply instead, and the keeper XMEK then holds it high. XMEK is
+* off while disabled, so it adds nothing to the current drawn with en low,
+* and it lifts an en held at mid-supply through 1 Mohm to the enabled state.
+XCE   en   vdd  cap_cmim w=10u l=10u
+XMEK  en   off  vdd  vdd sg13_hv_pmos w=0.3u l=10u
+
+* While disabled the gate line is held at vdd, so every mirror leg and the
+* amplifier carry no current.
 XMEN1 off  en   vss  vss sg13_hv_nmos w=0.3u l=4u
 XMEP1 off  en   vdd  vdd sg13_hv_pmos w=0.6u l=4u
 XMEN2 on   off  vss  vss sg13_hv_nmos w=0.3u l=1u
@@ -33,15 +50,24 @@ XQS   sense x vss vss npn13G2 selft=0
 XMS   sense gate vdd vdd sg13_hv_pmos w=0.3u l=86u
 
 * The pull-up must be on with every other current at zero, so it is a copy of
-* a trickle set by a long NMOS with its gate on vdd, 75 to 300 nA over the
-* corners and the supply range, mirrored down by about 1/30 to 3 to 14 nA.
-* A single weak device of that current would take a millisecond to charge its
-* own channel, where this chain settles within a few microseconds. The long
-* NMOS is one device, because the inner nodes of a series stack of such
-* devices jump to 10 V for single time steps during a fast supply ramp.
-XMR   trickle1 vdd vss vss sg13_hv_nmos w=0.3u l=600u
-XMD   trickle1 trickle1 vdd vdd sg13_hv_pmos w=1u   l=1u
-XMU   sense    trickle1 vdd vdd sg13_hv_pmos w=0.3u l=7u
+* a trickle set by six 0.3u/100u NMOS in series with their gates on on, 75 to
+* 300 nA over the corners and the supply range, mirrored down by about 1/30
+* to 3 to 14 nA. A single weak device of that current would take a
+* millisecond to charge its own channel, where this chain settles within a
+* few microseconds. Each inner node of the chain carries the wire load of the
+* drawn serpentine.
+XMR1  trickle1 on       trickle2 vss sg13_hv_nmos w=0.3u l=100u
+XMR2  trickle2 on       trickle3 vss sg13_hv_nmos w=0.3u l=100u
+XMR3  trickle3 on       trickle4 vss sg13_hv_nmos w=0.3u l=100u
+XMR4  trickle4 on       trickle5 vss sg13_hv_nmos w=0.3u l=100u
+XMR5  trickle5 on       trickle6 vss sg13_hv_nmos w=0.3u l=100u
+XMR6  trickle6 on       vss      vss sg13_hv_nmos w=0.3u l=100u
+XMD   trickle1 trickle1 vdd      vdd sg13_hv_pmos w=1u   l=1u
+XMU   sense    trickle1 vdd      vdd sg13_hv_pmos w=0.3u l=7u
+
+* While disabled the trickle is off and sense would float, so XMSD holds it
+* at vss, the released state, in which the hold branch carries nothing.
+XMSD  sense    off      vss      vss sg13_hv_nmos w=0.3u l=1u
 
 * -----------------------------------------------------------------------------
 * Release inverters
@@ -135,5 +161,14 @@ XCW8  base2    vss cparasitic c=5f
 XCW9  emit     vss cparasitic c=10f
 XCW10 clamp    vss cparasitic c=3f
 XCW11 fold     vss cparasitic c=2f
+XCW12 trickle2 vss cparasitic c=2f
+XCW13 trickle3 vss cparasitic c=2f
+XCW14 trickle4 vss cparasitic c=2f
+XCW15 trickle5 vss cparasitic c=2f
+XCW16 trickle6 vss cparasitic c=2f
+XCW17 pull1    vss cparasitic c=2f
+XCW18 pull2    vss cparasitic c=2f
+XCW19 pull3    vss cparasitic c=2f
+XCW20 en       vss cparasitic c=10f
 
 .ends startup

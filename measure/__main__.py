@@ -83,6 +83,16 @@ def kind_vref(args, plots):
             ("idd_ua", idd * 1e6)]
 
 
+def kind_off(args, plots):
+    plot = _plot_for(args, plots, [args.vector, args.supply_current])
+    time = _scale(plot, ("time",), "a transient")
+    vref = figures.window_magnitude(time, _real_vector(plot, args.vector),
+                                    args.t_from, args.t_to)
+    current = np.abs(_real_vector(plot, args.supply_current))
+    idd = figures.window_mean(time, current, args.t_from, args.t_to)
+    return [("vref_mv", vref * 1e3), ("idd_na", idd * 1e9)]
+
+
 def kind_startup(args, plots):
     if (args.netlist is None) != (args.top is None):
         raise UsageError("--netlist and --top go together")
@@ -316,6 +326,14 @@ def build_parser():
     sub.add_argument("--from", dest="t_from", type=float, required=True)
     sub.add_argument("--to", dest="t_to", type=float, required=True)
     sub.add_argument("--target", type=float, default=1.2)
+
+    sub = kind("off", kind_off,
+               "largest |Vref| and mean supply current of a disabled part")
+    plot_option(sub)
+    sub.add_argument("--vector", required=True)
+    sub.add_argument("--supply-current", required=True)
+    sub.add_argument("--from", dest="t_from", type=float, required=True)
+    sub.add_argument("--to", dest="t_to", type=float, required=True)
 
     sub = kind("startup", kind_startup, "settling after the supply rises")
     plot_option(sub)

@@ -113,8 +113,7 @@ def vref_error_pct(v, target=1.2):
     return 100.0 * np.abs(_real("vref", v) - target) / target
 
 
-def window_mean(t, v, t_from, t_to):
-    """Time-weighted mean of v over [t_from, t_to], edges interpolated."""
+def _window(t, v, t_from, t_to):
     t = _real("time", t, 2)
     v = _real("vector", v, 2)
     _same_length("time", t, "vector", v)
@@ -139,7 +138,19 @@ def window_mean(t, v, t_from, t_to):
     times = np.concatenate(([t_from], t[inside], [t_to]))
     values = np.concatenate(
         ([np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]))
-    return float(np.trapezoid(values, times) / (t_to - t_from))
+    return times, values
+
+
+def window_mean(t, v, t_from, t_to):
+    """Time-weighted mean of v over [t_from, t_to], edges interpolated."""
+    times, values = _window(t, v, t_from, t_to)
+    return float(np.trapezoid(values, times) / (times[-1] - times[0]))
+
+
+def window_magnitude(t, v, t_from, t_to):
+    """Largest |v| over [t_from, t_to], edges interpolated."""
+    _, values = _window(t, v, t_from, t_to)
+    return float(np.abs(values).max())
 
 
 def crossing_time(t, v, level, rising=True):

@@ -85,6 +85,35 @@ def test_window_mean_rejects_windows_off_the_data():
         figures.window_mean(t, t, 0.5, 0.5)
 
 
+@pytest.mark.parametrize("negative_first", [True, False])
+def test_window_magnitude_takes_the_larger_excursion_of_either_sign(negative_first):
+    t = np.linspace(0, 10, 11)
+    v = np.zeros(11)
+    v[3], v[7] = (-3e-3, 2e-3) if negative_first else (2e-3, -3e-3)
+    assert figures.window_magnitude(t, v, 0.0, 10.0) == pytest.approx(3e-3)
+    assert figures.window_magnitude(t, v, 5.0, 10.0) == pytest.approx(
+        2e-3 if negative_first else 3e-3)
+
+
+def test_window_magnitude_interpolates_its_edges():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 4.0, 0.0])
+    assert figures.window_magnitude(t, v, 0.0, 0.5) == pytest.approx(2.0)
+    assert figures.window_magnitude(t, v, 1.25, 2.0) == pytest.approx(3.0)
+
+
+def test_window_magnitude_faults():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(FigureError, match="outside the data"):
+        figures.window_magnitude(t, t, 0.5, 1.5)
+    with pytest.raises(FigureError, match="empty"):
+        figures.window_magnitude(t, t, 0.6, 0.5)
+    with pytest.raises(FigureError, match="NaN"):
+        figures.window_magnitude(t, np.where(t > 0.5, np.nan, t), 0.0, 1.0)
+    with pytest.raises(FigureError, match="points"):
+        figures.window_magnitude(t, t[:5], 0.0, 0.3)
+
+
 # -----------------------------------------------------------------------------
 # crossing_time
 # -----------------------------------------------------------------------------
@@ -875,6 +904,58 @@ def test_cli_as_a_module():
         text=True, timeout=60)
     assert missing.returncode == 1
     assert "absent.raw: no such raw file" in missing.stderr
+
+
+def off_transient(write_raw, vref, current=-12e-9):
+    time = np.linspace(0, 100e-6, 101)
+    return write_raw([{"plotname": "Transient Analysis", "vectors": [
+        ("time", "time", time),
+        ("v(vref)", "voltage", vref(time)),
+        ("i(vsupply)", "current", np.full(101, current))]}])
+
+
+def test_cli_off(capsys, write_raw):
+    # a decay from 5 mV with a 10 us time constant, read from 20 us on
+    path = off_transient(write_raw, lambda t: 5e-3 * np.exp(-t / 10e-6))
+    code, out, _, printed = run(capsys, "off", "--raw", path, "--vector",
+                                "v(vref)", "--supply-current", "i(vsupply)",
+                                "--from", 20e-6, "--to", 100e-6)
+    assert code == 0
+    assert list(printed) == ["vref_mv", "idd_na"]
+    assert printed["vref_mv"] == pytest.approx(5 * math.exp(-2), rel=1e-6)
+    assert printed["idd_na"] == pytest.approx(12.0, rel=1e-6)
+
+
+def test_cli_off_counts_a_vref_below_vss(capsys, write_raw):
+    path = off_transient(write_raw, lambda t: -4e-3 + 0 * t, current=30e-9)
+    code, _, _, printed = run(capsys, "off", "--raw", path, "--vector",
+                              "v(vref)", "--supply-current", "i(vsupply)",
+                              "--from", 0, "--to", 100e-6)
+    assert code == 0
+    assert printed["vref_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert printed["idd_na"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_cli_off_faults(capsys, write_raw, tmp_path):
+    path = off_transient(write_raw, lambda t: 0 * t)
+    code, _, err, _ = run(capsys, "off", "--raw", path, "--vector", "v(vout)",
+                          "--supply-current", "i(vsupply)", "--from", 0,
+                          "--to", 1e-6)
+    assert code == 1 and "v(vout)" in err
+    code, _, err, _ = run(capsys, "off", "--raw", path, "--vector", "v(vref)",
+                          "--supply-current", "i(vsupply)", "--from", 50e-6,
+                          "--to", 200e-6)
+    assert code == 1 and "outside the data" in err
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(path.read_text().replace("Values:", "Values\n"))
+    code, _, _, _ = run(capsys, "off", "--raw", garbled, "--vector", "v(vref)",
+                        "--supply-current", "i(vsupply)", "--from", 0,
+                        "--to", 1e-6)
+    assert code == 1
+    code, _, _, _ = run(capsys, "off", "--raw", tmp_path / "missing.raw",
+                        "--vector", "v(vref)", "--supply-current",
+                        "i(vsupply)", "--from", 0, "--to", 1e-6)
+    assert code == 1
 
 
 # -----------------------------------------------------------------------------

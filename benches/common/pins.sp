@@ -1,12 +1,17 @@
 * =============================================================================
-* pins.sp   enable and trim pins at static levels, and the vref load
+* pins.sp   enable and trim pin drivers, and the vref load
 * =============================================================================
 * The pins are driven from logic on the same rail as the macro, so each high
 * pin follows the supply source, through 1 kohm of driver impedance.
 
-.param enable = 1
-Ben drive_en 0 v = {enable} * v(supply)
-Ren drive_en en 1k
+* en sits at enable times the supply, 1 unless a bench sets it. A bench
+* drives en low from en_low to en_high (10 ns edges) by setting both, and a
+* weak driver by setting en_drive.
+.param enable = 1 en_low = 1 en_high = 2 en_drive = 1k
+Ven level_en 0 pwl(0 {enable} {en_low} {enable} {en_low + 10n} 0
++ {en_high} 0 {en_high + 10n} 1)
+Ben drive_en 0 v = v(level_en) * v(supply)
+Ren drive_en en {en_drive}
 
 .param code = 16
 .param bit4 = {floor(code/16)}
