@@ -306,6 +306,28 @@ signoff/pentatrim.toml). Every other row of that run was met, both planted
 faults were caught, and the model bench gave 0.0955, 0.0910 and 0.0983 mV at
 tt, slow_cold and fast_hot.
 
+3.17 Inner nodes of the en pull-up fall to -4.6 V
+-------------------------------------------------
+
+The first bias-free pull-up of en was thirty 0.3u/100u hv PMOS in series with
+their gates on vss, about 10 nA at tt, each inner node with 2 fF of wire load.
+The pull-up it replaced, XMPE of 0.3u/100u with its gate on vss, carries about
+0.30 uA at tt. In the startup bench at tt on the 10 us ramp (``signoff sim
+signoff/pentatrim.toml startup --corner tt -j 1``, extracted core) the
+stress figures read 4.59 V of VGS and 6.33 V of VDS, on XMPE4, XMPE5 and
+XMPE27. The inner nodes fell to -4.6 V while the supply ramped, because each
+device that turned on drew its channel charge from a node of a few
+femtofarads. A deck of the en input alone, outside the benches, stopped on
+"timestep too small" at the first inner node when the stack had no wire
+loads.
+
+The pull-up is now two diodes in series, each of two 0.3u/100u PMOS with
+their gates on the lower drain, so each inner node carries a device's own
+gate. It draws 12.5 nA at tt with en low and nothing once en is up. The
+same bench then read 3.30 V of VGS and 3.30 V of VDS at tt, and 3.60 V and
+3.60 V at fast_hot, the supply itself.
+
+
 4. Noise
 ========
 
