@@ -1011,3 +1011,94 @@ the step by 5.5%. The model still follows the faulty transistors within
 0.1 mV, because it is fitted to them, so the fault shows in the fitted
 figures and in Vref, never in model_agreement.
 
+9. Power-down
+=============
+
+The pin en is a static CMOS input referred to vdd and vss. While en is high
+or open the part works as before. While en is low the start-up holds the gate
+line at vdd, so the mirror legs, the cascode bias and the output leg carry
+nothing, the amplifier holds its tail, cascode and bias lines at their off
+rails, the trickle of the start-up and the pulls and inverters of the trim
+pins are cut, and sense is held at vss, the released state, in which the
+hold branch carries nothing. A series pair of hv NMOS in output_filter holds
+vref at vss. The only current left is that of the en pull-up, which flows
+into the en driver.
+
+The following table gives the states of the pin.
+
+==============================  ===========================================
+en                              State
+==============================  ===========================================
+High or open                    Enabled
+Low                             Disabled, vref held at vss
+Mid-supply through 1 Mohm       Enabled, en lifted to 2.87 V at tt
+==============================  ===========================================
+
+9.1 Enable input
+----------------
+
+The pull-up takes no bias, because en low cuts every bias branch and an open
+en would then never rise. It is two PMOS diodes in series, each of two
+0.3u/100u devices, 12.5 nA at tt into an en held at vss and nothing once en
+is up (section 3.17). It is too weak to follow a supply ramp, so a 10u x 10u
+MIM from en to vdd lifts an open en with the supply, and a keeper XMEK
+(0.3u/10u, gate on off) then holds it at vdd. The keeper is off while the
+part is disabled, so it adds nothing to the off current. The 1 kohm driver
+of the benches overrides it (en_pulse).
+
+An en line at mid-supply through 1 Mohm lies above the input threshold, so
+the keeper latches it high and the part is enabled. The keeper then sources
+1.22 uA into the 1 Mohm at tt and 1.28 uA at fast_hot, and en sits at 2.87 V
+and 3.06 V, far enough above the first inverter's threshold that it draws no
+crossover current. The same state was reached when the line was first held
+at vss through 1 Mohm and then moved to mid-supply at 100 us (a copy of the
+en_mid deck outside the benches, at tt and fast_hot).
+
+9.2 Enabling
+------------
+
+On en rising the part starts as from the zero-current state. The trickle
+turns on with on, sense rises through its pull-up, and the start-up holds and
+releases as after a power-up. The amplifier's tail and folding nodes start at
+vss, where the disable switches held them, rather than near vdd as in the
+startup_off bench. The start from en takes about 6 us longer than the start
+from rest (41.0 against 35.2 us at tt, 48.7 against 42.7 us at fast_hot,
+benches en_rise and startup_off).
+
+9.3 Discharge switch
+--------------------
+
+While enabled the middle node of the pair sits at vdd, so the device on vref
+has -1.2 V of VGS. An operating point of the pair alone at fast_hot, with
+vref at 1.2 V, gives 0.047 pA into vref, against 15.9 pA for a single 1u/1u
+switch with its gate on vss. Vref's DC output resistance is about 300 kohm,
+so the shift is a few nanovolts.
+
+9.4 Figures
+-----------
+
+The following table gives the figures of the power-down rows. Each comes from
+``signoff sim signoff/pentatrim.toml BENCH --corner CORNER -j 1`` on the
+extracted core with the other blocks schematic.
+
+==========================================  ========  =========  ========  =================
+Figure (bench)                              tt        slow_cold  fast_hot  Limit
+==========================================  ========  =========  ========  =================
+Supply current, en low (en_off)             12.5 nA   4.2 nA     21.3 nA   1 uA, 50 nA at tt
+Largest Vref, en low (en_off)               2.6 nV    0.02 nV    1.8 uV    10 mV
+Settling after en rises (en_rise)           41.0 us   39.9 us    48.7 us   100 us
+Peak Vref after en rises (en_rise)          1.1993 V  1.2031 V   1.1936 V  1.32 V
+Settling after a 2 us low pulse (en_pulse)  39.5 us   37.6 us    48.3 us   100 us
+Peak Vref after the pulse (en_pulse)        1.1993 V  1.2031 V   1.1936 V  1.32 V
+Settling, en open, 10 us ramp (en_open)     36.8 us   33.7 us    44.7 us   100 us
+Settling, en open, 1 ms ramp (en_open)      0 us      0 us       0 us      100 us
+Peak Vref, en open, both ramps (en_open)    1.1996 V  1.2033 V   1.1938 V  1.32 V
+Supply current, en at mid-supply (en_mid)   36.4 uA   33.3 uA    39.3 uA   40 uA
+Vref error, en at mid-supply (en_mid)       0.056%    0.258%     0.536%    3%
+==========================================  ========  =========  ========  =================
+
+On the 1 ms ramp Vref has settled before the supply reaches 2.7 V, which is
+the reference time of the startup and en_open rows. The supply current at
+mid-supply is that of the idd bench (35.16 uA at tt, 38.05 uA at fast_hot)
+plus the keeper's current into the 1 Mohm, so at fast_hot it leaves 0.67 uA
+of the 40 uA row.
