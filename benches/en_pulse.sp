@@ -4,7 +4,8 @@ pentatrim en_pulse: recovery from a 2 us en low pulse
 * =============================================================================
 * The part powers up on a 10 us ramp and has settled by 150 us, when en is
 * driven low for 2 us. Settling and the peak are read from the end of the
-* pulse.
+* pulse. The stress figures are read from all nodes resampled at the 1 us
+* print step, as in startup.sp.
 .include ../cells/pentatrim.spice
 .include common/pins.sp
 
@@ -24,5 +25,7 @@ if abs(vref_before - 1.2) gt 0.036
   echo "Error: Vref has not settled when the pulse starts"
 end
 write en_pulse.raw v(vref) v(supply)
+linearize
+write stress.raw all
 .endc
 .end

@@ -4,7 +4,8 @@ pentatrim en_rise: start-up when en rises at a steady supply
 * =============================================================================
 * The operating point is solved with en low, the state of a disabled part at
 * full supply, and en rises at 5 us. The part must then start as from the
-* zero-current state.
+* zero-current state. The stress figures are read from all nodes resampled
+* at the 1 us print step, as in startup.sp.
 .include ../cells/pentatrim.spice
 .include common/pins.sp
 
@@ -21,5 +22,7 @@ alterparam en_high = 5e-6
 reset
 tran 1u 155u 0 0.1u
 write en_rise.raw v(vref) v(supply)
+linearize
+write stress.raw all
 .endc
 .end

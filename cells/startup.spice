@@ -8,15 +8,14 @@
 * Enable input
 * -----------------------------------------------------------------------------
 * An open en reads high. The pull-up takes no bias, because every bias branch
-* is cut while disabled and an open en would then never rise. It is two
-* diodes in series, each two 0.3u/100u PMOS with their gates on the lower
-* drain, about 12 nA at tt into an en held low and nothing once en is up.
-* Devices with their gates on vss would need 3000u of channel for 10 nA, and
-* the inner nodes of such a stack jump to -4.6 V during a fast supply ramp.
-XMPE1 pull1  pull2  vdd    vdd sg13_hv_pmos w=0.3u l=100u
-XMPE2 pull2  pull2  pull1  vdd sg13_hv_pmos w=0.3u l=100u
-XMPE3 pull3  en     pull2  vdd sg13_hv_pmos w=0.3u l=100u
-XMPE4 en     en     pull3  vdd sg13_hv_pmos w=0.3u l=100u
+* is cut while disabled and an open en would then never rise. It is three
+* 0.3u/10u PMOS diodes in series, about 10 nA at tt into an en held low and
+* nothing once en is up. Every inner node carries the gate of the device
+* above it. Where an inner node had no gate on it, it jumped to -2.4 V or
+* 0.6 V above vdd at the edges of en.
+XMPE1 pull1  pull1  vdd    vdd sg13_hv_pmos w=0.3u l=10u
+XMPE2 pull2  pull2  pull1  vdd sg13_hv_pmos w=0.3u l=10u
+XMPE3 en     en     pull2  vdd sg13_hv_pmos w=0.3u l=10u
 
 * The pull-up is too weak to follow a supply ramp. XCE lifts an open en
 * with the supply instead, and the keeper XMEK then holds it high. XMEK is
@@ -50,18 +49,21 @@ XQS   sense x vss vss npn13G2 selft=0
 XMS   sense gate vdd vdd sg13_hv_pmos w=0.3u l=86u
 
 * The pull-up must be on with every other current at zero, so it is a copy of
-* a trickle set by six 0.3u/100u NMOS in series with their gates on on, 75 to
-* 300 nA over the corners and the supply range, mirrored down by about 1/30
-* to 3 to 14 nA. A single weak device of that current would take a
+* a trickle set by six 0.3u/100u NMOS in series with their gates on vdd, 75
+* to 300 nA over the corners and the supply range, mirrored down by about
+* 1/30 to 3 to 14 nA. A single weak device of that current would take a
 * millisecond to charge its own channel, where this chain settles within a
 * few microseconds. Each inner node of the chain carries the wire load of the
-* drawn serpentine.
-XMR1  trickle1 on       trickle2 vss sg13_hv_nmos w=0.3u l=100u
-XMR2  trickle2 on       trickle3 vss sg13_hv_nmos w=0.3u l=100u
-XMR3  trickle3 on       trickle4 vss sg13_hv_nmos w=0.3u l=100u
-XMR4  trickle4 on       trickle5 vss sg13_hv_nmos w=0.3u l=100u
-XMR5  trickle5 on       trickle6 vss sg13_hv_nmos w=0.3u l=100u
-XMR6  trickle6 on       vss      vss sg13_hv_nmos w=0.3u l=100u
+* drawn serpentine. XMRS cuts the trickle while disabled. With the chain's
+* gates on on instead, each edge of en moved their channel charge onto the
+* inner nodes, which fell to -0.47 V.
+XMR1  trickle1 vdd      trickle2 vss sg13_hv_nmos w=0.3u l=100u
+XMR2  trickle2 vdd      trickle3 vss sg13_hv_nmos w=0.3u l=100u
+XMR3  trickle3 vdd      trickle4 vss sg13_hv_nmos w=0.3u l=100u
+XMR4  trickle4 vdd      trickle5 vss sg13_hv_nmos w=0.3u l=100u
+XMR5  trickle5 vdd      trickle6 vss sg13_hv_nmos w=0.3u l=100u
+XMR6  trickle6 vdd      trickle7 vss sg13_hv_nmos w=0.3u l=100u
+XMRS  trickle7 on       vss      vss sg13_hv_nmos w=1u   l=1u
 XMD   trickle1 trickle1 vdd      vdd sg13_hv_pmos w=1u   l=1u
 XMU   sense    trickle1 vdd      vdd sg13_hv_pmos w=0.3u l=7u
 
@@ -166,9 +168,9 @@ XCW13 trickle3 vss cparasitic c=2f
 XCW14 trickle4 vss cparasitic c=2f
 XCW15 trickle5 vss cparasitic c=2f
 XCW16 trickle6 vss cparasitic c=2f
-XCW17 pull1    vss cparasitic c=2f
-XCW18 pull2    vss cparasitic c=2f
-XCW19 pull3    vss cparasitic c=2f
+XCW17 trickle7 vss cparasitic c=2f
+XCW18 pull1    vss cparasitic c=2f
+XCW19 pull2    vss cparasitic c=2f
 XCW20 en       vss cparasitic c=10f
 
 .ends startup

@@ -321,12 +321,43 @@ femtofarads. A deck of the en input alone, outside the benches, stopped on
 "timestep too small" at the first inner node when the stack had no wire
 loads.
 
-The pull-up is now two diodes in series, each of two 0.3u/100u PMOS with
-their gates on the lower drain, so each inner node carries a device's own
-gate. It draws 12.5 nA at tt with en low and nothing once en is up. The
-same bench then read 3.30 V of VGS and 3.30 V of VDS at tt, and 3.60 V and
-3.60 V at fast_hot, the supply itself.
+The stack was replaced by two diodes in series, each of two 0.3u/100u PMOS
+with their gates on the lower drain, 12.5 nA at tt with en low (bench
+en_off). The same startup bench then read 3.30 V of VGS and 3.30 V of VDS
+at tt, and 3.60 V and 3.60 V at fast_hot, the supply itself.
 
+3.18 Inner nodes of the en pull-up jump at the edges of en
+----------------------------------------------------------
+
+The two-diode pull-up of section 3.17 still had an inner node in each diode
+with no gate on it. A copy of the en_pulse deck at tt (extracted core) that
+also wrote every node, read with ``python3 -m measure stress``, gave 4.65 V
+of VGS and 5.73 V of VDS. At the 10 ns falling edge of en the middle node of
+the upper diode fell to -2.43 V, and at the rising edge that of the lower
+diode rose to 3.92 V, 0.62 V above vdd.
+
+The pull-up is now three single 0.3u/10u PMOS diodes in series, so each inner
+node carries the gate of the device above it. A deck of the pull-up with the
+en input alone, driven through 1 kohm with 10 ns edges at a steady supply,
+kept every inner node between 1.2 V and vdd at the three corners. It draws
+10.0 nA at tt, 21 pA at slow_cold and 43 nA at fast_hot. The en_pulse and
+en_rise benches now print the stress figures, and section 9 gives them.
+
+3.19 Trickle chain switched by its gates
+----------------------------------------
+
+The start-up trickle XMR (0.3u/600u) is now six 0.3u/100u NMOS in series,
+which can be drawn as a compact serpentine. They first had their gates on
+on, so that en low cut the trickle. The en_pulse bench at fast_hot
+(``signoff sim signoff/pentatrim.toml en_pulse --corner fast_hot -j 1``,
+extracted core) then gave 3.73 V of VDS on XMR1, over the 3.63 V of the
+stress rows. At the falling edge of en the chain's channel charge went onto
+its inner nodes, which fell to -0.47 V, where their junctions to the
+substrate conduct, while trickle1 rose to 3.27 V. At the rising edge
+trickle1 rose to 3.89 V, 0.29 V above vdd.
+
+The chain's gates are now on vdd, and a 1u/1u NMOS XMRS with its gate on on
+cuts the chain at its foot while disabled.
 
 4. Noise
 ========
@@ -1038,9 +1069,9 @@ Mid-supply through 1 Mohm       Enabled, en lifted to 2.87 V at tt
 ----------------
 
 The pull-up takes no bias, because en low cuts every bias branch and an open
-en would then never rise. It is two PMOS diodes in series, each of two
-0.3u/100u devices, 12.5 nA at tt into an en held at vss and nothing once en
-is up (section 3.17). It is too weak to follow a supply ramp, so a 10u x 10u
+en would then never rise. It is three 0.3u/10u PMOS diodes in series, about
+10 nA at tt into an en held at vss and nothing once en is up (sections 3.17
+and 3.18). It is too weak to follow a supply ramp, so a 10u x 10u
 MIM from en to vdd lifts an open en with the supply, and a keeper XMEK
 (0.3u/10u, gate on off) then holds it at vdd. The keeper is off while the
 part is disabled, so it adds nothing to the off current. The 1 kohm driver
