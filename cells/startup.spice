@@ -54,16 +54,17 @@ XMS   sense gate vdd vdd sg13_hv_pmos w=0.3u l=86u
 * 1/30 to 3 to 14 nA. A single weak device of that current would take a
 * millisecond to charge its own channel, where this chain settles within a
 * few microseconds. Each inner node of the chain carries the wire load of the
-* drawn serpentine. XMRS cuts the trickle while disabled. With the chain's
-* gates on on instead, each edge of en moved their channel charge onto the
-* inner nodes, which fell to -0.47 V.
-XMR1  trickle1 vdd      trickle2 vss sg13_hv_nmos w=0.3u l=100u
-XMR2  trickle2 vdd      trickle3 vss sg13_hv_nmos w=0.3u l=100u
-XMR3  trickle3 vdd      trickle4 vss sg13_hv_nmos w=0.3u l=100u
-XMR4  trickle4 vdd      trickle5 vss sg13_hv_nmos w=0.3u l=100u
-XMR5  trickle5 vdd      trickle6 vss sg13_hv_nmos w=0.3u l=100u
-XMR6  trickle6 vdd      trickle7 vss sg13_hv_nmos w=0.3u l=100u
-XMRS  trickle7 on       vss      vss sg13_hv_nmos w=1u   l=1u
+* drawn serpentine. XMRS cuts the trickle at the top of the chain while
+* disabled, so the chain rests with every node at vss and every device on.
+* Switched by its gates or at its foot, the chain threw its channel charge
+* onto its inner nodes at each edge of en.
+XMRS  trickle1 on       trickle2 vss sg13_hv_nmos w=1u   l=1u
+XMR1  trickle2 vdd      trickle3 vss sg13_hv_nmos w=0.3u l=100u
+XMR2  trickle3 vdd      trickle4 vss sg13_hv_nmos w=0.3u l=100u
+XMR3  trickle4 vdd      trickle5 vss sg13_hv_nmos w=0.3u l=100u
+XMR4  trickle5 vdd      trickle6 vss sg13_hv_nmos w=0.3u l=100u
+XMR5  trickle6 vdd      trickle7 vss sg13_hv_nmos w=0.3u l=100u
+XMR6  trickle7 vdd      vss      vss sg13_hv_nmos w=0.3u l=100u
 XMD   trickle1 trickle1 vdd      vdd sg13_hv_pmos w=1u   l=1u
 XMU   sense    trickle1 vdd      vdd sg13_hv_pmos w=0.3u l=7u
 

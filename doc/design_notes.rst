@@ -356,8 +356,21 @@ its inner nodes, which fell to -0.47 V, where their junctions to the
 substrate conduct, while trickle1 rose to 3.27 V. At the rising edge
 trickle1 rose to 3.89 V, 0.29 V above vdd.
 
-The chain's gates are now on vdd, and a 1u/1u NMOS XMRS with its gate on on
-cuts the chain at its foot while disabled.
+The chain's gates were then put on vdd, with a 1u/1u NMOS switch on on at
+the chain's foot. The en_rise bench at fast_hot (``signoff sim
+signoff/pentatrim.toml en_rise --corner fast_hot -j 1``, extracted core) gave
+4.03 V of VDS on XMR3. While disabled the chain's nodes floated near 2.7 V
+with its devices barely on, and when the foot switch closed the node between
+XMR2 and XMR3 rose to 5.77 V. A deck of the trickle alone, with on driven in
+10 ns edges at a steady supply, showed the same at the three corners, an
+inner node rising as far as 23 V above vdd at fast_hot for a single step.
+
+The switch XMRS now sits at the top of the chain, between the diode XMD and
+XMR1. While disabled every node of the chain rests at vss with every device
+fully on, so no channel charge is stranded when the switch opens or closes.
+In the same deck every inner node stayed between -0.27 V and 1.0 V below
+vdd at the three corners, and the deck's supply current moved by less than
+0.1% against the chain switched at its foot.
 
 4. Noise
 ========
