@@ -1093,8 +1093,8 @@ of the benches overrides it (en_pulse).
 An en line at mid-supply through 1 Mohm lies above the input threshold, so
 the keeper latches it high and the part is enabled. The keeper then sources
 1.22 uA into the 1 Mohm at tt and 1.28 uA at fast_hot, and en sits at 2.87 V
-and 3.06 V, far enough above the first inverter's threshold that it draws no
-crossover current. The same state was reached when the line was first held
+and 3.06 V, far enough above the first inverter's threshold that the supply
+current exceeds that of the idd bench by the keeper's current alone. The same state was reached when the line was first held
 at vss through 1 Mohm and then moved to mid-supply at 100 us (a copy of the
 en_mid deck outside the benches, at tt and fast_hot).
 
@@ -1105,9 +1105,9 @@ On en rising the part starts as from the zero-current state. The trickle
 turns on with on, sense rises through its pull-up, and the start-up holds and
 releases as after a power-up. The amplifier's tail and folding nodes start at
 vss, where the disable switches held them, rather than near vdd as in the
-startup_off bench. The start from en takes about 6 us longer than the start
-from rest (41.0 against 35.2 us at tt, 48.7 against 42.7 us at fast_hot,
-benches en_rise and startup_off).
+startup_off bench. The start from en takes about as long as the start from
+rest (36.1 against 35.2 us at tt, 42.8 against 42.7 us at fast_hot, benches
+en_rise and startup_off).
 
 9.3 Discharge switch
 --------------------
@@ -1128,21 +1128,25 @@ extracted core with the other blocks schematic.
 ==========================================  ========  =========  ========  =================
 Figure (bench)                              tt        slow_cold  fast_hot  Limit
 ==========================================  ========  =========  ========  =================
-Supply current, en low (en_off)             12.5 nA   4.2 nA     21.3 nA   1 uA, 50 nA at tt
+Supply current, en low (en_off)             10.1 nA   0.035 nA   47.0 nA   1 uA, 50 nA at tt
 Largest Vref, en low (en_off)               2.6 nV    0.02 nV    1.8 uV    10 mV
-Settling after en rises (en_rise)           41.0 us   39.9 us    48.7 us   100 us
+Settling after en rises (en_rise)           36.1 us   34.6 us    42.8 us   100 us
 Peak Vref after en rises (en_rise)          1.1993 V  1.2031 V   1.1936 V  1.32 V
-Settling after a 2 us low pulse (en_pulse)  39.5 us   37.6 us    48.3 us   100 us
+Settling after a 2 us low pulse (en_pulse)  35.9 us   33.9 us    44.0 us   100 us
 Peak Vref after the pulse (en_pulse)        1.1993 V  1.2031 V   1.1936 V  1.32 V
-Settling, en open, 10 us ramp (en_open)     36.8 us   33.7 us    44.7 us   100 us
+Settling, en open, 10 us ramp (en_open)     36.8 us   33.6 us    44.6 us   100 us
 Settling, en open, 1 ms ramp (en_open)      0 us      0 us       0 us      100 us
 Peak Vref, en open, both ramps (en_open)    1.1996 V  1.2033 V   1.1938 V  1.32 V
 Supply current, en at mid-supply (en_mid)   36.4 uA   33.3 uA    39.3 uA   40 uA
 Vref error, en at mid-supply (en_mid)       0.056%    0.258%     0.536%    3%
+Largest VGS, en_rise and en_pulse           3.30 V    2.71 V     3.60 V    none
+Largest VDS, en_rise and en_pulse           3.31 V    2.75 V     3.61 V    none
 ==========================================  ========  =========  ========  =================
 
 On the 1 ms ramp Vref has settled before the supply reaches 2.7 V, which is
 the reference time of the startup and en_open rows. The supply current at
 mid-supply is that of the idd bench (35.16 uA at tt, 38.05 uA at fast_hot)
 plus the keeper's current into the 1 Mohm, so at fast_hot it leaves 0.67 uA
-of the 40 uA row.
+of the 40 uA row. No row bounds the stress figures yet. They exceed the
+supply by at most 47 mV (en_rise at slow_cold) and stay within 3.63 V at
+every corner.
