@@ -7,9 +7,25 @@
 * -----------------------------------------------------------------------------
 * Enable input
 * -----------------------------------------------------------------------------
-* An open en reads high through the weak pull-up. While disabled, the gate
-* line is held at vdd, so every mirror leg and the amplifier carry no current.
-XMPE  en   vss  vdd  vdd sg13_hv_pmos w=0.3u l=100u
+* An open en reads high. The pull-up takes no bias, because every bias branch
+* is cut while disabled and an open en would then never rise. It is three
+* 0.3u/10u PMOS diodes in series, about 10 nA at tt into an en held low and
+* nothing once en is up. Every inner node carries the gate of the device
+* above it. Where an inner node had no gate on it, it jumped to -2.4 V or
+* 0.6 V above vdd at the edges of en.
+XMPE1 pull1  pull1  vdd    vdd sg13_hv_pmos w=0.3u l=10u
+XMPE2 pull2  pull2  pull1  vdd sg13_hv_pmos w=0.3u l=10u
+XMPE3 en     en     pull2  vdd sg13_hv_pmos w=0.3u l=10u
+
+* The pull-up is too weak to follow a supply ramp. XCE lifts an open en
+* with the supply instead, and the keeper XMEK then holds it high. XMEK is
+* off while disabled, so it adds nothing to the current drawn with en low,
+* and it lifts an en held at mid-supply through 1 Mohm to the enabled state.
+XCE   en   vdd  cap_cmim w=10u l=10u
+XMEK  en   off  vdd  vdd sg13_hv_pmos w=0.3u l=10u
+
+* While disabled the gate line is held at vdd, so every mirror leg and the
+* amplifier carry no current.
 XMEN1 off  en   vss  vss sg13_hv_nmos w=0.3u l=4u
 XMEP1 off  en   vdd  vdd sg13_hv_pmos w=0.6u l=4u
 XMEN2 on   off  vss  vss sg13_hv_nmos w=0.3u l=1u
@@ -33,15 +49,28 @@ XQS   sense x vss vss npn13G2 selft=0
 XMS   sense gate vdd vdd sg13_hv_pmos w=0.3u l=86u
 
 * The pull-up must be on with every other current at zero, so it is a copy of
-* a trickle set by a long NMOS with its gate on vdd, 75 to 300 nA over the
-* corners and the supply range, mirrored down by about 1/30 to 3 to 14 nA.
-* A single weak device of that current would take a millisecond to charge its
-* own channel, where this chain settles within a few microseconds. The long
-* NMOS is one device, because the inner nodes of a series stack of such
-* devices jump to 10 V for single time steps during a fast supply ramp.
-XMR   trickle1 vdd vss vss sg13_hv_nmos w=0.3u l=600u
-XMD   trickle1 trickle1 vdd vdd sg13_hv_pmos w=1u   l=1u
-XMU   sense    trickle1 vdd vdd sg13_hv_pmos w=0.3u l=7u
+* a trickle set by six 0.3u/100u NMOS in series with their gates on vdd, 75
+* to 300 nA over the corners and the supply range, mirrored down by about
+* 1/30 to 3 to 14 nA. A single weak device of that current would take a
+* millisecond to charge its own channel, where this chain settles within a
+* few microseconds. Each inner node of the chain carries the wire load of the
+* drawn serpentine. XMRS cuts the trickle at the top of the chain while
+* disabled, so the chain rests with every node at vss and every device on.
+* Switched by its gates or at its foot, the chain threw its channel charge
+* onto its inner nodes at each edge of en.
+XMRS  trickle1 on       trickle2 vss sg13_hv_nmos w=1u   l=1u
+XMR1  trickle2 vdd      trickle3 vss sg13_hv_nmos w=0.3u l=100u
+XMR2  trickle3 vdd      trickle4 vss sg13_hv_nmos w=0.3u l=100u
+XMR3  trickle4 vdd      trickle5 vss sg13_hv_nmos w=0.3u l=100u
+XMR4  trickle5 vdd      trickle6 vss sg13_hv_nmos w=0.3u l=100u
+XMR5  trickle6 vdd      trickle7 vss sg13_hv_nmos w=0.3u l=100u
+XMR6  trickle7 vdd      vss      vss sg13_hv_nmos w=0.3u l=100u
+XMD   trickle1 trickle1 vdd      vdd sg13_hv_pmos w=1u   l=1u
+XMU   sense    trickle1 vdd      vdd sg13_hv_pmos w=0.3u l=7u
+
+* While disabled the trickle is off and sense would float, so XMSD holds it
+* at vss, the released state, in which the hold branch carries nothing.
+XMSD  sense    off      vss      vss sg13_hv_nmos w=0.3u l=1u
 
 * -----------------------------------------------------------------------------
 * Release inverters
@@ -135,5 +164,14 @@ XCW8  base2    vss cparasitic c=5f
 XCW9  emit     vss cparasitic c=10f
 XCW10 clamp    vss cparasitic c=3f
 XCW11 fold     vss cparasitic c=2f
+XCW12 trickle2 vss cparasitic c=2f
+XCW13 trickle3 vss cparasitic c=2f
+XCW14 trickle4 vss cparasitic c=2f
+XCW15 trickle5 vss cparasitic c=2f
+XCW16 trickle6 vss cparasitic c=2f
+XCW17 trickle7 vss cparasitic c=2f
+XCW18 pull1    vss cparasitic c=2f
+XCW19 pull2    vss cparasitic c=2f
+XCW20 en       vss cparasitic c=10f
 
 .ends startup

@@ -416,6 +416,72 @@ Three other changes were tried on the nominal part at slow_cold and left out.
   reading (11.4, 11.7 and 11.7 s), because the step follows the power-up's
   own dynamics.
 
+3.18 Inner nodes of the en pull-up fall to -4.6 V
+-------------------------------------------------
+
+The first bias-free pull-up of en was thirty 0.3u/100u hv PMOS in series with
+their gates on vss, about 10 nA at tt, each inner node with 2 fF of wire load.
+The pull-up it replaced, XMPE of 0.3u/100u with its gate on vss, carries about
+0.30 uA at tt. In the startup bench at tt on the 10 us ramp (``signoff sim
+signoff/pentatrim.toml startup --corner tt -j 1``, extracted core) the
+stress figures read 4.59 V of VGS and 6.33 V of VDS, on XMPE4, XMPE5 and
+XMPE27. The inner nodes fell to -4.6 V while the supply ramped, because each
+device that turned on drew its channel charge from a node of a few
+femtofarads. A deck of the en input alone, outside the benches, stopped on
+"timestep too small" at the first inner node when the stack had no wire
+loads.
+
+The stack was replaced by two diodes in series, each of two 0.3u/100u PMOS
+with their gates on the lower drain, 12.5 nA at tt with en low (bench
+en_off). The same startup bench then read 3.30 V of VGS and 3.30 V of VDS
+at tt, and 3.60 V and 3.60 V at fast_hot, the supply itself.
+
+3.19 Inner nodes of the en pull-up jump at the edges of en
+----------------------------------------------------------
+
+The two-diode pull-up of section 3.18 still had an inner node in each diode
+with no gate on it. A copy of the en_pulse deck at tt (extracted core) that
+also wrote every node, read with ``python3 -m measure stress``, gave 4.65 V
+of VGS and 5.73 V of VDS. At the 10 ns falling edge of en the middle node of
+the upper diode fell to -2.43 V, and at the rising edge that of the lower
+diode rose to 3.92 V, 0.62 V above vdd.
+
+The pull-up is now three single 0.3u/10u PMOS diodes in series, so each inner
+node carries the gate of the device above it. A deck of the pull-up with the
+en input alone, driven through 1 kohm with 10 ns edges at a steady supply,
+kept every inner node between 1.2 V and vdd at the three corners. It draws
+10.0 nA at tt, 21 pA at slow_cold and 43 nA at fast_hot. The en_pulse and
+en_rise benches now print the stress figures, and section 9 gives them.
+
+3.20 Trickle chain switched by its gates
+----------------------------------------
+
+The start-up trickle XMR (0.3u/600u) is now six 0.3u/100u NMOS in series,
+which can be drawn as a compact serpentine. They first had their gates on
+on, so that en low cut the trickle. The en_pulse bench at fast_hot
+(``signoff sim signoff/pentatrim.toml en_pulse --corner fast_hot -j 1``,
+extracted core) then gave 3.73 V of VDS on XMR1, over the 3.63 V of the
+stress rows. At the falling edge of en the chain's channel charge went onto
+its inner nodes, which fell to -0.47 V, where their junctions to the
+substrate conduct, while trickle1 rose to 3.27 V. At the rising edge
+trickle1 rose to 3.89 V, 0.29 V above vdd.
+
+The chain's gates were then put on vdd, with a 1u/1u NMOS switch on on at
+the chain's foot. The en_rise bench at fast_hot (``signoff sim
+signoff/pentatrim.toml en_rise --corner fast_hot -j 1``, extracted core) gave
+4.03 V of VDS on XMR3. While disabled the chain's nodes floated near 2.7 V
+with its devices barely on, and when the foot switch closed the node between
+XMR2 and XMR3 rose to 5.77 V. A deck of the trickle alone, with on driven in
+10 ns edges at a steady supply, showed the same at the three corners, an
+inner node rising as far as 23 V above vdd at fast_hot for a single step.
+
+The switch XMRS now sits at the top of the chain, between the diode XMD and
+XMR1. While disabled every node of the chain rests at vss with every device
+fully on, so no channel charge is stranded when the switch opens or closes.
+In the same deck every inner node stayed between -0.27 V and 1.0 V below
+vdd at the three corners, and the deck's supply current moved by less than
+0.1% against the chain switched at its foot.
+
 4. Noise
 ========
 
@@ -1097,9 +1163,105 @@ the step by 5.5%. The model still follows the faulty transistors within
 0.1 mV, because it is fitted to them, so the fault shows in the fitted
 figures and in Vref, never in model_agreement.
 
+9. Power-down
+=============
 
-9. Supply ripple at large signal
-================================
+The pin en is a static CMOS input referred to vdd and vss. While en is high
+or open the part works as before. While en is low the start-up holds the gate
+line at vdd, so the mirror legs, the cascode bias and the output leg carry
+nothing, the amplifier holds its tail, cascode and bias lines at their off
+rails, the trickle of the start-up and the pulls and inverters of the trim
+pins are cut, and sense is held at vss, the released state, in which the
+hold branch carries nothing. A series pair of hv NMOS in output_filter holds
+vref at vss. The only current left is that of the en pull-up, which flows
+into the en driver.
+
+The following table gives the states of the pin.
+
+==============================  ===========================================
+en                              State
+==============================  ===========================================
+High or open                    Enabled
+Low                             Disabled, vref held at vss
+Mid-supply through 1 Mohm       Enabled, en lifted to 2.87 V at tt
+==============================  ===========================================
+
+9.1 Enable input
+----------------
+
+The pull-up takes no bias, because en low cuts every bias branch and an open
+en would then never rise. It is three 0.3u/10u PMOS diodes in series, about
+10 nA at tt into an en held at vss and nothing once en is up (sections 3.18
+and 3.19). It is too weak to follow a supply ramp, so a 10u x 10u
+MIM from en to vdd lifts an open en with the supply, and a keeper XMEK
+(0.3u/10u, gate on off) then holds it at vdd. The keeper is off while the
+part is disabled, so it adds nothing to the off current. The 1 kohm driver
+of the benches overrides it (en_pulse).
+
+An en line at mid-supply through 1 Mohm lies above the input threshold, so
+the keeper latches it high and the part is enabled. The keeper then sources
+1.22 uA into the 1 Mohm at tt and 1.28 uA at fast_hot, and en sits at 2.87 V
+and 3.06 V, far enough above the first inverter's threshold that the supply
+current exceeds that of the idd bench by the keeper's current alone. The same state was reached when the line was first held
+at vss through 1 Mohm and then moved to mid-supply at 100 us (a copy of the
+en_mid deck outside the benches, at tt and fast_hot).
+
+9.2 Enabling
+------------
+
+On en rising the part starts as from the zero-current state. The trickle
+turns on with on, sense rises through its pull-up, and the start-up holds and
+releases as after a power-up. The amplifier's tail and folding nodes start at
+vss, where the disable switches held them, rather than near vdd as in the
+startup_off bench. The start from en takes about as long as the start from
+rest (36.1 against 35.2 us at tt, 42.8 against 42.7 us at fast_hot, benches
+en_rise and startup_off).
+
+9.3 Discharge switch
+--------------------
+
+While enabled the middle node of the pair sits at vdd, so the device on vref
+has -1.2 V of VGS. An operating point of the pair alone at fast_hot, with
+vref at 1.2 V, gives 0.047 pA into vref, against 15.9 pA for a single 1u/1u
+switch with its gate on vss. Vref's DC output resistance is about 300 kohm,
+so the shift is a few nanovolts.
+
+9.4 Figures
+-----------
+
+The following table gives the figures of the power-down rows. Each comes from
+``signoff sim signoff/pentatrim.toml BENCH --corner CORNER -j 1`` on the
+extracted core with the other blocks schematic.
+
+==========================================  ========  =========  ========  =================
+Figure (bench)                              tt        slow_cold  fast_hot  Limit
+==========================================  ========  =========  ========  =================
+Supply current, en low (en_off)             10.1 nA   0.035 nA   47.0 nA   1 uA, 50 nA at tt
+Largest Vref, en low (en_off)               2.6 nV    0.02 nV    1.8 uV    10 mV
+Settling after en rises (en_rise)           36.1 us   34.6 us    42.8 us   100 us
+Peak Vref after en rises (en_rise)          1.1993 V  1.2031 V   1.1936 V  1.32 V
+Settling after a 2 us low pulse (en_pulse)  35.9 us   33.9 us    44.0 us   100 us
+Peak Vref after the pulse (en_pulse)        1.1993 V  1.2031 V   1.1936 V  1.32 V
+Settling, en open, 10 us ramp (en_open)     36.8 us   33.6 us    44.6 us   100 us
+Settling, en open, 1 ms ramp (en_open)      0 us      0 us       0 us      100 us
+Peak Vref, en open, both ramps (en_open)    1.1996 V  1.2033 V   1.1938 V  1.32 V
+Supply current, en at mid-supply (en_mid)   36.4 uA   33.3 uA    39.3 uA   40 uA
+Vref error, en at mid-supply (en_mid)       0.056%    0.258%     0.536%    3%
+Largest VGS, en_rise and en_pulse           3.30 V    2.71 V     3.60 V    none
+Largest VDS, en_rise and en_pulse           3.31 V    2.75 V     3.61 V    none
+==========================================  ========  =========  ========  =================
+
+On the 1 ms ramp Vref has settled before the supply reaches 2.7 V, which is
+the reference time of the startup and en_open rows. The supply current at
+mid-supply is that of the idd bench (35.16 uA at tt, 38.05 uA at fast_hot)
+plus the keeper's current into the 1 Mohm, so at fast_hot it leaves 0.67 uA
+of the 40 uA row. No row bounds the stress figures yet. They exceed the
+supply by at most 47 mV (en_rise at slow_cold) and stay within 3.63 V at
+every corner.
+
+
+10. Supply ripple at large signal
+=================================
 
 The psr rows are small-signal. The project row ripple_shift bounds the shift
 of mean Vref under 300 mVpp of square ripple with 2 ns edges at 100 kHz,
@@ -1108,8 +1270,8 @@ up at the ripple's mean supply and ripples it from 150 us, and ``measure
 ripple`` compares the mean of vbg over the last whole periods with its mean
 before the ripple.
 
-9.1 Rectifying node
--------------------
+10.1 Rectifying node
+--------------------
 
 The following table gives the ripple bench before the fix (``signoff sim
 signoff/pentatrim.toml ripple --corner CORNER --at ripple_hz=F``, extracted
@@ -1152,8 +1314,8 @@ divider into x. Q1 and Q2 turn a current ripple into a mean Vbe that falls
 by about VT times half the square of its relative size. Q1 saw about four
 times the ripple of Q2, whose node is fed through R2, so dVbe fell.
 
-9.2 Fix
--------
+10.2 Fix
+--------
 
 Trial runs of the ripple bench at slow_cold and 10 MHz on copies of the
 cells told the paths apart. 5 pF on the amplifier's tail cut the ripple on y
