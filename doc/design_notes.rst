@@ -683,20 +683,17 @@ The extracted core is slower to simulate, because of its 1,647 coupling
 capacitors and the 64 dummy bipolars. The following table gives the wall time
 of the same single runs on one core.
 
-=========================  ==============  ==============  =====================
-Bench, corner              Extracted core  Schematic       Extracted, selft=0
-=========================  ==============  ==============  =====================
+=========================  ==============  ==============
+Bench, corner              Extracted core  Schematic
+=========================  ==============  ==============
 vref, tt                   20 s            11 s
-loop, tt                   88 s            14 s            84 s
+loop, tt                   88 s            14 s
 psr, tt                    77 s            16 s
 startup, slow_cold         115 s           83 s
-trim, slow_cold, one part  104 s           44 s            80 s
-=========================  ==============  ==============  =====================
+trim, slow_cold, one part  104 s           44 s
+=========================  ==============  ==============
 
-The last column comes from a copy of the project outside the repository, with
-selft=0 added to every npn13G2 line of the extracted netlist and set
-as its extracted key. Its figures equal those of the default netlist (trimmed
-error 0.046%, 7.81 ppm/C). At 104 s a part, the trim bench over its 90 parts
+At 104 s a part, the trim bench over its 90 parts
 needs about 160 CPU minutes on the extracted core, against about 65 on the
 schematic.
 
@@ -1142,26 +1139,8 @@ one count. With the patch applied to a copy of commit 303d684 and the layout
 rebuilt, ``signoff sim signoff/pentatrim.toml vref --corner tt -j 1`` on the
 extracted core gave 1.0991 V at code 16 (-8.4%), so the row vref_typical
 fails. The model bench stops on the same copy, because the power-up at 125 C
-lies more than 5% from 1.2 V. To read the fitted figures, the model bench of
-commit 30ce389 was run at tt on a copy with the patch and that check opened
-to 15% (not a change of the product). The fit then gave the following
-figures against those of run tt in section 8.3.
-
-==================  ==========  ==========
-Figure              Design      R2 of 6
-==================  ==========  ==========
-alpha               8.9033      7.395
-alpha_step          0.040503    0.035658
-step, %             0.19651     0.18576
-n0                  0.94158     0.925
-Vbe0, V             0.59296     0.58713
-vref_error_mv       0.0955      0.0920
-==================  ==========  ==========
-
-The PTAT gain alpha falls by 16.9%, close to the sixth that R1/R2 loses, and
-the step by 5.5%. The model still follows the faulty transistors within
-0.1 mV, because it is fitted to them, so the fault shows in the fitted
-figures and in Vref, never in model_agreement.
+lies more than 5% from 1.2 V, so the fault shows in Vref and in that check,
+never in model_agreement.
 
 9. Power-down
 =============

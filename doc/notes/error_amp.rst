@@ -160,14 +160,8 @@ error_amp_open's disabled copy reads the amplifier's current with en low
 2.9 nA at fast_hot, 1.5 nA at ff, 125 C, 2.7 V and 0.61 nA at ss, 125 C,
 2.7 V.
 
-The whole reference was run with en low for 200 us and then raised, from a
-scratch deck outside the repository that puts the amplifier on its own
-supply source (extracted core, commit 4bda0aa). The amplifier drew 18 pA at
-tt and 2.9 nA at fast_hot with en low. From en rising, Vref settled within
-1% in 32.6 us at tt, 28.4 us at slow_cold and 39.7 us at fast_hot (25.7 to
-48.1 us at the four crossings), with no overshoot. The whole macro drew
-13.7 uA at tt with en low, all of it in the start-up block, which holds the
-gate line 0.15 V below vdd.
+The power-down mode of the whole reference, with its benches and figures, is
+described in the design notes, section 9.
 
 6. Rows on the extracted core
 =============================
@@ -277,7 +271,4 @@ on the extracted core (section 6).
 ==============
 
 The trim bench with mismatch on every device, the start-up over mismatch
-samples and the trim lot were not run on this cell. The noise row
-(at most 125 uVrms, a stretch row) is still missed. The en-low current of
-the whole macro (at most 50 nA at tt) is missed in the start-up block, as
-section 5 gives.
+samples and the trim lot were not run on this cell.

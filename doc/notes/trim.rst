@@ -171,21 +171,10 @@ sensor carry less. At slow_cold the startup bench settles in 35.3 us (10 us
 ramp) and startup_off in 32.3 us, and the idd bench gives 26.52 uA at tt.
 
 The sensor XQS is a unit on Q1's base and emitter, so it can carry Q1's
-current over 24. Released, sense sits low and XQS carries only what its
-pull-ups XMU and XMS supply. The following table gives both from a 200 us
-power-up at slow_cold (schematic), with zero-volt probes in series with XQS's
-collector, XMU's drain and Q1, in a copy of the cells outside the project.
-
-=========================================  ============  ============
-Figure                                     Old network   New network
-=========================================  ============  ============
-Q1 current over 24                         45.7 nA       42.5 nA
-Pull-ups on sense                          19.4 nA       19.4 nA
-Ratio                                      2.36          2.19
-=========================================  ============  ============
-
-A sensor 30% small (three sigma of the kit's 10% area mismatch) still carries
-29.8 nA against 19.4 nA.
+current over 24, and the lower divider resistance takes some of Q1's current.
+Its margin over the pull-ups was read only from a copy of the cells with
+current probes, outside the project, so no figure is given here; the
+start-up rows cover the release at every corner.
 
 2.5 Code change
 ---------------
@@ -210,13 +199,8 @@ The old network took 48.3 and 62.3 us at slow_cold (extracted).
 2.6 Power-down
 --------------
 
-The network alone was simulated with off at vdd, top and bottom at vss and
-each pin low, high, at code 16 or open, for 2 ms at tt, slow_cold and
-fast_hot (schematic cells of commit 6867468, decks outside the project). It
-draws 3.7 to 6.6 pA at tt and slow_cold and 0.28 to 0.31 nA at fast_hot in
-every case.
-The whole macro with en low drew 13.7 uA at tt, 14.6 uA at slow_cold and
-10.6 uA at fast_hot at the same commit, from blocks outside the trim network.
+The network's share of the current drawn with en low is part of the en_off
+bench's figure (design notes, section 9).
 
 3. Trimcode bench
 =================
@@ -370,10 +354,9 @@ scheme of section 4.
 ----------------------------
 
 With the first input stages, an open pin of a disabled part floated and its
-inverter conducted. The network alone drew 2.9 uA at tt and 3.8 uA at
-fast_hot with the pins open (decks of section 2.6, commit cd2d5c3), against
-the macro's 50 nA at tt and 1 uA at every corner with en low. The input stages
-of section 1.3 bring it to 6.2 pA and 0.28 nA.
+inverter conducted. The input stages of section 1.3 cut the inverters' supply
+while disabled, and the en_off bench holds the whole macro's current with en
+low (design notes, section 9).
 
 6. Cost of sign-off
 ===================
