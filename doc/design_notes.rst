@@ -802,8 +802,10 @@ resistor groups hardly moved, as their devices were not changed.
 The production lot ran the trim bench over 300 mismatch samples at tt on the
 extracted core with ``signoff sim signoff/pentatrim.toml trim --corner tt
 --samples 300 -j 6 --out RUN`` (commit 82c1bf8,
-2026-12-25, 85 minutes on six cores). doc/lot_report.rst is its report,
-written by ``python3 -m trim.lot``. 298 parts gave figures, and each meets
+2026-12-25, 85 minutes on six cores), and ``python3 -m trim.lot`` wrote
+its report. The report was withdrawn once the amplifier, the trim network
+and the divider decoupling changed, and ``make lot`` has not been run on the
+present circuit. 298 parts gave figures, and each meets
 both rows. The following table compares it with the schematic run of
 section 6.2.
 

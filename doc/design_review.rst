@@ -250,4 +250,5 @@ measure and the dip recovered. The five findings below needed work.
        section 6.4).
      - tc_trimmed and vref_trimmed rows over 30 samples at three corners;
        the 300-sample trim run at tt and its split by block (design notes,
-       section 6); the production lot, doc/lot_report.rst
+       section 6); the production lot of commit 82c1bf8 (design notes,
+       section 6.4)

@@ -29,21 +29,38 @@ of a divider that spans dVbe, so the 5-bit code sets the PTAT share in equal ste
      trim4..trim0
 ```
 
+The output filter R_f C_f sets the pole that limits the output noise, near 13 kHz with the 2 pF load. While the
+start-up holds, and for a timer of about 80 us after it lets go, a switch shorts R_f, so the part settles through
+R3 alone. The timer is armed again while the part is disabled and while the gate-line clamp conducts after a
+supply dip. With en low the start-up holds the gate line at vdd, the amplifier holds its bias lines at their off
+rails, the trickle and the trim pulls are cut, and a series switch pair holds vref at vss. On en rising the part
+starts as from the zero-current state.
+
 The cells are hand-written SPICE subcircuits in `cells/`, one a file. Two regular parts are typed out by short
 scripts committed beside their output: the bipolar arrays and resistor strings of the core
 (`cells/bandgap_core_units.py`) and the tap divider and switch tree (`cells/trim_network.py`).
 
 | Cell | Ports | Function |
 |---|---|---|
-| pentatrim | vdd vss vref trim4 trim3 trim2 trim1 trim0 | the macro, wiring the five blocks |
+| pentatrim | vdd vss vref en trim4 trim3 trim2 trim1 trim0 | the macro, wiring the five blocks |
 | bandgap_core | vdd vss gate x y z vbg ibias | Q1, Q2, R1a, R1b, R2, R3 in rppd, cascoded sg13_hv PMOS legs and their cascode bias |
-| error_amp | vdd vss inp inn out ibias | PMOS-input folded cascode biased from ibias, Cc from out to vdd |
-| trim_network | vdd vss top bottom tap trim4 trim3 trim2 trim1 trim0 | 32-tap rppd divider, switch tree, two inverters a bit, weak pulls to code 16 |
-| startup | vdd vss x gate | unit npn13G2 sensor against a leg copy and a trickle pull-up; while it holds, a diode-connected replica of the mirror legs on the gate line; a clamp of the gate line at low supply |
-| output_filter | vss in out | R_f of 20 kohm and C_f of 15 pF of hv NMOS gate |
+| error_amp | vdd vss inp inn out ibias on off | PMOS-input folded cascode biased from ibias, Cc from out to vdd as a PMOS gate, bias lines held off while disabled |
+| trim_network | vdd vss top bottom tap trim4 trim3 trim2 trim1 trim0 off | 32-tap rppd divider, switch tree, two inverters a bit, weak pulls to code 16, decoupling of the divider ends x and z |
+| startup | vdd vss en x gate on off fast | en input with a bias-free pull-up; unit npn13G2 sensor against a leg copy and a trickle pull-up; while it holds, a diode-connected replica of the mirror legs on the gate line; a clamp of the gate line at low supply; the fast-settle timer |
+| output_filter | vdd vss in out off fast | R_f of 200 kohm and C_f of six hv NMOS gates, a switch that shorts R_f while fast is high, and a series switch pair that holds vref at vss while disabled |
 
-The trim pins are static CMOS inputs referenced to vdd and vss (high above 0.7 vdd, low below 0.3 vdd). Open
-pins read code 16. The production trim procedure is `trim/procedure.py`.
+The following table gives the macro's pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 2.7 to 3.6 V |
+| vss | ground | |
+| vref | output | 1.200 V, 2 pF of gate load; held at vss while disabled |
+| en | input | high or open: enabled; low: powered down, below 50 nA at tt |
+| trim4 to trim0 | input | trim code, binary, trim4 the most significant; open pins read code 16 |
+
+The trim pins and en are static CMOS inputs referenced to vdd and vss (high above 0.7 vdd, low below 0.3 vdd).
+Open trim pins read code 16, and an open en keeps the part on. The production trim procedure is `trim/procedure.py`.
 
 The macro holds no logic. The code pins drive the switch tree through hv inverters, and these are transistors
 in every bench, so the project has no Icarus bench, no OpenROAD flow and no logic fault.
