@@ -10,7 +10,8 @@ pentatrim startup: settling after a supply ramp from 0 V
 * -----------------------------------------------------------------------------
 * Every node starts discharged (uic). The maximum step of 200 ns resolves the
 * 1 ms ramp in 5,000 steps and the 10 us ramp in 50. The stress figures are
-* read from all nodes resampled at the 1 us print step. The time is counted
+* read from all nodes at every time step the solver took, without resampling,
+* so that a spike one step wide cannot fall between samples. The time is counted
 * from the rail reaching 2.7 V at the source, ahead of its 2 ohm, because at
 * a 2.7 V corner the pin itself stays a few microvolts short of it.
 .param tramp = 10u
@@ -25,7 +26,6 @@ Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 set filetype=ascii
 run
 write startup.raw v(vref) v(supply)
-linearize
 write stress.raw all
 .endc
 .end

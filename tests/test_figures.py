@@ -849,6 +849,26 @@ def test_cli_stress_from_an_operating_point(capsys):
     assert printed["vds_max_hv"] == pytest.approx(3.3, abs=1e-6)
 
 
+def test_cli_stress_sees_a_spike_of_one_time_step(capsys):
+    # the 4.15 V top of xdut.bias is one time point, between the 1 us samples
+    for name, vgs in (("stress_spike.raw.txt", 4.15),
+                      ("stress_spike_1us.raw.txt", 2.97)):
+        code, _, _, printed = run(
+            capsys, "stress", "--raw", CASES / name, "--netlist",
+            CASES / "startup_dut.spice", "--top", STARTUP_TOP)
+        assert code == 0
+        assert printed["vgs_max_hv"] == pytest.approx(vgs, abs=1e-6)
+        assert printed["vds_max_hv"] == pytest.approx(3.3, abs=1e-6)
+
+
+def test_the_startup_bench_keeps_every_time_step_for_stress():
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    assert "write stress.raw all" in control
+    assert not re.search(r"(?m)^\s*(linearize|set\s+interp)", control)
+    assert not re.search(r"(?im)^\s*\.options?\b.*\binterp\b", deck)
+
+
 def test_cli_stress_needs_the_netlist(capsys):
     with pytest.raises(SystemExit) as caught:
         main(["stress", "--raw", str(CASES / "startup.raw.txt"), "--top",
