@@ -14,15 +14,21 @@ Rsupply supply vdd 2
 
 Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
+* The AC analysis solves its own operating point, which at slow_cold takes
+* gmin stepping, so a separate op would solve it twice. keepopinfo leaves the
+* AC analysis's operating point as the plot before the AC plot.
+.option keepopinfo
+
 .control
 set filetype=ascii
 .include common/settle.sp
-op
+ac dec 20 0.1 1g
+setplot previous
 if abs(v(vref) - 1.2) gt 0.036
   echo "Error: the operating point is not the working state"
 end
 write psr_op.raw all
-ac dec 20 0.1 1g
+setplot next
 write psr.raw v(vref) v(vdd)
 .endc
 .end
