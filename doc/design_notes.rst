@@ -416,6 +416,50 @@ Three other changes were tried on the nominal part at slow_cold and left out.
   reading (11.4, 11.7 and 11.7 s), because the step follows the power-up's
   own dynamics.
 
+3.17.1 Supply dip in one transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup_dip bench now powers the part up on a 10 us ramp, holds the
+supply until 170 us and then dips, all in one transient from rest (uic).
+Only the record from 150 us on is saved, so the post reads 20 us of the
+settled part before the dip and 130 us after it, as it did when the
+transient started from the operating point, and the settling and the peak
+are still counted from the supply's return to 2.7 V. The deck fails if Vref
+lies more than 3% from 1.2 V or moves by more than 10 uV over the 20 us
+before the dip.
+
+The following table compares the two decks, each run alone with
+``signoff sim signoff/pentatrim.toml startup_dip --corner NAME --at dip=VALUE -j 1``
+on the extracted core. The column "Held" gives the mean Vref over the 20 us
+before the dip less the operating point from which the former deck started
+(its first point), and the times are wall-clock times of the runs, made with
+two simulations at a time on the shared machine.
+
+==========  ====  ===============  =====================  ======  ==========
+Corner      Dip   Settling (us)    Peak (V)               Held    Time (s)
+                  before / after   before / after         (uV)    before /
+                                                                  after
+==========  ====  ===============  =====================  ======  ==========
+tt          1.5   28.04 / 27.43    1.199333 / 1.199333    -0.04   218 / 48
+tt          0.8   28.27 / 28.07    1.199333 / 1.199333    -0.04   244 / 52
+slow_cold   1.5   27.52 / 27.29    1.203093 / 1.203093    -0.02   275 / 55
+slow_cold   0.8   28.83 / 28.74    1.203093 / 1.203093    -0.02   304 / 48
+fast_hot    1.5   10.70 / 10.71    1.193607 / 1.193610    +3.67   99 / 57
+fast_hot    0.8   35.79 / 35.69    1.193566 / 1.193566    +3.67   134 / 42
+==========  ====  ===============  =====================  ======  ==========
+
+The six runs take 302 s against 1,274 s. Over the 20 us before the dip Vref
+moves by less than 0.01 uV at every corner. At fast_hot the held state lies
+3.67 uV above the operating point. The former deck's run with the dip to
+0.8 V ends within 0.01 uV of the held value, while its run with the dip to
+1.5 V ends at the operating point's value, so the two differ in a slow state
+that only the deeper dip resets. Both lie well inside the 10 uV check. The
+settling moves by at most 0.61 us (tt, 1.5 V), well inside the row's
+100 us. In the tt run with the dip to 1.5 V, Vref follows the same curve in
+both decks within 1 uV until 5 us after the start of the dip, and the two
+recoveries then part by up to 26 mV (11.5 us after the start) before they
+settle to the same final value within 0.01 uV.
+
 3.18 Inner nodes of the en pull-up fall to -4.6 V
 -------------------------------------------------
 
