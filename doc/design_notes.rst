@@ -460,6 +460,33 @@ both decks within 1 uV until 5 us after the start of the dip, and the two
 recoveries then part by up to 26 mV (11.5 us after the start) before they
 settle to the same final value within 0.01 uV.
 
+3.17.2 One operating point in the psr bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The psr bench ran ``op`` for its working-state check and its stress figures,
+and the ``ac`` analysis then solved the same operating point again, by gmin
+stepping at slow_cold. The deck now sets ``.option keepopinfo``, under which
+ngspice keeps the AC analysis's own operating point as a plot (named "AC
+Operating Point"), and it drops the ``op``. The check and psr_op.raw are
+taken from that plot, and the stress post selects it by name. The following
+table gives the figures and times of
+``signoff sim signoff/pentatrim.toml psr --corner NAME -j 1`` (extracted
+core).
+
+==========  ==========================  ==========================  ===========
+Corner      psr_dc (dB)                 psr_band (dB)               Time (s)
+            before / after              before / after              before /
+                                                                    after
+==========  ==========================  ==========================  ===========
+tt          -105.3425 / -105.3425       -43.60064 / -43.60064       85 / 58
+slow_cold   -101.2253 / -101.2253       -43.68907 / -43.68907       102 / 62
+fast_hot    -86.55316 / -86.55316       -44.59663 / -44.59663       58 / 38
+==========  ==========================  ==========================  ===========
+
+Every figure is equal to all printed digits, the stress figures of the
+operating point among them (vgs_max_hv 3.3, 2.7 and 3.6 V, vds_max_hv
+3.29993, 2.699935 and 3.599924 V).
+
 3.18 Inner nodes of the en pull-up fall to -4.6 V
 -------------------------------------------------
 
