@@ -487,6 +487,50 @@ Every figure is equal to all printed digits, the stress figures of the
 operating point among them (vgs_max_hv 3.3, 2.7 and 3.6 V, vds_max_hv
 3.29993, 2.699935 and 3.599924 V).
 
+3.17.3 Stress figures at every time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench wrote stress.raw after ``linearize``, which resamples
+every node at the 1 us print step, so a spike one solver step wide could fall
+between two samples and escape the stress rows. The deck now writes
+stress.raw before any resampling, with every node at every time step that
+the solver took, and the stress figures keep their names
+(startup.vgs_max_hv, startup.vds_max_hv). The psr bench reads its stress
+figures from an operating point, which has no time steps to miss.
+
+The stand-in deck tests/cases/stress_spike.cir puts a 2.5 V spike with
+10 ns edges on a gate node that sits at 1.65 V, and the top of the spike is
+a single time step. From every time step (stress_spike.raw.txt) the stress
+post gives a largest |VGS| of 4.15 V, and from the same run resampled at
+1 us (stress_spike_1us.raw.txt) it gives 2.97 V and misses the spike. The
+test test_cli_stress_sees_a_spike_of_one_time_step checks both, and
+test_the_startup_bench_keeps_every_time_step_for_stress fails if the deck
+resamples before it writes stress.raw.
+
+The following table gives the figures of
+``signoff sim signoff/pentatrim.toml startup --corner NAME --at tramp=VALUE -j 1``
+(extracted core) with every time step. The times before are those of the
+cost table above.
+
+==========  ======  ==========  ==========  =======  ======================
+Corner      Ramp    vgs_max_hv  vds_max_hv  Points   Time (s)
+                    (V)         (V)                  before / after
+==========  ======  ==========  ==========  =======  ======================
+tt          10 us   3.312858    3.312858    2,027    27 (assumed) / 50
+tt          1 ms    3.3         3.299937    7,064    81 / 115
+slow_cold   10 us   2.719197    2.832087    2,129    27 / 45
+slow_cold   1 ms    2.7         2.699941    7,402    75 / 122
+fast_hot    10 us   3.602727    3.605735    1,884    27 / 44
+fast_hot    1 ms    3.6         3.599929    6,730    65 / 114
+==========  ======  ==========  ==========  =======  ======================
+
+Every row stays met against its 3.63 V. The cost is in the file, which holds
+4,467 node voltages a point (3,118 of them device-internal nodes, whose names
+carry a '#') and takes 195 to 767 MB. The post spends about 49 s reading the
+731 MB file of the 1 ms ramp at tt, so the six runs take 490 s against about
+300 s. The file could be cut to the nodes that the stress post reads, or read
+faster, and neither has been done yet.
+
 3.18 Inner nodes of the en pull-up fall to -4.6 V
 -------------------------------------------------
 
