@@ -531,6 +531,33 @@ carry a '#') and takes 195 to 767 MB. The post spends about 49 s reading the
 300 s. The file could be cut to the nodes that the stress post reads, or read
 faster, and neither has been done yet.
 
+3.17.4 Model bench sweep without capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench's DC temperature sweep of the transistors was tried on the
+cell netlist without capacitors (trim.bench.dc_netlist), as the trim bench's
+sweep runs, and left out. The following table gives the figures of
+``signoff sim signoff/pentatrim.toml model --corner NAME -j 1`` (extracted
+core) with the full netlist and without capacitors, and the time of the
+sweep step, from the files that it writes.
+
+==========  ===========================  ===============  ===============
+Corner      model_agreement (mV)         Sweep (s)        Bench (s)
+            full / without               full / without   full / without
+==========  ===========================  ===============  ===============
+tt          0.0948280 / 0.0957605        82 / 56          241 / 221
+slow_cold   0.0901857 / 0.0901829        54 / 212         174 / 343
+fast_hot    0.0984333 / 0.0984439        81 / 55          230 / 211
+==========  ===========================  ===============  ===============
+
+The figure moves by at most 0.93 uV (tt). The sweep is 26 s shorter at tt
+and fast_hot but 158 s longer at slow_cold, where both legs start from
+their operating points by gmin stepping. The slow_cold sweep deck, run alone
+by ngspice with the same nodesets, took 238 s without the capacitors and 53 s
+with them, so the difference lies in the solver's path and not in the load of
+the machine. The three corners together lose 106 s, and the bench keeps the
+full netlist.
+
 3.18 Inner nodes of the en pull-up fall to -4.6 V
 -------------------------------------------------
 
