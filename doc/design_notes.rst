@@ -510,13 +510,14 @@ resamples before it writes stress.raw.
 The following table gives the figures of
 ``signoff sim signoff/pentatrim.toml startup --corner NAME --at tramp=VALUE -j 1``
 (extracted core) with every time step. The times before are those of the
-cost table above.
+cost table above, except at tt with the 10 us ramp, which was run again with
+the former deck.
 
 ==========  ======  ==========  ==========  =======  ======================
 Corner      Ramp    vgs_max_hv  vds_max_hv  Points   Time (s)
                     (V)         (V)                  before / after
 ==========  ======  ==========  ==========  =======  ======================
-tt          10 us   3.312858    3.312858    2,027    27 (assumed) / 50
+tt          10 us   3.312858    3.312858    2,027    29 / 50
 tt          1 ms    3.3         3.299937    7,064    81 / 115
 slow_cold   10 us   2.719197    2.832087    2,129    27 / 45
 slow_cold   1 ms    2.7         2.699941    7,402    75 / 122
@@ -524,7 +525,10 @@ fast_hot    10 us   3.602727    3.605735    1,884    27 / 44
 fast_hot    1 ms    3.6         3.599929    6,730    65 / 114
 ==========  ======  ==========  ==========  =======  ======================
 
-Every row stays met against its 3.63 V. The cost is in the file, which holds
+Every row stays met against its 3.63 V. With the 10 us ramp at tt the former
+deck gave 3.300119 V for both figures, so the resampled file missed 12.7 mV
+of the largest |VGS| and |VDS|. With the 1 ms ramp at tt it gave 3.3 and
+3.29993 V. The cost is in the file, which holds
 4,467 node voltages a point (3,118 of them device-internal nodes, whose names
 carry a '#') and takes 195 to 767 MB. The post spends about 49 s reading the
 731 MB file of the 1 ms ramp at tt, so the six runs take 490 s against about
