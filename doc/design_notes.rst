@@ -325,31 +325,31 @@ more, vref once more) and core_vref of signoff/core.toml. Times at the other
 corners are taken equal to a measured one of the same bench and setting.
 The trim figure is the nominal part after the changes below.
 
-================  ====  ==========================================  =========
-Bench             Runs  Measured, one run                           CPU-min
-================  ====  ==========================================  =========
-trim              90    72 s tt, 77 s slow_cold, 79 s fast_hot       114
-startup_dip       6     284 s tt, 1315 s slow_cold, 226 s fast_hot   30
+================  ====  ==========================================  =========  =======
+Bench             Runs  Measured, one run                           CPU-min    After
+================  ====  ==========================================  =========  =======
+trim              90    72 s tt, 77 s slow_cold, 79 s fast_hot       114       114
+startup_dip       6     284 s tt, 1315 s slow_cold, 226 s fast_hot   30        5
                         (both dips)
-ripple            9     10 MHz: 434 s tt, 426 s slow_cold, 416 s     26
+ripple            9     10 MHz: 434 s tt, 426 s slow_cold, 416 s     26        26
                         fast_hot; 1 MHz: 74 s slow_cold, 58 s
                         fast_hot; 100 kHz: 24 s fast_hot
-psr               6     68 s tt, 243 s slow_cold, 59 s fast_hot      12
-model             3     255 s tt, 184 s slow_cold, 227 s fast_hot    11
-loop              3     125 s slow_cold                              6
-startup_off       3     106 s fast_hot                               5
-startup           6     81 s (1 ms) tt, 27 s (10 us) and 75 s        5
+psr               6     68 s tt, 243 s slow_cold, 59 s fast_hot      12        5
+model             3     255 s tt, 184 s slow_cold, 227 s fast_hot    11        11
+loop              3     125 s slow_cold                              6         6
+startup_off       3     106 s fast_hot                               5         5
+startup           6     81 s (1 ms) tt, 27 s (10 us) and 75 s        5         8
                         (1 ms) slow_cold, 27 s (10 us) and 65 s
                         (1 ms) fast_hot
-noise             3     87 s fast_hot                                4
-trimcode          3     81 s slow_cold                               4
-vref              7     19 s slow_cold                               2
-pin_levels        3     35 s slow_cold                               2
-startup_current   3     19 s slow_cold                               1
-pins_open         3     17 s fast_hot                                1
-idd               1     24 s slow_cold                               0.4
-Sum                                                                  225
-================  ====  ==========================================  =========
+noise             3     87 s fast_hot                                4         4
+trimcode          3     81 s slow_cold                               4         4
+vref              7     19 s slow_cold                               2         2
+pin_levels        3     35 s slow_cold                               2         2
+startup_current   3     19 s slow_cold                               1         1
+pins_open         3     17 s fast_hot                                1         1
+idd               1     24 s slow_cold                               0.4       0.4
+Sum                                                                  225       196
+================  ====  ==========================================  =========  =======
 
 The sum is 225 CPU-minutes against 200, before DRC, LVS and extraction, and
 it was about 261 with the trim bench as it was. On 8 cores it is at least
@@ -501,7 +501,7 @@ figures from an operating point, which has no time steps to miss.
 The stand-in deck tests/cases/stress_spike.cir puts a 2.5 V spike with
 10 ns edges on a gate node that sits at 1.65 V, and the top of the spike is
 a single time step. From every time step (stress_spike.raw.txt) the stress
-post gives a largest |VGS| of 4.15 V, and from the same run resampled at
+post gives a largest VGS of 4.15 V, and from the same run resampled at
 1 us (stress_spike_1us.raw.txt) it gives 2.97 V and misses the spike. The
 test test_cli_stress_sees_a_spike_of_one_time_step checks both, and
 test_the_startup_bench_keeps_every_time_step_for_stress fails if the deck
@@ -527,7 +527,7 @@ fast_hot    1 ms    3.6         3.599929    6,730    65 / 114
 
 Every row stays met against its 3.63 V. With the 10 us ramp at tt the former
 deck gave 3.300119 V for both figures, so the resampled file missed 12.7 mV
-of the largest |VGS| and |VDS|. With the 1 ms ramp at tt it gave 3.3 and
+of the largest VGS and VDS. With the 1 ms ramp at tt it gave 3.3 and
 3.29993 V. The cost is in the file, which holds
 4,467 node voltages a point (3,118 of them device-internal nodes, whose names
 carry a '#') and takes 195 to 767 MB. The post spends about 49 s reading the
@@ -561,6 +561,20 @@ by ngspice with the same nodesets, took 238 s without the capacitors and 53 s
 with them, so the difference lies in the solver's path and not in the load of
 the machine. The three corners together lose 106 s, and the bench keeps the
 full netlist.
+
+3.17.5 Estimate after the changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The column "After" of the cost table takes the six startup_dip runs of
+section 3.17.1 (302 s), the psr runs of section 3.17.2 (58, 62 and 38 s,
+each twice for the planted fault) and the startup runs of section 3.17.3
+(490 s), and keeps every other bench as measured before. The sum falls from
+225 to 196 CPU-minutes, before DRC, LVS and extraction, and on 8 cores the
+benches need at least 24.5 minutes. The longest single run is now a 10 MHz
+ripple run of about 7 minutes. The runs of this section were made two at a
+time on a machine that other jobs shared, and the former startup_dip deck
+took 1,274 s for its six runs there against the 1,825 s of the cost table,
+so the times of the table are not all taken under the same load.
 
 3.18 Inner nodes of the en pull-up fall to -4.6 V
 -------------------------------------------------
