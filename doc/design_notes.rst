@@ -460,6 +460,23 @@ both decks within 1 uV until 5 us after the start of the dip, and the two
 recoveries then part by up to 26 mV (11.5 us after the start) before they
 settle to the same final value within 0.01 uV.
 
+Vref is settled at 170 us, but not every node is. At tt the node voltages
+at 170 us of the new deck's power-up were compared with the operating point
+of the former deck (both decks cut short and run by ngspice with
+``write ... all``, extracted core, dip to 1.5 V). Of the 4,467 nodes, 182
+differ by more than 10 uV, and all of these by more than 1 mV. The largest
+is the start-up's leg replica (xstart.diode), 2.880 V against 3.228 V. Once
+the start-up has let go, only leakage moves this node, at about 0.27 mV/us
+at 170 us, so it would take well over a millisecond to reach its DC value.
+The rest are wiring nodes of the extracted core with no DC path, which sit
+at 0 V in the operating point, and xstart.sink (-53 mV against 8 mV). The
+dip therefore starts from a part that has been on for 170 us rather than
+from its DC state. The difference in the start-up's replica accounts for the
+0.61 us at tt, because moving the dip to 190 us, 20 us later, changed the
+settling by only 0.01 us (27.44 us), so the time grid alone does not cause
+it. The settling is shorter from the new state at every corner but
+fast_hot with the dip to 1.5 V, by 0.09 to 0.61 us.
+
 3.17.2 One operating point in the psr bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
