@@ -17,8 +17,9 @@ pentatrim startup_dip: peak and settling after a supply dip
 * The power-up is run as part of the dip rather than as a separate settling
 * run followed by an operating point, because at slow_cold that operating
 * point needs 89 s of gmin stepping. Only the last 20 us before the dip and
-* what follows it are saved, so the record matches that of a dip started from
-* the operating point.
+* what follows it are saved, the same window as a dip started from the
+* operating point. Vref is settled by then, but nodes moved only by leakage,
+* such as the start-up's leg replica, are still far from their DC values.
 .param dip  = 1.5
 .param tdip = 170u
 Vsupply supply 0 pwl(0 0 10u {vdd} {tdip} {vdd} {tdip+1u} {dip}
