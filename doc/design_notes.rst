@@ -577,7 +577,8 @@ their operating points by gmin stepping. The slow_cold sweep deck, run alone
 by ngspice with the same nodesets, took 238 s without the capacitors and 53 s
 with them, so the difference lies in the solver's path and not in the load of
 the machine. The three corners together lose 106 s, and the bench keeps the
-full netlist.
+full netlist. Without ``.option noopiter`` the same deck without capacitors
+took 75 s, still longer than the 53 s of the full netlist.
 
 3.17.5 Estimate after the changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
