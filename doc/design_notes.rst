@@ -583,16 +583,19 @@ took 75 s, still longer than the 53 s of the full netlist.
 3.17.5 Estimate after the changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The column "After" of the cost table takes the six startup_dip runs of
-section 3.17.1 (302 s), the psr runs of section 3.17.2 (58, 62 and 38 s,
-each twice for the planted fault) and the startup runs of section 3.17.3
-(490 s), and keeps every other bench as measured before. The sum falls from
-225 to 196 CPU-minutes, before DRC, LVS and extraction, and on 8 cores the
-benches need at least 24.5 minutes. The longest single run is now a 10 MHz
-ripple run of about 7 minutes. The runs of this section were made two at a
-time on a machine that other jobs shared, and the former startup_dip deck
-took 1,274 s for its six runs there against the 1,825 s of the cost table,
-so the times of the table are not all taken under the same load.
+The runs of sections 3.17.1 to 3.17.4 were made with the cells and benches
+of commit 65181aa, two at a time on a machine that other jobs shared. The
+column "After" of the cost table takes the six startup_dip runs of section
+3.17.1 (302 s), the psr runs of section 3.17.2 (58, 62 and 38 s, each twice
+for the planted fault) and the startup runs of section 3.17.3 (490 s), and
+keeps every other bench as measured before. The sum falls from 225 to 196
+CPU-minutes, before DRC, LVS and extraction and before the power-down benches
+(en_off, en_rise, en_pulse, en_open and en_mid), which the table does not
+hold. On 8 cores these benches need at least 24.5 minutes, and the longest
+single run is now a 10 MHz ripple run of about 7 minutes. The former
+startup_dip deck took 1,274 s for its six runs in these conditions against
+the 1,825 s of the cost table, so the times of the table were not all taken
+under the same load.
 
 3.18 Inner nodes of the en pull-up fall to -4.6 V
 -------------------------------------------------
