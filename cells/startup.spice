@@ -31,8 +31,8 @@ XMEP1 off  en   vdd  vdd sg13_hv_pmos w=0.6u l=4u
 XMEN2 on   off  vss  vss sg13_hv_nmos w=0.3u l=1u
 XMEP2 on   off  vdd  vdd sg13_hv_pmos w=0.6u l=1u
 XMEG  gate on   vdd  vdd sg13_hv_pmos w=1u   l=1u
-XMFN  fast on   vss  vss sg13_hv_nmos w=0.3u l=1u
-XMFP  fast on   vdd  vdd sg13_hv_pmos w=0.6u l=1u
+XMFN  fast expired vss vss sg13_hv_nmos w=0.3u l=1u
+XMFP  fast expired vdd vdd sg13_hv_pmos w=0.6u l=1u
 
 * -----------------------------------------------------------------------------
 * Conduction sensor
@@ -173,5 +173,32 @@ XCW17 trickle7 vss cparasitic c=2f
 XCW18 pull1    vss cparasitic c=2f
 XCW19 pull2    vss cparasitic c=2f
 XCW20 en       vss cparasitic c=10f
+
+* -----------------------------------------------------------------------------
+* Fast-settle timer
+* -----------------------------------------------------------------------------
+* armed sits at vdd, and fast is high, while the start-up holds, while the
+* part is disabled and while the gate-line clamp conducts. After release a
+* copy of the clamp's leg current (about 10 nA) discharges XCT, and once
+* armed passes the threshold of XMP4 and XMN4, XMTK latches it at vss. The
+* timer then runs about 70 to 110 us from release. XCT returns to vdd, so armed follows a rising
+* supply and the timer starts from vdd after a dip as well.
+XMTA1 armed   hold    vdd   vdd sg13_hv_pmos w=1u   l=1u
+XMTA2 armed   on      vdd   vdd sg13_hv_pmos w=1u   l=1u
+XMTA3 armed   clamped vdd   vdd sg13_hv_pmos w=2u   l=1u
+XMTS  armed   fold    vss   vss sg13_hv_nmos w=0.3u l=48u
+XCT   armed   vdd     cap_cmim w=18u l=18u
+XMP4  expired armed   vdd   vdd sg13_hv_pmos w=0.6u l=4u
+XMN4  expired armed   vss   vss sg13_hv_nmos w=0.3u l=4u
+XMTK  armed   expired vss   vss sg13_hv_nmos w=0.3u l=4u
+
+* Clamp detector. XMTD is a tenth of XMCF with the same VGS, so it conducts
+* only with the clamp and pulls clamped below the weak pull-up, a copy of XMU.
+XMTD  clamped clamp   gate  vss sg13_hv_nmos w=1u   l=2u
+XMTU  clamped trickle1 vdd  vdd sg13_hv_pmos w=0.3u l=7u
+
+XCW12 armed   vss cparasitic c=3f
+XCW13 expired vss cparasitic c=3f
+XCW14 clamped vss cparasitic c=3f
 
 .ends startup
