@@ -5,10 +5,10 @@
 .subckt output_filter vdd vss in out off fast
 
 * The pole (R3 + R_f)(C_f + 2 pF load) sets the white part of the output
-* noise, and two bounds hold it. The DC output resistance is R3 + R_f, and
-* 1 nA drawn at vref must move it by at most 0.6 mV, where R3 alone gives
-* 0.36 mV at slow_cold. The pin capacitance stays at or below 26 pF at every
-* corner, because with R_f bypassed R3 still charges it during start-up.
+* noise, and two bounds hold it. 1 nA drawn at vref must move it by at most
+* 0.6 mV, and R3 alone takes 0.33 mV of that at slow_cold. The pin
+* capacitance stays at or below 26 pF at every corner, because with R_f
+* bypassed R3 still charges it during start-up.
 
 * -----------------------------------------------------------------------------
 * R_f
