@@ -181,7 +181,7 @@ XCW20 en       vss cparasitic c=10f
 * part is disabled and while the gate-line clamp conducts. After release a
 * copy of the clamp's leg current (about 10 nA) discharges XCT, and once
 * armed passes the threshold of XMP4 and XMN4, XMTK latches it at vss. The
-* timer then runs about 70 to 110 us from release. XCT returns to vdd, so armed follows a rising
+* timer runs about 80 us from release at fast_hot. XCT returns to vdd, so armed follows a rising
 * supply and the timer starts from vdd after a dip as well.
 XMTA1 armed   hold    vdd   vdd sg13_hv_pmos w=1u   l=1u
 XMTA2 armed   on      vdd   vdd sg13_hv_pmos w=1u   l=1u
