@@ -181,8 +181,8 @@ XCW20 en       vss cparasitic c=10f
 * part is disabled and while the gate-line clamp conducts. After release a
 * copy of the clamp's leg current (about 10 nA) discharges XCT, and once
 * armed passes the threshold of XMP4 and XMN4, XMTK latches it at vss. The
-* timer runs about 80 us from release at fast_hot. XCT returns to vdd, so armed follows a rising
-* supply and the timer starts from vdd after a dip as well.
+* timer runs 70 to 80 us from release over the corners. XCT returns to vdd,
+* so armed follows a rising supply and the timer starts from vdd after a dip.
 XMTA1 armed   hold    vdd   vdd sg13_hv_pmos w=1u   l=1u
 XMTA2 armed   on      vdd   vdd sg13_hv_pmos w=1u   l=1u
 XMTA3 armed   clamped vdd   vdd sg13_hv_pmos w=2u   l=1u

@@ -485,18 +485,132 @@ vdd at the three corners, and the deck's supply current moved by less than
 4. Noise
 ========
 
-The stretch row of 125 uVrms is not met: the noise bench gives 266 uVrms from
-1 Hz to 5 MHz at tt on the first cut (schematic). At 10 kHz the output density is about
-1.2 uV/sqrt(Hz), flat to the 30 kHz pole of the output filter, and the
-contributions in power are roughly: the tap divider's thermal noise (its
-97 kohm source resistance seen by the amplifier, gain 12.6) and the five on
-switches of the tree, together near 58%; the amplifier's input pair 17% and
-folding sinks 5%; the mirror legs about 10%; and R2 about 5%. A lower divider
-resistance costs supply current and a wider switch only part of it, so the
-row stays open. After the cure of section 6, whose longer R2 lowers the
-divider's source resistance and the gain from the amplifier input, the CI
-run of commit 27b615c gives 174 uVrms at tt and 160 to 193 uVrms over the
-corners, the worst at fast_hot (extracted core).
+The output noise comes from the core and the amplifier and reaches vref
+through the pole of (R3 + R_f)(C_f + 2 pF). R_f is 40 rppd units (eight
+strips of five, 200 kohm at tt) and C_f is six 30u x 30u hv NMOS gates in
+inversion, so the pole lies near 13 kHz at fast_hot against 30 kHz before.
+Two bounds hold the pole. The DC output resistance, R3 with R_f in series,
+must move Vref by at most 0.6 mV under 1 nA drawn at the pin (row
+load_shift), and the pin capacitance must stay at or below 26 pF (row
+vref_cap), because R3 still charges it during start-up with R_f bypassed.
+The load_shift bench gives both figures (``signoff sim
+signoff/pentatrim.toml load_shift --corner CORNER``). The following table
+gives the figures on the extracted core, with the other blocks schematic.
+
+=============================  ========  ==========  =========  =====
+Figure                         tt        slow_cold   fast_hot   Unit
+=============================  ========  ==========  =========  =====
+Output noise, 1 Hz to 5 MHz    104.20    96.22       114.65     uVrms
+Vref shift under 1 nA          0.506     0.551       0.465      mV
+Capacitance at vref            24.73     24.02       25.45      pF
+Settling to 0.1%               61.7      60.5        68.0       us
+=============================  ========  ==========  =========  =====
+
+The noise figures come from ``signoff sim signoff/pentatrim.toml noise
+--corner CORNER`` and the settling from the settle_fine bench (section 4.1).
+The stretch row of 125 uVrms is met at every corner. The project's goal of
+60 uVrms is not (section 4.3).
+
+4.1 Fast-settle bypass
+----------------------
+
+With R_f in circuit the time constant reaches 13 us at slow_cold, and 1%
+settling through the filter alone would take about 60 us. The switch XMB
+therefore shorts R_f while fast is high. The start-up drives fast from a timer node,
+armed, which is held at vdd while the start-up holds, while the part is
+disabled and while the gate-line clamp conducts. After release a copy of the
+clamp's leg current (XMTS, about 10 nA) discharges a 0.5 pF MIM, and XMTK
+latches the node low once it passes the threshold of XMP4 and XMN4. The
+clamp is sensed by XMTD, a tenth of the follower XMCF with the same VGS, so
+a dip that leaves the start-up released (1.5 V at fast_hot) arms the timer
+as well. The MIM returns to vdd, so armed follows the supply back up and the
+timer starts from the full rail after a dip.
+
+The timer ends 91 to 101 us after the start of the 10 us ramp, 70 us after
+release at slow_cold and 79 us at fast_hot (startup bench, 10 us ramp). The switch's channel charge then moves vref by
+0.23 to 0.35 mV, which decays through the slow pole within 60 us. A 4u/1u
+switch moved it by 1.35 mV, outside the 0.1% band, so the switch is 1u/1u
+(``signoff sim signoff/pentatrim.toml settle_fine --corner fast_hot``,
+extracted core).
+
+The start-up and dip rows were run again with the timer at half its MIM
+(``alter @c.xdut.xstart.xct.c1[scale] = 0.5`` ahead of the transient in a
+copy of each deck, outside CI), which ends it 39 us after release at
+slow_cold and 45 us at fast_hot, well below its short corner. The following table gives the figures on
+the extracted core.
+
+=========================  =========  ===========  =========  ===========
+Row                        slow_cold  slow_cold,   fast_hot   fast_hot,
+                                      short timer             short timer
+=========================  =========  ===========  =========  ===========
+startup, 10 us ramp        41.4 us    41.4 us      51.0 us    51.0 us
+startup_from_off           42.3 us    42.3 us      50.4 us    50.4 us
+startup_dip, dip to 1.5 V  33.1 us    33.1 us      11.1 us    11.3 us
+startup_dip, dip to 0.8 V  36.2 us    36.2 us      42.4 us    42.4 us
+=========================  =========  ===========  =========  ===========
+
+The short timer moves no figure by more than 0.2 us. In every run the peak
+of Vref is its final value (1.2031 V at slow_cold, 1.1936 V at fast_hot).
+With the 1 ms ramp the startup bench gives 0 us at both corners.
+
+4.2 Shares by source
+--------------------
+
+The noise_shares bench sums the integrated noise power of every device
+(``signoff sim signoff/pentatrim.toml noise_shares --corner fast_hot``,
+extracted core, 1 Hz to 10 MHz). The following table gives the shares before
+and after the change of the output pole.
+
+=============================  =====================  =====================
+Source                         R_f 20 kohm, 4 gates   R_f 200 kohm, 6 gates
+=============================  =====================  =====================
+Total                          152.5 uVrms            114.4 uVrms
+Mirror leg M2 (core)           16.7%                  19.3%
+R2 (core)                      17.7%                  16.4%
+Trim divider                   17.3%                  16.0%
+Amplifier input pair           15.4%                  15.7%
+Bipolars (core)                7.6%                   7.0%
+Mirror leg M3 (core)           6.7%                   6.8%
+R1 and R3 (core)               5.2%                   4.7%
+Trim switches                  4.8%                   4.4%
+Amplifier folding sinks        4.5%                   4.6%
+Mirror leg M1 (core)           3.1%                   3.6%
+R_f                            0.3%                   0.9%
+Other                          0.8%                   0.7%
+=============================  =====================  =====================
+
+The core's own devices carry 58% of the power after the change, 87 uVrms at
+fast_hot. No change outside the core can bring the total under 60 uVrms
+while the output pole stays within its two bounds.
+
+4.3 Attempts
+------------
+
+Each attempt below gives the noise bench's figure (``signoff sim
+signoff/pentatrim.toml noise --corner CORNER``) on the extracted core.
+
+1. Error amplifier (doc/notes/error_amp.rst, section 2). A wider input pair
+   and more tail current halved the amplifier's noise power, and the total
+   went from 193.5 to 189.8 uVrms at fast_hot, because the trim path and
+   the core led it.
+2. Trim path (doc/notes/trim.rst, section 5.1). A divider of 200 kohm and
+   switches of 2u/0.45u gave 149.7, 137.2 and 165.7 uVrms at tt, slow_cold
+   and fast_hot. At commit 79dc401 the bench gives 152.86 uVrms at
+   fast_hot, with the shares of the first column of section 4.2.
+3. Output pole. R_f went from 20 to 200 kohm and C_f from four gates to
+   six, with the bypass of section 4.1. The bench gives 104.20, 96.22 and
+   114.65 uVrms at tt, slow_cold and fast_hot, which meets the stretch row.
+   Both bounds of the pole are close to their limits (load_shift 0.551 mV
+   at slow_cold, vref_cap 25.45 pF at fast_hot), so this lever is spent.
+4. Remaining levers, weighed from the shares at fast_hot and not built.
+   Flicker noise is a fifth of the input pair's power, so a pair of twice
+   the area would take about 1.6% off the total power. Its white noise
+   follows its gm at a gm/Id near 21, and more tail current is not
+   available, because the open-pin supply current is 39.35 uA at fast_hot
+   against 40. A divider of 150 kohm would take about half the divider's
+   16% away, for a total near 110 uVrms, with new tap constants. None of
+   these reaches 60 uVrms, which needs degenerated mirror legs and a redraw
+   of the core.
 
 5. Layout of the core
 =====================
