@@ -536,8 +536,8 @@ extracted core).
 The start-up and dip rows were run again with the timer at half its MIM
 (``alter @c.xdut.xstart.xct.c1[scale] = 0.5`` ahead of the transient in a
 copy of each deck, outside CI), which ends it 39 us after release at
-slow_cold and 45 us at fast_hot, well below its short corner. The following table gives the figures on
-the extracted core.
+slow_cold and 45 us at fast_hot, well below its short corner. The following
+table gives the figures on the extracted core.
 
 =========================  =========  ===========  =========  ===========
 Row                        slow_cold  slow_cold,   fast_hot   fast_hot,
@@ -549,9 +549,16 @@ startup_dip, dip to 1.5 V  33.1 us    33.1 us      11.1 us    11.3 us
 startup_dip, dip to 0.8 V  36.2 us    36.2 us      42.4 us    42.4 us
 =========================  =========  ===========  =========  ===========
 
-The short timer moves no figure by more than 0.2 us. In every run the peak
-of Vref is its final value (1.2031 V at slow_cold, 1.1936 V at fast_hot).
-With the 1 ms ramp the startup bench gives 0 us at both corners.
+The short timer moves no figure by more than 0.2 us. At tt it gives 43.8 us
+on the 10 us ramp, 43.3 us from the zero-current state and 33.7 and 34.7 us
+after the dips to 1.5 and 0.8 V. In every run the peak of Vref is its final
+value (1.1993 V at tt, 1.2031 V at slow_cold, 1.1936 V at fast_hot). With
+the 1 ms ramp the startup bench gives 0 us at both corners.
+
+With the planted fault cc_to_vss applied to a copy of the tree, the psr
+bench gives -6.8, -9.0 and -4.7 dB in band at tt, slow_cold and fast_hot
+(extracted core), so the lower pole leaves psr_band catching it. Without the
+fault the bench gives -47.8 dB at slow_cold and -48.3 dB at fast_hot.
 
 4.2 Shares by source
 --------------------
