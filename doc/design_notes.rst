@@ -500,10 +500,10 @@ gives the figures on the extracted core, with the other blocks schematic.
 =============================  ========  ==========  =========  =====
 Figure                         tt        slow_cold   fast_hot   Unit
 =============================  ========  ==========  =========  =====
-Output noise, 1 Hz to 5 MHz    104.20    96.22       114.65     uVrms
+Output noise, 1 Hz to 5 MHz    104.12    96.13       114.58     uVrms
 Vref shift under 1 nA          0.506     0.551       0.465      mV
 Capacitance at vref            24.73     24.02       25.45      pF
-Settling to 0.1%               61.7      60.5        68.0       us
+Settling to 0.1%               61.6      60.3        67.9       us
 =============================  ========  ==========  =========  =====
 
 The noise figures come from ``signoff sim signoff/pentatrim.toml noise
@@ -549,16 +549,19 @@ startup_dip, dip to 1.5 V  33.1 us    33.1 us      11.1 us    11.3 us
 startup_dip, dip to 0.8 V  36.2 us    36.2 us      42.4 us    42.4 us
 =========================  =========  ===========  =========  ===========
 
-The short timer moves no figure by more than 0.2 us. At tt it gives 43.8 us
-on the 10 us ramp, 43.3 us from the zero-current state and 33.7 and 34.7 us
-after the dips to 1.5 and 0.8 V. In every run the peak of Vref is its final
-value (1.1993 V at tt, 1.2031 V at slow_cold, 1.1936 V at fast_hot). With
-the 1 ms ramp the startup bench gives 0 us at both corners.
+These runs predate the divider end decoupling of section 9.2, with which the
+nominal figures move by less than 1 us. The short timer moves no figure by
+more than 0.2 us. At tt it gives 43.8 us on the 10 us ramp, 43.3 us from the
+zero-current state and 33.7 and 34.7 us after the dips to 1.5 and 0.8 V. In
+every run the peak of Vref is its final value (1.1993 V at tt, 1.2031 V at
+slow_cold, 1.1936 V at fast_hot). With the 1 ms ramp the startup bench gives
+0 us at both corners.
 
-With the planted fault cc_to_vss applied to a copy of the tree, the psr
-bench gives -6.8, -9.0 and -4.7 dB in band at tt, slow_cold and fast_hot
-(extracted core), so the lower pole leaves psr_band catching it. Without the
-fault the bench gives -47.8 dB at slow_cold and -48.3 dB at fast_hot.
+With the planted fault cc_to_vss applied to a copy of the tree before the
+divider end decoupling, the psr bench gives -6.8, -9.0 and -4.7 dB in band
+at tt, slow_cold and fast_hot (extracted core), so the lower pole leaves
+psr_band catching it. Without the fault the bench gives -47.8 dB at
+slow_cold and -48.3 dB at fast_hot.
 
 4.2 Shares by source
 --------------------
@@ -605,8 +608,8 @@ signoff/pentatrim.toml noise --corner CORNER``) on the extracted core.
    and fast_hot. At commit 79dc401 the bench gives 152.86 uVrms at
    fast_hot, with the shares of the first column of section 4.2.
 3. Output pole. R_f went from 20 to 200 kohm and C_f from four gates to
-   six, with the bypass of section 4.1. The bench gives 104.20, 96.22 and
-   114.65 uVrms at tt, slow_cold and fast_hot, which meets the stretch row.
+   six, with the bypass of section 4.1. The bench gives 104.12, 96.13 and
+   114.58 uVrms at tt, slow_cold and fast_hot, which meets the stretch row.
    Both bounds of the pole are close to their limits (load_shift 0.551 mV
    at slow_cold, vref_cap 25.45 pF at fast_hot), so this lever is spent.
 4. Remaining levers, weighed from the shares at fast_hot and not built.
