@@ -197,8 +197,8 @@ XMTK  armed   expired vss   vss sg13_hv_nmos w=0.3u l=4u
 XMTD  clamped clamp   gate  vss sg13_hv_nmos w=1u   l=2u
 XMTU  clamped trickle1 vdd  vdd sg13_hv_pmos w=0.3u l=7u
 
-XCW12 armed   vss cparasitic c=3f
-XCW13 expired vss cparasitic c=3f
-XCW14 clamped vss cparasitic c=3f
+XCW21 armed   vss cparasitic c=3f
+XCW22 expired vss cparasitic c=3f
+XCW23 clamped vss cparasitic c=3f
 
 .ends startup
