@@ -11,35 +11,26 @@ Rsupply supply vdd 2
 
 Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
-* Draws {iload} out of vref, and 1 A of AC out of it for the admittance
-.param iload = 0
-Iload vref 0 dc {iload} ac 1
+* 1 A of AC drawn out of vref, for the impedance at the pin
+Iload vref 0 dc 0 ac 1
 
 .control
 set filetype=ascii
 .include common/settle.sp
-
-* Unloaded and loaded operating points
-* The shift is about 5e-4 of Vref, close to reltol times Vref, so both points
-* are solved with a far tighter reltol than the other benches use.
-option reltol=1e-8
 op
 if abs(v(vref) - 1.2) gt 0.036
   echo "Error: the operating point is not the working state"
 end
-let vref_open = v(vref)
-set vref_open = "$&vref_open"
-alterparam iload = 1e-9
-reset
-option reltol=1e-8
-op
-if abs(v(vref) - 1.2) gt 0.036
-  echo "Error: the loaded operating point is not the working state"
-end
-let vref_loaded = v(vref)
-let load_shift_mv = 1e3 * ($vref_open - vref_loaded)
-let output_resistance_kohm = 1e-3 * ($vref_open - vref_loaded) / 1e-9
-echo "vref_open_v = $vref_open"
+
+* DC output resistance
+* The shift under 1 nA is read from the impedance at 0.1 Hz. The output leg
+* and R3 lie outside the loop, so it equals the DC resistance there. Two
+* operating points 0.5 mV apart sit near reltol times Vref, and the loaded
+* one failed gmin and source stepping at slow_cold with reltol 1e-6.
+ac lin 1 0.1 0.1
+let resistance = real(-v(vref))
+let load_shift_mv = 1e3 * resistance * 1e-9
+let output_resistance_kohm = 1e-3 * resistance
 echo "load_shift_mv = $&load_shift_mv"
 echo "output_resistance_kohm = $&output_resistance_kohm"
 

@@ -501,10 +501,18 @@ gives the figures on the extracted core, with the other blocks schematic.
 Figure                         tt        slow_cold   fast_hot   Unit
 =============================  ========  ==========  =========  =====
 Output noise, 1 Hz to 5 MHz    104.12    96.13       114.58     uVrms
-Vref shift under 1 nA          0.506     0.551       0.465      mV
+Vref shift under 1 nA          0.508     0.554       0.467      mV
 Capacitance at vref            24.73     24.02       25.45      pF
-Settling to 0.1%               61.6      60.3        67.9       us
+Settling to 0.1%               62.5      61.2        69.1       us
 =============================  ========  ==========  =========  =====
+
+The load_shift bench first took the shift from two operating points, 0 and 1
+nA drawn, at a reltol of 1e-8, because the shift is close to the default
+reltol times Vref. With the power-down's start-up both points failed gmin
+and source stepping at slow_cold, and at a reltol of 1e-6 the loaded one
+still failed. The bench now reads the shift from the impedance at vref at
+0.1 Hz, which gives 0.554 and 0.467 mV at slow_cold and fast_hot against
+0.551 and 0.465 mV from the two points.
 
 The noise figures come from ``signoff sim signoff/pentatrim.toml noise
 --corner CORNER`` and the settling from the settle_fine bench (section 4.1).
@@ -610,7 +618,7 @@ signoff/pentatrim.toml noise --corner CORNER``) on the extracted core.
 3. Output pole. R_f went from 20 to 200 kohm and C_f from four gates to
    six, with the bypass of section 4.1. The bench gives 104.12, 96.13 and
    114.58 uVrms at tt, slow_cold and fast_hot, which meets the stretch row.
-   Both bounds of the pole are close to their limits (load_shift 0.551 mV
+   Both bounds of the pole are close to their limits (load_shift 0.554 mV
    at slow_cold, vref_cap 25.45 pF at fast_hot), so this lever is spent.
 4. Remaining levers, weighed from the shares at fast_hot and not built.
    Flicker noise is a fifth of the input pair's power, so a pair of twice
