@@ -24,6 +24,10 @@ Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 
 .control
 set filetype=ascii
+* The fast-settle timer runs at half its length, shorter than at any corner,
+* because a timer that ends early leaves the rest of the settling to the slow
+* output pole.
+alter @c.xdut.xstart.xct.c1[scale] = 0.5
 run
 write startup.raw v(vref) v(supply)
 write stress.raw all

@@ -37,6 +37,10 @@ Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 * before the dip, or the dip would not start from a settled part.
 .control
 set filetype=ascii
+* The fast-settle timer runs at half its length, shorter than at any corner,
+* because a timer that ends early leaves the rest of the settling to the slow
+* output pole.
+alter @c.xdut.xstart.xct.c1[scale] = 0.5
 run
 meas tran hold_low min v(vref) from=150u to=170u
 meas tran hold_high max v(vref) from=150u to=170u

@@ -56,7 +56,7 @@ XCW3  nf4 vss cparasitic c=20f
 * -----------------------------------------------------------------------------
 * While disabled XMV1 and XMV2 hold out at vss. While enabled XMVH holds
 * their middle node at vdd, so XMV1 sits at -1.2 V of VGS and its leakage
-* stays far below a nA at 125 C, where 1 nA moves Vref by about 0.3 mV.
+* stays far below a nA at 125 C, where 1 nA moves Vref by about 0.5 mV.
 XMV1  out    off  middle vss sg13_hv_nmos w=1u   l=1u
 XMV2  middle off  vss    vss sg13_hv_nmos w=1u   l=1u
 XMVH  middle off  vdd    vdd sg13_hv_pmos w=0.3u l=1u

@@ -84,9 +84,9 @@ def test_a_group_without_devices_or_name_fails(tmp_path):
         mismatch_groups.write_group("q3", root=tmp_path)
 
 
-# Kit device lines over every cell; the start-up holds 35 of them and the trim
-# network 176.
-DEVICE_LINES = 605
+# Kit device lines over every cell; the start-up holds 62 of them and the trim
+# network 178.
+DEVICE_LINES = 636
 
 
 @pytest.mark.parametrize("group, kept", [

@@ -28,8 +28,10 @@ from trim.procedure import TrimError, trim_part
 ROOT = Path(__file__).resolve().parent.parent
 READ_TEMP = 27
 READ_SUPPLY = 3.3
-# A power-up settles within 0.2 uV by 120 us at 27 C on every corner, so the
-# reading is the mean over the last 20 us of 160.
+# The reading is the mean over the last 20 us of a 160 us power-up. The
+# fast-settle bypass lets go about 100 us into it, and the charge of its
+# switch then decays through the output pole, so the reading carries a few
+# microvolts of it, under a hundredth of the trim's half step.
 POWER_UP = 160e-6
 READ_WINDOW = 20e-6
 # After a supply step of 0.15 V (0.6 V for the first) Vref settles within
