@@ -252,3 +252,143 @@ measure and the dip recovered. The five findings below needed work.
        the 300-sample trim run at tt and its split by block (design notes,
        section 6); the production lot of commit 82c1bf8 (design notes,
        section 6.4)
+
+4. Findings of the review at the specification's close
+======================================================
+
+The landed reference was run and read at the close of the specification:
+the CI run in a fresh clone, single schematic runs of the operating points,
+the noise shares, a held start-up, square supply ripple and a supply dip,
+the drawn core, and the Python, documents and planted faults. A second
+review read the plan for the power-down mode, the noise levers and the
+fast-settle bypass against the built cells, without simulation (P1 to P5).
+Each finding below gives the failing case, its severity, the fix taken and
+the run or row that covers it now. T6 and T7 concern the drawing of the
+blocks and are fixed with it, and the area of P5 belongs to the assembled
+macro, so those three rows name no fix here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The noise stretch row was never attempted: 193 uVrms at fast_hot
+       against 125, a white floor of 0.94 uV/sqrt(Hz) up to the 28 kHz
+       output pole, with the trim path 41% of the power, the input pair
+       19%, the mirror legs 15% and R2 9.5%.
+     - medium
+     - The amplifier's pair and tail were enlarged, the divider went from
+       400 to 200 kohm with 2u switches, and the output pole was lowered to
+       about 13 kHz (R_f of 200 kohm, C_f of six 30u gates) with a
+       fast-settle bypass of R_f (design notes, section 4). The mirror legs
+       were not degenerated, because that needs the core drawn again.
+     - noise row at every corner; noise_goal (60 uVrms) is listed in
+       signoff/pending with its best figure
+   * - T2
+     - 300 mVpp of square supply ripple moved mean Vref by up to -0.97 mV
+       at 10 MHz at slow_cold. The Vbe nodes x and z carried the ripple,
+       and the bipolars rectified it (design notes, section 10.1).
+     - medium
+     - XMCX and XMCZ, 60u/20u PMOS gates in accumulation, decouple x and z
+       to vss (design notes, section 10.2).
+     - ripple_shift at 100 kHz, 1 MHz and 10 MHz at every corner; the
+       design bench ripple_nodes
+   * - T3
+     - The amplifier's PMOS cascode bias sat 0.35 V low because of XMP8's
+       body effect. XMP5 ran into triode at slow_cold 2.7 V, and the margin
+       figure left XMP5 out.
+     - low
+     - vcp comes from its own weak PMOS diode. Every cascode keeps 0.33 V
+       or more at the crossings (doc/notes/error_amp.rst, section 3).
+     - least_margin_v and cascode_margin_v of error_amp_open and
+       error_amp_loop, over every device
+   * - T4
+     - The datasheet plot script accepted one temperature sweep while the
+       trim bench wrote two legs, so make datasheet stopped on every run,
+       and its test wrote the old layout.
+     - high
+     - The bench and the plot script read the sweep through one reader,
+       which joins every leg, and make datasheet takes its lot from RUN.
+     - tests/test_curves.py runs ngspice on the bench's own sweep lines;
+       make datasheet on the CI run
+   * - T5
+     - The stress figures and the trim bench's out_of_range were printed
+       with no row, so a clamped part or a VGS spike passed unseen.
+     - medium
+     - Rows bound the largest hv VGS and VDS to 3.63 V, and the startup
+       bench reads them from every time step. trim_in_range reads
+       out_of_range at every sample.
+     - stress rows and trim_in_range at every corner
+   * - T6
+     - Every via of the core is a single cut. One open cut kills a part.
+     - high
+     - Belongs to the drawing of the blocks, with a rule on single cuts.
+     - not covered yet
+   * - T7
+     - A third of the core is empty, and the legs' fingers spread unequally
+       in one 19-finger row.
+     - medium
+     - Belongs to the drawing of the core again, in two rows of common
+       centroid.
+     - not covered yet
+   * - T8
+     - CI took 2521 s on 8 cores, past 120 minutes on 2 cores, trimcode
+       alone 29 minutes at slow_cold.
+     - medium
+     - trimcode reads its codes from one transient, the trim bench sweeps
+       on a netlist without capacitors, the dip bench runs as one transient
+       and psr solves its operating point once (design notes, section 3.17).
+     - the CI time and the summed CPU time that make signoff prints
+   * - T9
+     - Documents gave figures that the named command cannot print, and
+       named run folders of one machine.
+     - low
+     - Folders are given as RUN, the production lot report that named one
+       was withdrawn with the circuit changes, and figures without a
+       committed command were taken out.
+     - reading the documents against the commands
+   * - P1
+     - Degenerated mirror legs would leave the start-up's undegenerated
+       replicas setting too little current, so the part would hold near
+       0.7 V at fast_hot.
+     - high
+     - The mirror legs are not degenerated, so the replicas stay equal to
+       the legs.
+     - start-up rows at every corner
+   * - P2
+     - A large R_f makes vref a high-impedance source, and the disable
+       switch on vref leaks at 125 C, a shift that the 27 C trim cannot
+       remove.
+     - high
+     - load_shift bounds the shift under 1 nA at the pin. The discharge
+       switch is a series pair whose middle sits at vdd while en is high.
+     - load_shift and en_off_vref at every corner
+   * - P3
+     - The en pull-up cannot be fed from a bias that en low cuts, since an
+       open en would then pull itself low and never start.
+     - high
+     - Three 0.3u/10u PMOS diodes in series, with a MIM to vdd that lifts
+       an open en with the supply and a keeper that is off while disabled.
+     - en_off_current, en_open on both ramps, en_mid rows
+   * - P4
+     - With a larger C_f the start-up nears 100 us, and a bypass armed by
+       the hold alone stays open after a dip that leaves the start-up
+       released.
+     - medium
+     - C_f + 2 pF stays under 26 pF. The bypass timer is armed by the hold,
+       by the gate-line clamp and while disabled. The start-up benches run
+       with the timer at its short corner.
+     - vref_cap, settle_fine, startup, startup_from_off and startup_dip
+       rows at every corner
+   * - P5
+     - The macro's area goal cannot be met with a MIM Cc.
+     - medium
+     - Cc is a 600u/20u PMOS gate, 48 to 53 pF inverted, 12,000 um2 against
+       22,500 um2 of MIM (doc/notes/error_amp.rst, section 4). The area of
+       the whole macro belongs to its assembly.
+     - phase_margin and psr rows at every corner
