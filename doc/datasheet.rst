@@ -24,8 +24,18 @@ current. The amplifier's compensation capacitor returns to vdd, so the gate
 line of the mirrors follows supply ripple and the leg currents stay fixed. Until
 the bipolars conduct, the start-up circuit senses x and ties the gate line to a
 diode-connected replica of the mirror legs. It then lets go and draws less than
-0.3 uA. An RC filter (R_f, C_f) lies between the core output vbg and the pin
-vref.
+0.3 uA. An RC filter (R_f of 200 kohm, C_f of six hv NMOS gates) lies between
+the core output vbg and the pin vref, and sets the pole that limits the
+output noise, near 13 kHz. While the start-up holds, and for a timer of about
+80 us after it lets go, a switch shorts R_f, so the part settles through R3
+alone. Square supply ripple on the Vbe nodes x and z would rectify in the
+bipolars, so both divider ends are decoupled to vss.
+
+The pin en powers the part down. With en low the gate line is held at vdd,
+the amplifier's bias lines sit at their off rails, the start-up trickle and
+the trim pulls are cut, and a series switch pair holds vref at vss, so the
+macro draws about 10 nA at tt. An open en is pulled high by a bias-free
+pull-up, and on en rising the part starts as from the zero-current state.
 
 The following diagram shows the blocks and the nets between them. vdd and vss
 reach every block, and the output filter uses vss alone.
@@ -51,15 +61,17 @@ reach every block, and the output filter uses vss alone.
 2. Pinout
 =========
 
-The macro has eight pins, listed in the following table.
+The macro has nine pins, listed in the following table.
 
 ======  =========  ==============================================  ============================================
 Pin     Direction  Function                                        Level
 ======  =========  ==============================================  ============================================
 vdd     supply     positive supply                                 2.7 to 3.6 V
 vss     supply     ground and substrate ties                       0 V
-vref    output     reference voltage, through R_f of 20 kohm       1.200 V after trim, up to 2 pF of MOS gate
-                   and C_f of 15 pF
+vref    output     reference voltage, through R_f of 200 kohm      1.200 V after trim, up to 2 pF of MOS gate;
+                   and C_f of about 23 pF                          vss while en is low
+en      input      enable, high or open: on, low: powered down     CMOS, as trim4, bias-free pull-up of about
+                                                                   10 nA
 trim4   input      code bit 4 (most significant), weak pull-up     CMOS, high above 0.7 vdd, low below 0.3 vdd
 trim3   input      code bit 3, weak pull-down                      CMOS, as trim4
 trim2   input      code bit 2, weak pull-down                      CMOS, as trim4

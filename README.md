@@ -179,13 +179,13 @@ Each configuration plants a fault that its rows must catch under `signoff run`. 
 `tests/faults/q2_unit_on_x.patch` lands one Q2 unit on x in the layout script, which LVS must fail. In
 `signoff/pentatrim.toml`, `tests/faults/cc_to_vss.patch` returns the amplifier's Cc to vss, which psr_band must
 fail, and `tests/faults/r2_one_unit_long.patch` draws R2 with six unit strips instead of five, which vref_typical
-must fail and which moves the model's fitted PTAT gain alpha by -17%.
+must fail.
 
 `make lot` is the production lot: the trim bench over 300 mismatch samples at tt on the extracted core
-(`signoff sim signoff/pentatrim.toml trim --corner tt --samples 300`, about 70 minutes on 8 cores), then
-`python3 -m trim.lot`, which writes `doc/lot_report.rst` with the run's command, date and commit: the untrimmed
-spread, the codes, the trimmed error and temperature coefficient, the step of each part, and every part outside a
-limit or the code range, or without figures, as a miss.
+(`signoff sim signoff/pentatrim.toml trim --corner tt --samples 300`), then `python3 -m trim.lot`, which writes
+`doc/lot_report.rst` with the run's command, date and commit: the untrimmed spread, the codes, the trimmed error and
+temperature coefficient, the step of each part, and every part outside a limit or the code range, or without
+figures, as a miss. It has not been run on the present circuit.
 
 Some runs are too long for CI and are recorded with their commands and figures in `doc/design_notes.rst`
 (sections 6 and 7): the trim bench over 300 mismatch samples at tt (`signoff sim signoff/pentatrim.toml trim --schematic
@@ -197,17 +197,16 @@ over 30 mismatch samples.
 Design benches that no row uses (the unit device, the amplifier and trim network alone, the loop error map) run
 one at a time, for example `signoff sim signoff/pentatrim.toml device_vbe --corner tt`.
 
-`make datasheet RUN=DIR RUN_LABEL=TEXT LOT=DIR LOT_LABEL=TEXT` draws the plots of `doc/datasheet.rst` into
-`doc/plots/` with `python3 -m datasheet.plots`. RUN is a folder written by `signoff run signoff/pentatrim.toml`
-(`build/signoff/pentatrim` by default), LOT one written by the trim bench over mismatch samples with `--out`, and
-each label names its run and commit on the plots. It fails on a missing folder, log or raw file rather than draw
-an empty plot, and on a lot run with failed parts unless `LOT_FAILED=1` is given, which draws the parts that ran
-and names the others on the plot.
+`make datasheet RUN=DIR RUN_LABEL=TEXT` draws the plots of `doc/datasheet.rst` into `doc/plots/` with `python3 -m
+datasheet.plots`. RUN is the folder that `signoff run signoff/pentatrim.toml` writes (`build/signoff/pentatrim` by
+default), and the label names its run and commit on the plots. The histograms of the untrimmed spread come from
+the trim bench's parts in RUN unless `LOT=DIR LOT_LABEL=TEXT` names a lot run. It fails on a missing folder, log
+or raw file rather than draw an empty plot, and on a run with failed parts unless `LOT_FAILED=1` is given.
 
 ## 4. Documents
 
 - `doc/design_notes.rst`: sizing figures and each design failure met, with its cause and fix.
+- `doc/notes/error_amp.rst` and `doc/notes/trim.rst`: the rework of the error amplifier and of the trim network.
 - `doc/datasheet.rst`: the datasheet, with its electrical characteristics, trim procedure, ratings and curves.
-- `doc/lot_report.rst`: the production lot over 300 mismatch samples, written by `make lot`.
 - `doc/design_review.rst`: the faults found in review of the plan, their fixes and the runs that cover them.
 - `signoff/pending`: every row not met and every part of the specification not built yet.
