@@ -1626,3 +1626,80 @@ bench end_cap gives 2.46 to 3.60 pF for one device from 0.4 to 0.8 V at the
 three corners. The loop bench gave 73.4 deg of phase margin at slow_cold and
 the startup bench 32.3 us (10 us ramp) at slow_cold with the devices, on a
 copy of the cells with the same two devices in the top cell.
+
+11. Device changes that complete the circuit
+============================================
+
+The circuit is frozen at this point, and the blocks are drawn from it. The
+following tables list every device whose size or connection changed since
+commit 4e86b86, the state at the close of the specification, with the
+section that gives the reason. The core (bandgap_core) did not change.
+
+The error amplifier changed as follows (doc/notes/error_amp.rst).
+
+=============  ===========================  ===========================  ================================
+Device         Before                       After                        Reason
+=============  ===========================  ===========================  ================================
+XMP1, XMP2     400u/7u, ng=10               1000u/4u, ng=25              noise and offset of the pair
+XMT            72u/4u, ng=18, 6.6 uA        88u/4u, ng=22, 14.4 uA       pair current
+XMN0           40u/64u, ng=8                30u/48u, ng=6                one 5u/48u unit for every sink
+XMN1, XMN2     40u/64u, ng=8                60u/48u, ng=12               half the tail plus the cascode
+XMN3, XMN4     10u/5u                       8u/5u                        fold level margins
+XMP3, XMP4     6u/15u                       4u/16u                       VSG follows the gate line
+XMP5, XMP6     10u/5u                       30u/4u                       low VSD,sat
+XMN5           4u/64u into vcp              5u/48u into vbp              tail bias unit
+XMP8           6u/4u, source on vbp         1.8u/14u diode from vdd      vcp 0.3 V margin (T3)
+XMN8           none                         5u/48u                       vcp branch
+XMP9           4u/4u                        2u/4u                        half a unit into vcn
+XMN6, XMN7     4u/4u, 3u/4u                 3u/4u, 2.25u/4u              fold level
+XCC            MIM 150u x 150u, 33.8 pF     PMOS 600u/20u, ng=30         area, 48 to 53 pF
+XRZ            none                         rppd 1u/19.4u, 5 kohm        zero near 0.6 MHz
+XCB2           MIM 30u x 30u                MIM 20u x 25u                vcp charges within 2 us
+XCN            none                         NMOS 10u/20u, 1 pF           start-up overshoot
+XMK1, XMK2     none                         PMOS 1u/2u                   drain of the folding nodes
+XMDB to XMD2   none                         seven 1u/1u switches         power-down
+=============  ===========================  ===========================  ================================
+
+The trim network changed as follows (doc/notes/trim.rst and section 10).
+
+=============  ===========================  ===========================  ================================
+Device         Before                       After                        Reason
+=============  ===========================  ===========================  ================================
+Divider        400 kohm, 4u segments        200 kohm, 8u segments        noise of the tap
+XMS switches   0.3u/0.45u                   2u/0.45u                     noise of the on switches
+XMIN, XMIP     0.3u/10u, 1u/10u             0.3u/30u, 1u/30u             crossover of a pin at vdd/2
+XMBIAS1        gate on vss                  gate on off                  power-down
+XMVIN, XMIO    none                         2u/1u, five 0.3u/1u          open pins while disabled
+XMCX, XMCZ     none                         PMOS 60u/20u, well on vss    supply ripple (section 10)
+=============  ===========================  ===========================  ================================
+
+The start-up changed as follows (sections 3.18 to 3.20, 4.1 and 9).
+
+=============  ===========================  ===========================  ================================
+Device         Before                       After                        Reason
+=============  ===========================  ===========================  ================================
+XMPE           0.3u/100u, gate on vss       XMPE1 to XMPE3, 0.3u/10u     bias-free en pull-up
+                                            diodes in series
+XCE, XMEK      none                         MIM 10u x 10u, PMOS          open en on a ramp, keeper
+                                            0.3u/10u
+XMR            0.3u/600u                    XMR1 to XMR6, 0.3u/100u      drawable trickle
+                                            in series
+XMRS           none                         NMOS 1u/1u                   trickle cut while disabled
+XMSD           none                         NMOS 0.3u/1u                 sense held while disabled
+XMFN, XMFP     input on                     input expired                fast-settle timer
+Timer          none                         XMTA1 to XMTA3, XMTS,        fast-settle bypass (P4)
+                                            XCT, XMP4, XMN4, XMTK,
+                                            XMTD, XMTU
+=============  ===========================  ===========================  ================================
+
+The output filter changed as follows (sections 4 and 9).
+
+=============  ===========================  ===========================  ================================
+Device         Before                       After                        Reason
+=============  ===========================  ===========================  ================================
+R_f            four rppd 1u/19.4u, 20 kohm  eight rppd 1u/97u, 200 kohm  output pole near 13 kHz
+C_f            four NMOS 30u/30u            six NMOS 30u/30u             output pole
+XMB            none                         NMOS 1u/1u                   bypass of R_f
+XMV1, XMV2     none                         NMOS 1u/1u                   vref held at vss while disabled
+XMVH           none                         PMOS 0.3u/1u                 middle node at vdd (P2)
+=============  ===========================  ===========================  ================================
