@@ -1,14 +1,14 @@
 pentatrim end_cap: capacitance of the divider end decoupling
 * =============================================================================
-* end_cap.sp   accumulation capacitance of XMCX and XMCZ
+* end_cap.sp   capacitance of XMCX and XMCZ
 * =============================================================================
-* One device of trim_network's end decoupling, gate on a DC level with an AC
-* drive, source, drain and n-well on vss. The levels span x and z over the
-* temperature range, and the corner sets the temperature and process.
+* One capacitor of trim_network's end decoupling, on a DC level with an AC
+* drive. The levels span x and z over the temperature range, and the corner
+* sets the temperature and the capacitor corner.
 .include ../cells/pentatrim.spice
 
 Vgate gate 0 dc 0.7 ac 1
-XMC 0 gate 0 0 sg13_hv_pmos w=60u l=20u
+XMC gate 0 cap_cmim w=45u l=45u
 
 .control
 foreach level 400 550 700 800

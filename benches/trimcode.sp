@@ -3,13 +3,14 @@ pentatrim trimcode: Vref at every trim code
 * trimcode.sp   Vref at each of the 32 codes, one transient in Gray-code order
 * =============================================================================
 * The part powers up at code 0, and the pins then step through the Gray code,
-* one pin at a time, holding each code for 100 us. measure trimcode reads Vref
+* one pin at a time, holding each code for 200 us. measure trimcode reads Vref
 * at the end of each hold, reads the code from the select lines and sorts the
-* readings by it. After the largest change (code 15 to 16, every select line
-* switching) Vref settles within 0.1 uV in 70 us at tt.
+* readings by it. Each change settles with the output pole, about 12 us at
+* vbg as well as at vref, since R_f is near R3. 100 us left 26 uV of the
+* 37 mV jump from code 15 to 16 and spread the steps by 1.5%.
 .include ../cells/pentatrim.spice
 
-.param hold  = 100u
+.param hold  = 200u
 .param start = 150u
 .param edge  = 1u
 
@@ -43,7 +44,7 @@ XMload 0 vref 0 0 sg13_hv_nmos w=22u l=22u
 
 .control
 set filetype=ascii
-tran 1u 3.35m 0 2u uic
+tran 1u 6.55m 0 2u uic
 write trimcode.raw v(vref) v(vdd) v(xdut.xtrim.sel0) v(xdut.xtrim.sel1) v(xdut.xtrim.sel2) v(xdut.xtrim.sel3) v(xdut.xtrim.sel4)
 .endc
 .end

@@ -31,8 +31,12 @@ XMEP1 off  en   vdd  vdd sg13_hv_pmos w=0.6u l=4u
 XMEN2 on   off  vss  vss sg13_hv_nmos w=0.3u l=1u
 XMEP2 on   off  vdd  vdd sg13_hv_pmos w=0.6u l=1u
 XMEG  gate on   vdd  vdd sg13_hv_pmos w=1u   l=1u
-XMFN  fast expired vss vss sg13_hv_nmos w=0.3u l=1u
-XMFP  fast expired vdd vdd sg13_hv_pmos w=0.6u l=1u
+* XCF and the long XMFN and XMFP slow the edges of fast. Switched within one
+* solver step, the bypass stalled ngspice with a timestep too small in a Q1
+* unit at the end of the timer.
+XMFN  fast expired vss vss sg13_hv_nmos w=0.3u l=20u
+XMFP  fast expired vdd vdd sg13_hv_pmos w=0.3u l=20u
+XCF   fast vss     cap_cmim w=10u l=10u
 
 * -----------------------------------------------------------------------------
 * Conduction sensor

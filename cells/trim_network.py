@@ -298,11 +298,11 @@ def netlist():
         "* Square supply ripple reaches x and z through the legs' drain junctions,",
         "* the amplifier pair and the divider, and the bipolars rectify it, so",
         "* mean Vref moved by -0.97 mV under 300 mVpp at 10 MHz at slow_cold.",
-        "* 2.5 to 3.6 pF on each end keeps both Vbe nodes quiet. The PMOS gates sit",
-        "* in accumulation over an n-well on vss, because x and z lie below the",
-        "* NMOS threshold at 125 C.",
-        mos("XMCX", "vss", "top", "vss", "sg13_hv_pmos", "60u", "20u", bulk="vss"),
-        mos("XMCZ", "vss", "bottom", "vss", "sg13_hv_pmos", "60u", "20u", bulk="vss"),
+        "* About 3 pF on each end keeps both Vbe nodes quiet. MIM, because PMOS",
+        "* gates in accumulation on these nodes stalled the solver at the Q1 units",
+        "* during power-up and at the bypass's release.",
+        "XMCX     top    vss     cap_cmim w=45u l=45u",
+        "XMCZ     bottom vss     cap_cmim w=45u l=45u",
     ]
 
     lines += rule("Wire loads")

@@ -22,7 +22,7 @@ TRIM_SETTING = "temp_27_vdd_3.3"
 # hold timing of benches/trimcode.sp and its post command
 TRIM_SELECT = "xdut.xtrim.sel"
 TRIM_START = 150e-6
-TRIM_HOLD = 100e-6
+TRIM_HOLD = 200e-6
 
 # the loop bench's post command reads the same probe
 LOOP_NODE = "v(xdut.gate)"

@@ -1619,13 +1619,42 @@ It would also delay the tail at start-up, which once made Vref overshoot to
 rippled more than x. 5 pF on both x and z brought it to +0.016 mV, and 10 pF
 on both to +0.046 mV.
 
-The divider ends now carry XMCX and XMCZ in trim_network, each a 60u/20u hv
+The divider ends were first decoupled by XMCX and XMCZ, each a 60u/20u hv
 PMOS gate on the node over an n-well on vss, in accumulation at the Vbe
-levels. An NMOS gate would not be inverted at 0.45 V near 125 C. The design
-bench end_cap gives 2.46 to 3.60 pF for one device from 0.4 to 0.8 V at the
-three corners. The loop bench gave 73.4 deg of phase margin at slow_cold and
-the startup bench 32.3 us (10 us ramp) at slow_cold with the devices, on a
-copy of the cells with the same two devices in the top cell.
+levels (2.46 to 3.60 pF from 0.4 to 0.8 V at the three corners). With them
+the ripple bench at 10 MHz gave -0.065 mV at slow_cold and -0.017 mV at
+fast_hot. In the CI run of commit e28c38c, however, seven runs stalled
+with "timestep too small" in the Q1 unit X496 on x (trimcode at fast_hot
+during the power-up, the hot power-up of three trim parts) or failed their
+operating point (en_off and en_rise at tt, the model bench's supply run at
+slow_cold). The trimcode run at fast_hot, the en_off run at tt and the
+model run at slow_cold pass with MIM capacitors in place of the PMOS gates,
+so XMCX and XMCZ are now MIM capacitors of 45u x 45u, about 3 pF each (the
+design bench end_cap gives their capacitance). The ripple bench at 10 MHz
+and slow_cold then gives -0.053 mV.
+
+10.3 Trim steps and the slower output pole
+------------------------------------------
+
+With the output pole near 13 kHz, the trimcode bench read steps of 0.1916
+to 0.1997% at slow_cold and 0.1938 to 0.1994% at tt in the same CI run,
+against 0.1955 to 0.1972% before. R_f is now near R3, so vbg as well as vref
+settles with the output pole, about 12 us, and 100 us after the 37 mV jump
+from code 15 to 16 vbg was still 26 uV short. The bench now holds each code
+for 200 us. On the commit that follows that run, ``signoff sim
+signoff/pentatrim.toml trimcode --corner CORNER`` gives steps of 0.19650 to
+0.19655% at tt and 0.19546 to 0.19552% at slow_cold.
+
+10.4 Bypass release stalled the solver
+--------------------------------------
+
+With the MIM capacitors, the trimcode bench at tt stopped with "timestep too
+small" in X496 at 101.5 us, the end of the fast-settle timer. fast switched
+within one solver step through the 1u-long XMFN and XMFP, so the bypass,
+the core loop and the Q1 unit with its self-heating all changed at once,
+as the start-up's release once did (section 3.14). XMFN and XMFP are now
+0.3u/20u, and XCF, a 10u x 10u MIM on fast, slows its edges. The same run
+then ended normally.
 
 11. Device changes that complete the circuit
 ============================================
@@ -1670,7 +1699,7 @@ XMS switches   0.3u/0.45u                   2u/0.45u                     noise o
 XMIN, XMIP     0.3u/10u, 1u/10u             0.3u/30u, 1u/30u             crossover of a pin at vdd/2
 XMBIAS1        gate on vss                  gate on off                  power-down
 XMVIN, XMIO    none                         2u/1u, five 0.3u/1u          open pins while disabled
-XMCX, XMCZ     none                         PMOS 60u/20u, well on vss    supply ripple (section 10)
+XMCX, XMCZ     none                         MIM 45u x 45u, about 3 pF    supply ripple (section 10)
 =============  ===========================  ===========================  ================================
 
 The start-up changed as follows (sections 3.18 to 3.20, 4.1 and 9).
@@ -1686,7 +1715,8 @@ XMR            0.3u/600u                    XMR1 to XMR6, 0.3u/100u      drawabl
                                             in series
 XMRS           none                         NMOS 1u/1u                   trickle cut while disabled
 XMSD           none                         NMOS 0.3u/1u                 sense held while disabled
-XMFN, XMFP     input on                     input expired                fast-settle timer
+XMFN, XMFP     0.3u/1u, 0.6u/1u, input on   0.3u/20u, input expired,     fast-settle timer, slow edge
+                                            XCF MIM 10u x 10u on fast
 Timer          none                         XMTA1 to XMTA3, XMTS,        fast-settle bypass (P4)
                                             XCT, XMP4, XMN4, XMTK,
                                             XMTD, XMTU

@@ -294,8 +294,8 @@ macro, so those three rows name no fix here.
        at 10 MHz at slow_cold. The Vbe nodes x and z carried the ripple,
        and the bipolars rectified it (design notes, section 10.1).
      - medium
-     - XMCX and XMCZ, 60u/20u PMOS gates in accumulation, decouple x and z
-       to vss (design notes, section 10.2).
+     - XMCX and XMCZ, MIM capacitors of about 3 pF, decouple x and z to
+       vss (design notes, section 10.2).
      - ripple_shift at 100 kHz, 1 MHz and 10 MHz at every corner; the
        design bench ripple_nodes
    * - T3
