@@ -36,7 +36,7 @@ XMEG  gate on   vdd  vdd sg13_hv_pmos w=1u   l=1u
 * unit at the end of the timer.
 XMFN  fast expired vss vss sg13_hv_nmos w=0.3u l=20u
 XMFP  fast expired vdd vdd sg13_hv_pmos w=0.3u l=20u
-XCF   fast vss     cap_cmim w=10u l=10u
+XCF   fast vss     cap_cmim w=26u l=26u
 
 * -----------------------------------------------------------------------------
 * Conduction sensor

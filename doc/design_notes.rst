@@ -1653,8 +1653,14 @@ small" in X496 at 101.5 us, the end of the fast-settle timer. fast switched
 within one solver step through the 1u-long XMFN and XMFP, so the bypass,
 the core loop and the Q1 unit with its self-heating all changed at once,
 as the start-up's release once did (section 3.14). XMFN and XMFP are now
-0.3u/20u, and XCF, a 10u x 10u MIM on fast, slows its edges. The same run
-then ended normally.
+0.3u/20u, and XCF, a MIM on fast, slows its edges. With XCF at 10u x 10u
+the same run ended normally, and the trim bench ran its nominal part and 26
+mismatch samples at tt (``--samples 26``), sample 26 among them, which had
+stalled in its power-up at 125 C. The gate charge of the long
+devices lifted fast 53 mV above vdd when the timer ended, and the startup
+bench at fast_hot read 3.653 V of VDS on XMFN against the stress row's
+3.63 V. XCF is therefore 26u x 26u, about 1 pF, and the same run reads
+3.610 V.
 
 11. Device changes that complete the circuit
 ============================================
@@ -1716,7 +1722,7 @@ XMR            0.3u/600u                    XMR1 to XMR6, 0.3u/100u      drawabl
 XMRS           none                         NMOS 1u/1u                   trickle cut while disabled
 XMSD           none                         NMOS 0.3u/1u                 sense held while disabled
 XMFN, XMFP     0.3u/1u, 0.6u/1u, input on   0.3u/20u, input expired,     fast-settle timer, slow edge
-                                            XCF MIM 10u x 10u on fast
+                                            XCF MIM 26u x 26u on fast
 Timer          none                         XMTA1 to XMTA3, XMTS,        fast-settle bypass (P4)
                                             XCT, XMP4, XMN4, XMTK,
                                             XMTD, XMTU
