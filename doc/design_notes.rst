@@ -1155,6 +1155,31 @@ untrimmed reading as the lot above, and a trimmed TC within 0.0005 ppm/C.
 The extracted lot has no part above 80 ppm/C, so the share of non-PTAT
 error needs no further cut (finding S5).
 
+6.5 Spread after the changes that complete the circuit
+------------------------------------------------------
+
+The trim bench of CI runs 30 mismatch samples at each corner. The following
+table gives its figures before (CI run of commit 40fada9) and after the
+amplifier, trim network, output filter and decoupling changes (CI run of
+commit 5ad88ec), each from ``python3 -m trim.summary RUN --corner CORNER
+--samples 30`` on the run's folder.
+
+==============================  ======================  ======================
+Figure                          Commit 40fada9          Commit 5ad88ec
+==============================  ======================  ======================
+Untrimmed sigma, mV             5.3 to 5.4              5.32 to 5.39
+Trimmed TC, mean at tt, ppm/C   13.36                   15.55
+Trimmed TC, worst, ppm/C        31.51                   35.48 (slow_cold)
+Trimmed error, worst, %         0.0986                  0.0991
+Parts out of range              0                       0
+==============================  ======================  ======================
+
+The untrimmed spread did not change, but the trimmed TC grew by about
+2 ppm/C in the mean and 4 ppm/C in the worst part. The mirror legs were not
+degenerated, so the larger pair alone could cut the share that is not PTAT,
+and the cause of the growth has not been analysed. It stays listed in
+signoff/pending.
+
 7. Crossings
 ============
 
@@ -1259,6 +1284,15 @@ The highest peak, 1.2869 V, is sample 9 on the 10 us ramp at slow_cold,
 33 mV under the row. The largest overshoot over the final value is that of
 sample 20 on the same ramp. After a dip Vref never rises above its final
 value in any sample.
+
+7.3 Start-up over mismatch on the frozen circuit
+------------------------------------------------
+
+The mirror legs were not degenerated, so the start-up's replica legs and
+the 1/400 copies stay equal to the legs, and the case of finding P1 does not
+arise. The 30-sample start-up runs of section 7.2 were not repeated on the
+frozen circuit. The start-up rows ran at every corner in CI with the
+fast-settle timer at half its length.
 
 8. Behavioural model
 ====================
