@@ -74,41 +74,59 @@ the extracted core.
 ## 2. Results
 
 The following tables give the worst figure of each row over its corners and samples, from the CI run of commit
-40fada9 (`.ci/run` in a fresh clone, 2026-12-25, 2469 s on 8 cores). Every figure of `signoff/pentatrim.toml` comes
+5ad88ec (`.ci/run` in a fresh clone, 2026-12-26, 2129 s on 8 cores). Every figure of `signoff/pentatrim.toml` comes
 from the extracted core (signoff's extraction of the drawn layout, 1,795 fF of wiring capacitance) inside the whole
 reference, whose other blocks (error amplifier, trim network, start-up, output filter) are schematic; the "From"
 column says so as "extracted". The trim rows cover 30 mismatch samples at each of tt, slow_cold and fast_hot.
+Every row runs with en high.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| Untrimmed Vref at code 16, error, tt | at most 3% | 0.113% (1.2014 V) | tt | extracted | met |
-| Untrimmed Vref at code 16, error, every corner | at most 3% | 0.387% | slow_cold | extracted | met |
+| Untrimmed Vref at code 16, error, tt | at most 3% | 0.056% (1.1993 V) | tt | extracted | met |
+| Untrimmed Vref at code 16, error, every corner | at most 3% | 0.536% | fast_hot | extracted | met |
 | Trim span, 27 C, 3.3 V | at least 6.0% | 6.060% | slow_cold | extracted | met |
-| Largest trim step, 27 C, 3.3 V | at most 0.200% | 0.1974% | tt | extracted | met |
-| Trimmed Vref error, 27 C, 2.7 to 3.6 V | at most 0.3% | 0.099% | tt, sample 10 | extracted | met |
-| Temperature coefficient after trim, box | at most 80 ppm/C | 31.5 ppm/C | fast_hot, sample 4 | extracted | met |
-| Supply rejection at DC | at most -55 dB | -75.3 dB | fast_hot | extracted | met |
-| Supply rejection, 1 kHz to 100 MHz | at most -25 dB | -51.6 dB | slow_cold | extracted | met |
-| Supply rejection, 1 kHz to 100 MHz (stretch) | at most -30 dB | -51.6 dB | slow_cold | extracted | met |
-| Phase margin with filter and 2 pF | at least 50 deg | 68.7 deg | slow_cold | extracted | met |
-| Start-up to 1% of final, 10 us and 1 ms ramps | at most 100 us | 49.9 us | fast_hot, 10 us ramp | extracted | met |
-| Supply current, tt, 3.3 V, 27 C | at most 40 uA | 26.6 uA | tt | extracted | met |
-| Output noise, 1 Hz to 5 MHz (stretch) | at most 125 uVrms | 193 uVrms | fast_hot | extracted | missed |
-| Model against transistors, -40 to 125 C | at most 1 mV | 0.0983 mV (0.0910 to 0.0983) | fast_hot | model against extracted | met |
+| Largest trim step, 27 C, 3.3 V | at most 0.200% | 0.1972% | fast_hot | extracted | met |
+| Trimmed Vref error, 27 C, 2.7 to 3.6 V | at most 0.3% | 0.0991% | fast_hot, sample 17 | extracted | met |
+| Temperature coefficient after trim, box | at most 80 ppm/C | 35.48 ppm/C | slow_cold, sample 18 | extracted | met |
+| Supply rejection at DC | at most -55 dB | -86.6 dB | fast_hot | extracted | met |
+| Supply rejection, 1 kHz to 100 MHz | at most -25 dB | -47.7 dB | tt | extracted | met |
+| Supply rejection, 1 kHz to 100 MHz (stretch) | at most -30 dB | -47.7 dB | tt | extracted | met |
+| Phase margin with filter and 2 pF | at least 50 deg | 75.1 deg | slow_cold | extracted | met |
+| Start-up to 1% of final, 10 us and 1 ms ramps | at most 100 us | 52.1 us | fast_hot, 10 us ramp | extracted | met |
+| Supply current, tt, 3.3 V, 27 C | at most 40 uA | 35.16 uA | tt | extracted | met |
+| Output noise, 1 Hz to 5 MHz (stretch) | at most 125 uVrms | 114.6 uVrms | fast_hot | extracted | met |
+| Model against transistors, -40 to 125 C | at most 1 mV | 0.0980 mV (0.0885 to 0.0980) | fast_hot | model against extracted | met |
 
-The project adds rows of its own, from cases found in review of the plan and of the first cut, from the same run.
+The project adds rows of its own, from cases found in review, from the same run.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| Start-up from the zero-current state at a steady supply | at most 100 us | 77.9 us | fast_hot | extracted | met |
-| Peak Vref during power-up, 10 us and 1 ms ramps | at most 1.32 V | 1.2687 V | slow_cold, 10 us ramp | extracted | met |
-| Peak Vref from the zero-current state | at most 1.32 V | 1.2108 V | slow_cold | extracted | met |
-| Peak Vref during and after a dip to 1.5 V and to 0.8 V | at most 1.32 V | 1.2046 V | slow_cold | extracted | met |
-| Settling after a dip to 1.5 V and to 0.8 V | at most 100 us | 30.8 us | fast_hot, dip to 0.8 V | extracted | met |
-| Start-up current once released | at most 0.5 uA | 0.277 uA | tt | extracted | met |
+| Start-up from the zero-current state at a steady supply | at most 100 us | 50.9 us | fast_hot | extracted | met |
+| Peak Vref during power-up, 10 us and 1 ms ramps | at most 1.32 V | 1.2033 V | slow_cold, 1 ms ramp | extracted | met |
+| Peak Vref from the zero-current state | at most 1.32 V | 1.2031 V | slow_cold | extracted | met |
+| Peak Vref during and after a dip to 1.5 V and to 0.8 V | at most 1.32 V | 1.2031 V | slow_cold | extracted | met |
+| Settling after a dip to 1.5 V and to 0.8 V | at most 100 us | 43.8 us | fast_hot, dip to 0.8 V | extracted | met |
+| Start-up current once released | at most 0.5 uA | 0.280 uA | tt | extracted | met |
 | Code read, trim4 open and trim0 at mid-supply through 1 Mohm | 16 or 17 | 16 to 17 | every corner | extracted | met |
-| Supply current, trim4 open and trim0 at mid-supply | at most 40 uA | 31.0 uA | fast_hot | extracted | met |
-| Vref shift with the pins at 0.3 and 0.7 vdd | at most 0.02% | 5e-8 % | tt | extracted | met |
+| Supply current, trim4 open and trim0 at mid-supply | at most 40 uA | 39.35 uA | fast_hot | extracted | met |
+| Vref shift with the pins at 0.3 and 0.7 vdd | at most 0.02% | 1.0e-6 % | slow_cold | extracted | met |
+| Largest hv VGS, start-up (both ramps) | at most 3.63 V | 3.602 V | fast_hot, 10 us ramp | extracted | met |
+| Largest hv VDS, start-up (both ramps) | at most 3.63 V | 3.610 V | fast_hot, 10 us ramp | extracted | met |
+| Largest hv VGS and VDS, working point | at most 3.63 V | 3.600 V | fast_hot | extracted | met |
+| Parts outside the trim range | 0 | 0 of 90 | every corner | extracted | met |
+| Mean Vref shift, 300 mVpp square ripple, 0.1, 1 and 10 MHz | at most 0.6 mV | 0.129 mV | slow_cold, 1 MHz | extracted | met |
+| Vref shift under 1 nA drawn at vref | at most 0.6 mV | 0.554 mV | slow_cold | extracted | met |
+| Capacitance at vref, C_f and 2 pF | at most 26 pF | 25.45 pF | fast_hot | extracted | met |
+| Vref within 0.1% of final, 10 us ramp | at most 200 us | 69.1 us | fast_hot | extracted | met |
+| Output noise, 1 Hz to 5 MHz (project goal, stretch) | at most 60 uVrms | 114.6 uVrms | fast_hot | extracted | missed |
+| Supply current with en low | at most 1 uA | 47.1 nA | fast_hot | extracted | met |
+| Supply current with en low, tt | at most 50 nA | 10.1 nA | tt | extracted | met |
+| Vref with en low | at most 10 mV | 0.0019 mV | fast_hot | extracted | met |
+| Settling from en rising, and its peak | 100 us, 1.32 V | 50.3 us, 1.2031 V | fast_hot, slow_cold | extracted | met |
+| Settling after an en low pulse of 2 us, and its peak | 100 us, 1.32 V | 51.6 us, 1.2031 V | fast_hot, slow_cold | extracted | met |
+| Settling with en open, 10 us and 1 ms ramps, and its peak | 100 us, 1.32 V | 52.2 us, 1.2033 V | fast_hot, slow_cold | extracted | met |
+| Supply current, en at mid-supply through 1 Mohm | at most 40 uA | 39.33 uA | fast_hot | extracted | met |
+| Vref error, en at mid-supply through 1 Mohm (enabled) | at most 3% | 0.536% | fast_hot | extracted | met |
 
 `signoff/core.toml` checks the drawn core alone, in the same run.
 
@@ -116,30 +134,26 @@ The project adds rows of its own, from cases found in review of the plan and of 
 |---|---|---|---|---|
 | DRC, the kit's KLayout deck | no violation | no violation | drawn layout | met |
 | LVS against the schematic | match | 401 devices and 8 ports match | drawn layout | met |
-| core_vref, untrimmed Vref error in the reference | at most 3% | 0.387% at slow_cold (0.113 to 0.387%) | extracted | met |
+| core_vref, untrimmed Vref error in the reference | at most 3% | 0.536% at fast_hot (0.056 to 0.536%) | extracted | met |
 | LU.b, N+ outside an n-well to a contacted p+ tap on vss | at most 20 um | 9.89 um (tests/test_layout.py, design notes 5.2) | drawn layout | open (tool) |
 | Wide-line spacing violations | 0 | 0 (tests/test_layout.py) | drawn layout | open (tool) |
 
 Signoff voids the runs of the rules bench, because the rule script reads the GDS rather than a netlist, so the
 last two rows stand in `signoff/pending` with reasons that start with 'tool:', and `tests/test_layout.py` holds the
 drawn core to both. Every planted fault was caught: q2_unit_on_x by LVS (24 emitters of Q1 in the schematic, 25
-in the layout), cc_to_vss by psr_band (+2.7 dB against at most -25 dB) and r2_one_unit_long by vref_typical (8.40%
-against at most 3%). With that fault the model's fitted PTAT gain falls from 8.903 to 7.395 (design notes, section
-8.8, a model bench run outside CI). `signoff/pentatrim.toml` ends on `SIGNOFF PASS`, and `signoff/core.toml` on
-`SIGNOFF OPEN` for the two 'tool:' rows. The model row of the first table is the model bench's at the three
-corners, and the trimmed TC is that of the two-leg temperature sweep (design notes, section 3.15), within
-0.001 ppm/C of the single sweep's in every part.
+in the layout), cc_to_vss by psr_band (-4.7 dB at fast_hot against at most -25 dB) and r2_one_unit_long by
+vref_typical (9.18% against at most 3%). `signoff/pentatrim.toml` ends on `SIGNOFF PASS` (41 of 41 rows), and
+`signoff/core.toml` on `SIGNOFF OPEN` for the two 'tool:' rows. The stretch row noise_goal is printed as missed
+and stands in `signoff/pending`.
 
-Over the 30 samples of each corner the untrimmed Vref at 27 C has a sigma of 5.3 to 5.4 mV (tt mean 1.2029 V,
-range 1.1918 to 1.2151 V), the trim procedure chose codes 7 to 21, no part was left outside the trim range, one of
-the 90 parts needed the one-code move, and no power-up was run again. These figures are read from the trim bench's
-logs of the same run with `python3 -m trim.summary build/signoff/pentatrim --corner CORNER --samples 30`.
+Over the 30 samples of each corner the untrimmed Vref at 27 C has a sigma of 5.32 to 5.39 mV (tt mean 1.20169 V,
+range 1.19008 to 1.21382 V), and no part was left outside the trim range. These figures are read from the trim
+bench's logs of the same run with `python3 -m trim.summary build/signoff/pentatrim --corner CORNER --samples 30`.
+The trimmed TC has a mean of 15.55 ppm/C at tt against 13.36 before the circuit was completed (CI run of commit
+40fada9), which stands in `signoff/pending` (design notes, section 6.5).
 
-The production lot (`doc/lot_report.rst`, trim bench over 300 mismatch samples at tt on the extracted core, commit
-82c1bf8) gives an untrimmed sigma of 7.46 mV, codes 7 to 25, a trimmed TC of 12.99 ppm/C mean and 33.40 worst, a
-trimmed error of at most 0.099%, and a step of 0.1965% mean with a sigma of 0.0009%. Two of its 300 parts gave no
-figures, because the bench's temperature sweep failed on them. Both meet the rows when run again on the present
-sweep (design notes, sections 3.15 and 6.4).
+The CI run took 2129 s on 8 cores and 254.7 CPU-minutes of simulation, against 25 minutes and 200 CPU-minutes, so
+the row ci_time stays in `signoff/pending`.
 
 ## 3. Use
 
