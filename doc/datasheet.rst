@@ -87,71 +87,64 @@ NMOS (about 2 pF) and no DC load.
 3. Electrical characteristics
 =============================
 
-Every figure below comes from the CI run of commit 6f40f37 (``signoff run
+Every figure below comes from the CI run of commit 5ad88ec (``signoff run
 signoff/pentatrim.toml`` on a fresh clone), in which the core is the
 extraction of its drawn layout and the error amplifier, trim network,
-start-up and output filter are schematic. The circuits of the present design
-equal those of commit 6f40f37. Later commits added the behavioural model,
-the lot report and this datasheet, and changed the order in which the trim
-bench sweeps temperature (design notes, section 3.15). The model row comes
-from the model bench (section 9). Least and greatest are taken over the corners tt (tt,
-3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives) and fast_hot (ff,
-3.6 V, 125 C, bcs passives), and over the mismatch samples where the
-conditions name them. Typical is the figure at tt, or for rows over mismatch
-samples the mean of the 30 parts at tt (``python3 -m trim.summary``). The last
-column names the run and its bench. Benches without a trim step run at code
-16, and the trim bench reads and trims every part at 27 C and 3.3 V with the
-process and passives of its corner.
+start-up and output filter are schematic. Least and greatest are taken over
+the corners tt (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives)
+and fast_hot (ff, 3.6 V, 125 C, bcs passives), and over the mismatch samples
+where the conditions name them. Typical is the figure at tt. The last column
+names the bench. Benches without a trim step run at code 16 with en high,
+and the trim bench reads and trims every part at 27 C and 3.3 V with the
+process and passives of its corner. The start-up benches run the fast-settle
+timer at half its length.
 
-======================  ============================  ======  =======  ========  =====  ================  ===================
-Parameter               Conditions                    Least   Typical  Greatest  Unit   Source            Run, bench
-======================  ============================  ======  =======  ========  =====  ================  ===================
-Vref, untrimmed         code 16, no mismatch          1.1963  1.2014   1.2046    V      extracted layout  CI, vref
-Untrimmed error         distance from 1.200 V         0.113   0.113    0.387     %      extracted layout  CI, vref
-Vref, untrimmed         code 16, 27 C, 3.3 V, 30      1.1880  1.2029   1.2214    V      extracted layout  CI, trim
-                        mismatch samples a corner
-Trimmed error           27 C, 2.7 to 3.6 V, 90 parts  0.0042  0.0496   0.0986    %      extracted layout  CI, trim
-TC, trimmed             box, -40 to 125 C, 90 parts   6.17    13.36    31.51     ppm/C  extracted layout  CI, trim
-Trim span               code 0 to 31, 27 C, 3.3 V     6.060   6.092    6.112     %      extracted layout  CI, trimcode
-Trim step               adjacent codes, 27 C, 3.3 V   0.1955           0.1974    %      extracted layout  CI, trimcode
-PSR at DC               0.1 Hz                        -120.4  -120.4   -75.3     dB     extracted layout  CI, psr
-PSR in band             worst, 1 kHz to 100 MHz       -53.7   -53.0    -51.6     dB     extracted layout  CI, psr
-Phase margin            filter and 2 pF load          68.7    71.0     73.1      deg    extracted layout  CI, loop
-Unity-gain frequency    loop at the gate line         51.8    69.1     82.7      kHz    extracted layout  CI, loop
-Loop gain at DC         1 mHz                         93.5    115.8    117.8     dB     extracted layout  CI, loop
-Start-up time           to 1%, 10 us ramp             40.2    40.2     49.9      us     extracted layout  CI, startup
-Start-up time           to 1%, 1 ms ramp              0       0        0         us     extracted layout  CI, startup
-Start-up peak           Vref, both ramps              1.1963  1.2015   1.2687    V      extracted layout  CI, startup
-Start from rest         to 1%, steady supply          24.4    40.9     77.9      us     extracted layout  CI, startup_off
-Start from rest, peak   Vref, steady supply           1.1963  1.2014   1.2108    V      extracted layout  CI, startup_off
-Recovery after a dip    to 1%, dips to 1.5 and 0.8 V  12.8    27.7     30.8      us     extracted layout  CI, startup_dip
-Peak after a dip        Vref, dips to 1.5 and 0.8 V   1.1963  1.2014   1.2046    V      extracted layout  CI, startup_dip
-Supply current          code 16                       24.36   26.57    28.76     uA     extracted layout  CI, vref, idd
-Start-up current        once released                 0.200   0.277    0.277     uA     extracted layout  CI, startup_current
-Output noise            1 Hz to 5 MHz                 160.2   173.7    193.4     uVrms  extracted layout  CI, noise
-Code read, open pins    trim4 open, trim0 at vdd/2    16      17       17               extracted layout  CI, pins_open
-                        through 1 Mohm
-Supply current          same pin state                24.99   28.14    30.96     uA     extracted layout  CI, pins_open
-Vref shift, pin levels  0.3 and 0.7 vdd, code 15      3.5e-8  4.7e-8   4.7e-8    %      extracted layout  CI, pin_levels
-Model against           -40 to 125 C, code 16         0.0910  0.0955   0.0983    mV     model and         model bench,
-transistors                                                                             extracted layout  commit b040b98
-======================  ============================  ======  =======  ========  =====  ================  ===================
+======================  ==============================  =======  =======  ========  =====  ========================  ===================
+Parameter               Conditions                      Least    Typical  Greatest  Unit   Source                    Run, bench
+======================  ==============================  =======  =======  ========  =====  ========================  ===================
+Vref, untrimmed         code 16, no mismatch            1.1936   1.1993   1.2031    V      extracted core            CI, vref
+Untrimmed error         distance from 1.200 V           0.056    0.056    0.536     %      extracted core            CI, vref
+Trimmed error           27 C, 2.7 to 3.6 V, 90 parts    0.0024            0.0991    %      extracted core            CI, trim
+TC, trimmed             box, -40 to 125 C, 90 parts     6.17              35.48     ppm/C  extracted core            CI, trim
+Trim span               code 0 to 31, 27 C, 3.3 V       6.060    6.092    6.113     %      extracted core            CI, trimcode
+Trim step, largest      adjacent codes, 27 C, 3.3 V     0.1955   0.1966   0.1972    %      extracted core            CI, trimcode
+PSR at DC               0.1 Hz                          -105.4   -105.4   -86.6     dB     extracted core            CI, psr
+PSR in band             worst, 1 kHz to 100 MHz         -48.3    -47.7    -47.7     dB     extracted core            CI, psr
+Phase margin            filter and 2 pF load            75.1     78.3     81.2      deg    extracted core            CI, loop
+Unity-gain frequency    loop at the gate line           0.077    0.118    0.159     MHz    extracted core            CI, loop
+Start-up time           to 1%, 10 us ramp               42.1     44.5     52.1      us     extracted core            CI, startup
+Start-up time           to 1%, 1 ms ramp                0.0      0.0      0.0       us     extracted core            CI, startup
+Start-up peak           Vref, both ramps                1.1936            1.2033    V      extracted core            CI, startup
+Start from rest         to 1%, steady supply            42.7     43.4     50.9      us     extracted core            CI, startup_off
+Settling to 0.1%        10 us ramp                      61.2     62.5     69.1      us     extracted core            CI, settle_fine
+Recovery after a dip    to 1%, dips to 1.5 and 0.8 V    10.2              43.8      us     extracted core            CI, startup_dip
+Peak after a dip        Vref, dips to 1.5 and 0.8 V     1.1936            1.2031    V      extracted core            CI, startup_dip
+Supply current          code 16                         32.29    35.16    38.05     uA     extracted core            CI, vref
+Start-up current        once released                   0.206    0.280    0.280     uA     extracted core            CI, startup_current
+Output noise            1 Hz to 5 MHz                   96.1     104.1    114.6     uVrms  extracted core            CI, noise
+Load shift              1 nA drawn at vref              0.467    0.508    0.554     mV     extracted core            CI, load_shift
+Capacitance at vref     C_f and 2 pF load               24.03    24.73    25.45     pF     extracted core            CI, load_shift
+Ripple shift            300 mVpp square, 0.1 to 10 MHz  0.003             0.129     mV     extracted core            CI, ripple
+Supply current, en low                                  0.036    10.08    47.07     nA     extracted core            CI, en_off
+Vref, en low                                            2.2e-08  2.7e-06  1.9e-03   mV     extracted core            CI, en_off
+Start from en           to 1%, steady supply            42.9     43.9     50.3      us     extracted core            CI, en_rise
+Start after en pulse    2 us low, to 1%                 42.4     43.8     51.6      us     extracted core            CI, en_pulse
+Start with en open      to 1%, 10 us ramp               42.2     44.7     52.2      us     extracted core            CI, en_open
+Peak after en           en_rise, en_pulse, en_open      1.1936            1.2031    V      extracted core            CI, en_*
+Supply current, en      vdd/2 through 1 Mohm            33.29    36.38    39.33     uA     extracted core            CI, en_mid
+Code read, open pins    trim4 open, trim0 at vdd/2      16       16       17               extracted core            CI, pins_open
+Supply current          same pin state                  32.47    35.63    39.35     uA     extracted core            CI, pins_open
+Vref shift, pin levels  0.3 and 0.7 vdd, code 15        1.7e-08  5.1e-08  1.0e-06   %      extracted core            CI, pin_levels
+Model against           -40 to 125 C, code 16           0.0885   0.0936   0.0980    mV     model and extracted core  CI, model
+======================  ==============================  =======  =======  ========  =====  ========================  ===================
 
 The 1 ms ramp gives a start-up time of 0 us because Vref is already within 1%
-of its final value when the supply reaches 2.7 V. The trim step is the least
-and the greatest of the 31 steps at each corner. Its spread over mismatch
-samples, read from each part's readings at code 16 and at its own code, is
-given in the lot report (section 5).
-
-The output noise misses its stretch limit of 125 uVrms at every corner (160 to
-193 uVrms, worst at fast_hot). The tap divider's thermal noise, the on switches
-of the tree, the amplifier's input pair and the mirror leg M2 dominate it
-(design notes, section 4), and a lower divider resistance would cost supply
-current, so the row stays open. Every other row of the specification is met in
-this run. The Verilog-A model came after that run. Its row, the largest
-difference from the extracted transistors over temperature, is met at every
-corner by the model bench (``signoff sim signoff/pentatrim.toml model
---corner CORNER``, commit b040b98).
+of its final value when the supply reaches 2.7 V. The trim step is the
+largest of the 31 steps at each corner. The output noise meets its stretch
+limit of 125 uVrms at every corner. The project's goal of 60 uVrms is missed,
+because the core's own devices carry 58% of the noise power at fast_hot and
+the output pole sits at both of its bounds, the load shift and the
+capacitance at vref (design notes, section 4).
 
 4. Trim procedure
 =================
@@ -177,67 +170,39 @@ from a working part at any code and is refused as a contact or tester fault.
 The part is then not trimmed. The procedure is ``trim_part`` of the production
 trim (trim/procedure.py), and the trim bench runs it on every simulated part.
 
-In the CI run of commit 6f40f37 (extracted core, 30 mismatch samples at each
-corner) the procedure chose codes 7 to 21, one of the 90 parts needed the
-one-code move, no part was out of range and no power-up was run again. The
-trimmed parts stay within 0.099% of 1.200 V from 2.7 to 3.6 V at 27 C, against
-a limit of 0.3%.
+In the CI run of commit 5ad88ec (extracted core, 30 mismatch samples at each
+corner) no part was out of range, and the trimmed parts stay within 0.0991%
+of 1.200 V from 2.7 to 3.6 V at 27 C, against a limit of 0.3%.
 
 5. Untrimmed spread over mismatch
 =================================
 
 The spread of Vref at code 16 before trim, and what the trim procedure makes
-of it, is measured by the trim bench over 300 mismatch samples at tt on the
-extracted core (the production lot, commit 82c1bf8). The lot report
-(doc/lot_report.rst) gives the run's command and every figure. The following
-table summarises the 298 parts that gave figures.
+of it, is measured by the trim bench over 30 mismatch samples at each corner
+in CI. The following table gives the figures of the CI run of commit 5ad88ec
+(``python3 -m trim.summary build/signoff/pentatrim --corner CORNER
+--samples 30``, extracted core).
 
-==================================  ====================================
-Figure                              Extracted core, lot of commit 82c1bf8
-==================================  ====================================
-Untrimmed Vref at code 16           mean 1.20120 V, sigma 7.46 mV
-Untrimmed range                     1.17987 to 1.22127 V
-Codes chosen                        7 to 25, none out of range
-Step of a part                      mean 0.1965%, sigma 0.0009%,
-                                    0.1943 to 0.1992%
-Trimmed error, 2.7 to 3.6 V         mean 0.051%, worst 0.099%
-Trimmed TC, -40 to 125 C            mean 12.99, sigma 6.18, worst 33.40
-                                    ppm/C, none above 50 ppm/C
-==================================  ====================================
+==============================  ===============  ===============  ===============
+Figure                          tt               slow_cold        fast_hot
+==============================  ===============  ===============  ===============
+Untrimmed Vref, mean            1.20169 V        1.20796 V        1.19782 V
+Untrimmed sigma                 5.36 mV          5.39 mV          5.32 mV
+Trimmed error, worst            0.0960%          0.0978%          0.0991%
+Trimmed TC, mean                15.55 ppm/C      16.30 ppm/C      14.44 ppm/C
+Trimmed TC, worst               33.48 ppm/C      35.48 ppm/C      31.34 ppm/C
+Parts out of range              0                0                0
+==============================  ===============  ===============  ===============
 
-Samples 271 and 280 gave no figures, because the temperature sweep of the
-trim bench stopped on a failed operating point, and the lot report lists them
-as misses. Both trim normally (codes 9 and 16), and their decks, run again on
-the bench's present sweep, meet both rows (design notes, section 6.4).
-Figure 1 shows the histograms of the lot.
+The production lot of 300 parts (``make lot``) has not been run on the
+present circuit. Figure 1 shows the histograms of the 30 parts at tt.
 
 .. figure:: plots/lot.png
    :width: 100%
 
    Figure 1. Untrimmed Vref at code 16, code chosen, trimmed temperature
-   coefficient and trimmed error of the mismatch samples at tt (trim bench,
-   lot run of commit 82c1bf8, extracted core). Samples 271 and 280 gave no
-   figures, because the sweeps of their trimmed parts stopped with gmin
-   stepping failed, so the histograms hold 298 of the 300 parts.
-
-An earlier run of the same bench over 300 mismatch samples at tt on the
-schematic (commit d02d292, design notes, section 6.2) gave the following
-figures.
-
-====================================  ==========================
-Figure                                Schematic, commit d02d292
-====================================  ==========================
-Untrimmed Vref, mV from 1.200 V       mean +1.19, sigma 7.48
-Untrimmed range, mV from 1.200 V      -21.74 to +26.59
-Codes chosen                          5 to 26
-Trimmed TC, ppm/C                     mean 13.19, sigma 7.27
-Worst trimmed TC, ppm/C               43.60
-Trimmed error, %                      mean 0.049, sigma 0.029
-Worst trimmed error, %                0.099
-Parts out of the trim range           0
-====================================  ==========================
-
-The 30 parts at each corner of the CI run of commit 6f40f37 are in section 3.
+   coefficient and trimmed error of the 30 mismatch samples at tt (trim
+   bench, CI run of commit 5ad88ec, extracted core).
 
 6. Absolute maximum ratings
 ===========================
@@ -250,7 +215,7 @@ devices apply beyond them.
 Parameter                   Least  Greatest  Unit
 ==========================  =====  ========  ====
 Supply, vdd to vss          0      3.6       V
-Trim pins                   vss    vdd
+Trim pins and en            vss    vdd
 Temperature, operating      -40    125       C
 ==========================  =====  ========  ====
 
@@ -260,7 +225,8 @@ them no margin. The following table lists their nodes. They were found by the
 stress check of the measurement library (the gate-source and drain-source
 voltage of each hv device), applied to the operating point of the psr bench at
 each corner of the CI run of commit 6f40f37, as the devices at 95% of the
-supply or more.
+supply or more. The list was not read again after the en input, the
+drawable trickle and the fast-settle timer were added to the start-up.
 
 =============  ===============================================================
 Block          Nodes at the full supply from a rail or from another node
@@ -272,9 +238,11 @@ startup        sense, hold, kick, done, trickle1, base2, and at tt and
                fast_hot the diode node
 =============  ===============================================================
 
-The psr and startup benches print the largest voltages of any hv device, which
-the following table lists. The psr figures come from the settled operating
-point and the startup figures from the whole power-up.
+The psr and startup benches print the largest voltages of any hv device, and
+project rows hold them to 3.63 V, the 3.3 V thick-oxide rating plus 10%. The
+following table lists them from the CI run of commit 5ad88ec. The psr
+figures come from the settled operating point and the startup figures from
+every time step of the power-up.
 
 =========================  =========  ======  =====================  =====================
 Bench                      Corner     Supply  Largest abs(VGS), V    Largest abs(VDS), V
@@ -282,17 +250,13 @@ Bench                      Corner     Supply  Largest abs(VGS), V    Largest abs
 psr                        tt         3.3 V   3.300                  3.300
 psr                        slow_cold  2.7 V   2.700                  2.700
 psr                        fast_hot   3.6 V   3.600                  3.600
-startup, 10 us ramp        tt         3.3 V   3.300                  3.300
-startup, 10 us ramp        slow_cold  2.7 V   2.701                  2.806
-startup, 10 us ramp        fast_hot   3.6 V   3.600                  3.600
+startup, 10 us ramp        tt         3.3 V   3.312                  3.313
+startup, 10 us ramp        slow_cold  2.7 V   2.719                  2.719
+startup, 10 us ramp        fast_hot   3.6 V   3.602                  3.610
 startup, 1 ms ramp         tt         3.3 V   3.300                  3.300
 startup, 1 ms ramp         slow_cold  2.7 V   2.700                  2.700
 startup, 1 ms ramp         fast_hot   3.6 V   3.600                  3.600
 =========================  =========  ======  =====================  =====================
-
-On the 10 us ramp at slow_cold one device sees 0.106 V more than the supply
-for a moment. The benches print no device name, and the waveform of that run
-was not kept.
 
 7. Layout
 =========
@@ -301,7 +265,7 @@ The core (bandgap_core) is drawn, and the other four blocks exist as schematics
 only, so the area of the whole macro is not known yet. The core measures
 277.1 um by 146.2 um (40,506 um2), the bounding box of its GDS
 (``make layout``), which equals the area figure of ``signoff run
-signoff/core.toml`` in the CI run of commit 6f40f37. In that run the core has
+signoff/core.toml`` in the CI run of commit 5ad88ec. In that run the core has
 no DRC violation, and LVS matches its 401 devices and 8 ports to the
 schematic. The extraction adds 1,795 fF of wiring capacitance. The project's
 rule script for LU.b (N+ outside an n-well within 20 um of a contacted p+ tap
@@ -328,75 +292,75 @@ cascode bias capacitor at the top right.
 
 The curves are drawn by ``make datasheet`` from the folders of the runs named
 in each caption. Every curve of this section comes from the CI run of commit
-6f40f37 with the extracted core.
+5ad88ec with the extracted core.
 
 .. figure:: plots/vref_temperature.png
    :width: 100%
 
    Figure 3. Trimmed Vref from -40 to 125 C at the three corners, each of the
-   30 mismatch samples at its own code (trim bench, CI run of commit 6f40f37,
+   30 mismatch samples at its own code (trim bench, CI run of commit 5ad88ec,
    extracted core).
 
 .. figure:: plots/psr.png
    :width: 100%
 
    Figure 4. Supply rejection at vref over frequency (psr bench, CI run of
-   commit 6f40f37, extracted core).
+   commit 5ad88ec, extracted core).
 
 .. figure:: plots/loop.png
    :width: 100%
 
    Figure 5. Return ratio of the loop broken at the gate line, with the output
    filter and the 2 pF load in place, by Tian's method (loop bench, CI run of
-   commit 6f40f37, extracted core).
+   commit 5ad88ec, extracted core).
 
 .. figure:: plots/startup.png
    :width: 100%
 
    Figure 6. Power-up on the 10 us and the 1 ms supply ramp (startup bench, CI
-   run of commit 6f40f37, extracted core).
+   run of commit 5ad88ec, extracted core).
 
 .. figure:: plots/trim_transfer.png
    :width: 100%
 
    Figure 7. Vref at each of the 32 codes at 27 C and 3.3 V (trimcode bench,
-   CI run of commit 6f40f37, extracted core).
+   CI run of commit 5ad88ec, extracted core).
 
 .. figure:: plots/noise.png
    :width: 100%
 
    Figure 8. Output noise density at vref (noise bench, CI run of commit
-   6f40f37, extracted core).
+   5ad88ec, extracted core).
 
 9. Behavioural model
 ====================
 
-The Verilog-A model (model/pentatrim.va) has the macro's pins and gives Vref
-from temperature, code and supply by the core equations, with a first-order
-supply path. Its parameters are fitted at each corner from block simulations
-at that corner, and the model is then compared with the whole reference over
-34 temperatures from -40 to 125 C at code 16 (design notes, section 8). The
-following table gives the fitted parameters of ``signoff sim
-signoff/pentatrim.toml model --corner CORNER`` on commit b040b98, with the
-extracted core.
+The Verilog-A model (model/pentatrim.va) has the macro's pins, en among them,
+and gives Vref from temperature, code and supply by the core equations, with
+a first-order supply path. With en low it holds vref at vss. Its parameters
+are fitted at each corner from block simulations at that corner, and the
+model is then compared with the whole reference over 34 temperatures from
+-40 to 125 C at code 16 with en high (design notes, section 8). The following
+table gives the fitted parameters of the model bench in the CI run of commit
+5ad88ec, with the extracted core.
 
 ========================  =====  ===========  ===========  ===========
 Parameter                 Unit   tt           slow_cold    fast_hot
 ========================  =====  ===========  ===========  ===========
 VG0                       V      0.97718      0.97759      0.97686
-Vbe0 at 27 C              V      0.59296      0.59840      0.58962
-eta                              4.410        4.386        4.427
-n0                               0.94158      0.94159      0.94157
-TNF                       1/K    1.654e-4     1.650e-4     1.656e-4
-leak0                            5.52e-8      6.04e-8      4.99e-8
-gain (R3/R1)                     1.15096      1.15095      1.15098
-alpha at code 16                 8.9033       8.9033       8.9027
-alpha_step per code              0.040503     0.040500     0.040507
-step                      %      0.19651      0.19548      0.19717
-psr_dc                    dB     -120.4       -102.0       -75.3
-psr_band                  dB     -52.9        -53.1        -52.8
-supply pole               kHz    13.7         12.4         12.9
-Largest difference        mV     0.0955       0.0910       0.0983
+Vbe0 at 27 C              V      0.59103      0.59647      0.58769
+eta                              4.414        4.390        4.431
+n0                               0.87983      0.87984      0.87982
+TNF                       1/K    1.652e-4     1.648e-4     1.655e-4
+leak0                            5.12e-8      5.60e-8      4.63e-8
+gain (R3/R1)                     1.15095      1.15095      1.15094
+alpha at code 16                 9.5319       9.5319       9.5319
+alpha_step per code              0.043277     0.043273     0.043281
+step                      %      0.19653      0.19549      0.19718
+psr_dc                    dB     -105.4       -101.3       -86.6
+psr_band                  dB     -48.5        -48.6        -49.3
+supply pole               kHz    7.59         7.27         7.18
+Largest difference        mV     0.0936       0.0885       0.0980
 ========================  =====  ===========  ===========  ===========
 
 VG0 and eta are effective values of the Vbe law at the core's current, not
