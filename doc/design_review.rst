@@ -288,7 +288,8 @@ macro, so those three rows name no fix here.
        fast-settle bypass of R_f (design notes, section 4). The mirror legs
        were not degenerated, because that needs the core drawn again.
      - noise row at every corner; noise_goal (60 uVrms) is listed in
-       signoff/pending with its best figure
+       signoff/pending with its best figure, 114.6 uVrms at fast_hot (CI
+       run of commit 5ad88ec)
    * - T2
      - 300 mVpp of square supply ripple moved mean Vref by up to -0.97 mV
        at 10 MHz at slow_cold. The Vbe nodes x and z carried the ripple,
@@ -343,7 +344,9 @@ macro, so those three rows name no fix here.
      - trimcode reads its codes from one transient, the trim bench sweeps
        on a netlist without capacitors, the dip bench runs as one transient
        and psr solves its operating point once (design notes, section 3.17).
-     - the CI time and the summed CPU time that make signoff prints
+     - the CI time and the summed CPU time that make signoff prints; the
+       CI run of commit 5ad88ec took 2129 s on 8 cores and 254.7
+       CPU-minutes, so ci_time stays in signoff/pending
    * - T9
      - Documents gave figures that the named command cannot print, and
        named run folders of one machine.
