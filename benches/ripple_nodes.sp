@@ -2,27 +2,14 @@ pentatrim ripple_nodes: mean shifts of the core nodes under square supply ripple
 * =============================================================================
 * ripple_nodes.sp   core node means under square supply ripple
 * =============================================================================
-* The supply of benches/ripple.sp. Each node's mean over the last 2 us of
+* The supply of common/ripple_supply.sp. Each node's mean over the last 2 us of
 * ripple is compared with its mean over the 20 us before the ripple. x - z is
 * dVbe plus the divider drop, and reaches vbg with a gain near R3/R2.
 .include ../cells/pentatrim.spice
 .include common/pins.sp
 
 .param ripple_hz = 1e7
-.param ripple_pp = 0.3
-.param edge      = 2n
-.param t_on      = 150u
-.param t_ripple  = {max(25u, 10 / ripple_hz)}
-.param t_end     = {t_on + t_ripple}
-.param supply_mid = {min(max(vdd, 2.7 + ripple_pp / 2), 3.6 - ripple_pp / 2)}
-
-* -----------------------------------------------------------------------------
-* Supply
-* -----------------------------------------------------------------------------
-Vsupply base 0 pwl(0 0 10u {supply_mid})
-Vsquare step base pulse(0 {ripple_pp} {t_on} {edge} {edge} {0.5 / ripple_hz - edge} {1 / ripple_hz})
-Voffset supply step pwl(0 0 {t_on} 0 {t_on + edge} {-ripple_pp / 2})
-Rsupply supply vdd 2
+.include common/ripple_supply.sp
 
 Xdut vdd 0 vref en trim4 trim3 trim2 trim1 trim0 pentatrim
 

@@ -71,25 +71,24 @@ def _node_waveforms(plot):
 # Kinds
 # -----------------------------------------------------------------------------
 
-def kind_vref(args, plots):
+def _vector_and_supply(args, plots, reduce):
+    """The vector reduced over the window, and the mean supply current there."""
     plot = _plot_for(args, plots, [args.vector, args.supply_current])
     time = _scale(plot, ("time",), "a transient")
-    vref = figures.window_mean(time, _real_vector(plot, args.vector),
-                               args.t_from, args.t_to)
+    value = reduce(time, _real_vector(plot, args.vector), args.t_from, args.t_to)
     current = np.abs(_real_vector(plot, args.supply_current))
-    idd = figures.window_mean(time, current, args.t_from, args.t_to)
+    return value, figures.window_mean(time, current, args.t_from, args.t_to)
+
+
+def kind_vref(args, plots):
+    vref, idd = _vector_and_supply(args, plots, figures.window_mean)
     return [("vref_v", vref),
             ("vref_error_pct", figures.vref_error_pct(vref, args.target)),
             ("idd_ua", idd * 1e6)]
 
 
 def kind_off(args, plots):
-    plot = _plot_for(args, plots, [args.vector, args.supply_current])
-    time = _scale(plot, ("time",), "a transient")
-    vref = figures.window_magnitude(time, _real_vector(plot, args.vector),
-                                    args.t_from, args.t_to)
-    current = np.abs(_real_vector(plot, args.supply_current))
-    idd = figures.window_mean(time, current, args.t_from, args.t_to)
+    vref, idd = _vector_and_supply(args, plots, figures.window_magnitude)
     return [("vref_mv", vref * 1e3), ("idd_na", idd * 1e9)]
 
 
