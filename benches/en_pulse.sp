@@ -5,7 +5,8 @@ pentatrim en_pulse: recovery from a 2 us en low pulse
 * The part powers up on a 10 us ramp and has settled by 150 us, when en is
 * driven low for 2 us. Settling and the peak are read from the end of the
 * pulse. The stress figures are read from all nodes resampled at the 1 us
-* print step, as in startup.sp.
+* print step, unlike startup.sp, so they can step over an excursion shorter
+* than that at an edge of en; no row holds them.
 .include ../cells/pentatrim.spice
 .include common/pins.sp
 

@@ -5,7 +5,8 @@ pentatrim en_rise: start-up when en rises at a steady supply
 * The operating point is solved with en low, the state of a disabled part at
 * full supply, and en rises at 5 us. The part must then start as from the
 * zero-current state. The stress figures are read from all nodes resampled
-* at the 1 us print step, as in startup.sp.
+* at the 1 us print step, unlike startup.sp, so they can step over an
+* excursion shorter than that at an edge of en; no row holds them.
 .include ../cells/pentatrim.spice
 .include common/pins.sp
 

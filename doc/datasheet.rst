@@ -33,8 +33,11 @@ bipolars, so both divider ends are decoupled to vss.
 
 The pin en powers the part down. With en low the gate line is held at vdd,
 the amplifier's bias lines sit at their off rails, the start-up trickle and
-the trim pulls are cut, and a series switch pair holds vref at vss, so the
-macro draws about 10 nA at tt. An open en is pulled high by a bias-free
+the trim pulls are cut, and a series switch pair holds vref at vss. With en
+at vss the macro then draws about 10 nA at tt. A low level near 0.3 vdd
+keeps the part off but draws much more than 50 nA at tt, the crossover
+current of the start-up's en inverter (XMEN1 against XMEP1), because the hv
+NMOS threshold lies below 0.3 vdd. An open en is pulled high by a bias-free
 pull-up, and on en rising the part starts as from the zero-current state.
 
 The following diagram shows the blocks and the nets between them. vdd and vss
@@ -71,13 +74,17 @@ vss     supply     ground and substrate ties                       0 V
 vref    output     reference voltage, through R_f of 200 kohm      1.200 V after trim, up to 2 pF of MOS gate;
                    and C_f of about 23 pF                          vss while en is low
 en      input      enable, high or open: on, low: powered down     CMOS, as trim4, bias-free pull-up of about
-                                                                   10 nA
+                                                                   10 nA; off current: see below the table
 trim4   input      code bit 4 (most significant), weak pull-up     CMOS, high above 0.7 vdd, low below 0.3 vdd
 trim3   input      code bit 3, weak pull-down                      CMOS, as trim4
 trim2   input      code bit 2, weak pull-down                      CMOS, as trim4
 trim1   input      code bit 1, weak pull-down                      CMOS, as trim4
 trim0   input      code bit 0 (least significant), weak pull-down  CMOS, as trim4
 ======  =========  ==============================================  ============================================
+
+The supply current with en low in section 3 holds with en at vss. A low
+level on en near 0.3 vdd keeps the part off, but draws much more than 50 nA
+at tt through the en input stage (section 1).
 
 The pulls carry about 30 nA, so open pins read code 16, and a pin driven
 through 1 Mohm moves by about 30 mV. The code is static, set once in production
@@ -125,8 +132,8 @@ Output noise            1 Hz to 5 MHz                   96.1     104.1    114.6 
 Load shift              1 nA drawn at vref              0.467    0.508    0.554     mV     extracted core            CI, load_shift
 Capacitance at vref     C_f and 2 pF load               24.03    24.73    25.45     pF     extracted core            CI, load_shift
 Ripple shift            300 mVpp square, 0.1 to 10 MHz  0.003             0.129     mV     extracted core            CI, ripple
-Supply current, en low                                  0.036    10.08    47.07     nA     extracted core            CI, en_off
-Vref, en low                                            2.2e-08  2.7e-06  1.9e-03   mV     extracted core            CI, en_off
+Supply current, en low  en at vss                       0.036    10.08    47.07     nA     extracted core            CI, en_off
+Vref, en low            en at vss                       2.2e-08  2.7e-06  1.9e-03   mV     extracted core            CI, en_off
 Start from en           to 1%, steady supply            42.9     43.9     50.3      us     extracted core            CI, en_rise
 Start after en pulse    2 us low, to 1%                 42.4     43.8     51.6      us     extracted core            CI, en_pulse
 Start with en open      to 1%, 10 us ramp               42.2     44.7     52.2      us     extracted core            CI, en_open
@@ -215,9 +222,14 @@ devices apply beyond them.
 Parameter                   Least  Greatest  Unit
 ==========================  =====  ========  ====
 Supply, vdd to vss          0      3.6       V
-Trim pins and en            vss    vdd
+Trim pins                   vss    vdd
+en (note 1)                 vss    vdd
 Temperature, operating      -40    125       C
 ==========================  =====  ========  ====
+
+Note 1: en may lie anywhere from vss to vdd, but each edge of en drives hv
+devices of the trim network beyond 3.63 V for a short time; see the
+paragraph after the stress table below.
 
 Every MOS device of the macro is an sg13_hv device. Several see the full
 supply between two terminals in normal operation, so the supply rating leaves
@@ -257,6 +269,19 @@ startup, 1 ms ramp         tt         3.3 V   3.300                  3.300
 startup, 1 ms ramp         slow_cold  2.7 V   2.700                  2.700
 startup, 1 ms ramp         fast_hot   3.6 V   3.600                  3.600
 =========================  =========  ======  =====================  =====================
+
+These stress figures cover the power-up and the working point only, with en
+high. At each edge of en the trim network's pull bias nbias is driven below
+vss, as the fall of off on en rising couples through the gate of XMBIAS1,
+and its select lines that sit high (of sel4_b to sel0_b, as the code sets
+them) are driven above vdd by the channel charge of their drivers XMCP4 to
+XMCP0 on en falling. So hv devices of the trim network (XMBIAS1, XMBIAS3,
+the select-line drivers and the tree switches) exceed 3.63 V for a short
+time at every edge of en. No row bounds these voltages (signoff/pending,
+en-edge-stress): the en_rise and en_pulse benches read the stress from nodes
+resampled at their 1 us print step, which can step over a short excursion,
+and no table here gives their figures. The part restarts and settles after
+each edge, as the en_rise and en_pulse rows of section 3 show.
 
 7. Layout
 =========

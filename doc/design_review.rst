@@ -395,3 +395,10 @@ macro, so those three rows name no fix here.
        22,500 um2 of MIM (doc/notes/error_amp.rst, section 4). The area of
        the whole macro belongs to its assembly.
      - phase_margin and psr rows at every corner
+   * - T10
+     - Documents held hv stress to 3.63 V and off current to 50 nA for any
+       en; each en edge overstresses the trim network, and en near 0.3 vdd
+       draws far more.
+     - medium
+     - Both stated; circuit unchanged.
+     - signoff/pending, en-edge-stress

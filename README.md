@@ -56,11 +56,13 @@ The following table gives the macro's pins.
 | vdd | supply | 2.7 to 3.6 V |
 | vss | ground | |
 | vref | output | 1.200 V, 2 pF of gate load; held at vss while disabled |
-| en | input | high or open: enabled; low: powered down, below 50 nA at tt |
+| en | input | high or open: enabled; low: powered down, below 50 nA at tt with en at vss |
 | trim4 to trim0 | input | trim code, binary, trim4 the most significant; open pins read code 16 |
 
 The trim pins and en are static CMOS inputs referenced to vdd and vss (high above 0.7 vdd, low below 0.3 vdd).
-Open trim pins read code 16, and an open en keeps the part on. The production trim procedure is `trim/procedure.py`.
+Open trim pins read code 16, and an open en keeps the part on. The off current holds with en at vss: a low level
+near 0.3 vdd keeps the part off, but draws much more than 50 nA at tt through the en input stage, because the hv
+NMOS threshold of its inverter lies below 0.3 vdd. The production trim procedure is `trim/procedure.py`.
 
 The macro holds no logic. The code pins drive the switch tree through hv inverters, and these are transistors
 in every bench, so the project has no Icarus bench, no OpenROAD flow and no logic fault.
@@ -78,7 +80,7 @@ The following tables give the worst figure of each row over its corners and samp
 from the extracted core (signoff's extraction of the drawn layout, 1,795 fF of wiring capacitance) inside the whole
 reference, whose other blocks (error amplifier, trim network, start-up, output filter) are schematic; the "From"
 column says so as "extracted". The trim rows cover 30 mismatch samples at each of tt, slow_cold and fast_hot.
-Every row runs with en high.
+Every row runs with en high, except those that name en.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -119,8 +121,8 @@ The project adds rows of its own, from cases found in review, from the same run.
 | Capacitance at vref, C_f and 2 pF | at most 26 pF | 25.45 pF | fast_hot | extracted | met |
 | Vref within 0.1% of final, 10 us ramp | at most 200 us | 69.1 us | fast_hot | extracted | met |
 | Output noise, 1 Hz to 5 MHz (project goal, stretch) | at most 60 uVrms | 114.6 uVrms | fast_hot | extracted | missed |
-| Supply current with en low | at most 1 uA | 47.1 nA | fast_hot | extracted | met |
-| Supply current with en low, tt | at most 50 nA | 10.1 nA | tt | extracted | met |
+| Supply current with en at vss | at most 1 uA | 47.1 nA | fast_hot | extracted | met |
+| Supply current with en at vss, tt | at most 50 nA | 10.1 nA | tt | extracted | met |
 | Vref with en low | at most 10 mV | 0.0019 mV | fast_hot | extracted | met |
 | Settling from en rising, and its peak | 100 us, 1.32 V | 50.3 us, 1.2031 V | fast_hot, slow_cold | extracted | met |
 | Settling after an en low pulse of 2 us, and its peak | 100 us, 1.32 V | 51.6 us, 1.2031 V | fast_hot, slow_cold | extracted | met |
