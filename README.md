@@ -60,9 +60,9 @@ The following table gives the macro's pins.
 | trim4 to trim0 | input | trim code, binary, trim4 the most significant; open pins read code 16 |
 
 The trim pins and en are static CMOS inputs referenced to vdd and vss (high above 0.7 vdd, low below 0.3 vdd).
-Open trim pins read code 16, and an open en keeps the part on. The off current holds with en at vss: a low level
-near 0.3 vdd keeps the part off, but draws much more than 50 nA at tt through the en input stage, because the hv
-NMOS threshold of its inverter lies below 0.3 vdd. The production trim procedure is `trim/procedure.py`.
+Open trim pins read code 16, and an open en keeps the part on. A low level on en near 0.3 vdd keeps the part off,
+but draws much more than 50 nA at tt through the en input stage, because the hv NMOS threshold of its inverter
+lies below 0.3 vdd. The production trim procedure is `trim/procedure.py`.
 
 The macro holds no logic. The code pins drive the switch tree through hv inverters, and these are transistors
 in every bench, so the project has no Icarus bench, no OpenROAD flow and no logic fault.
